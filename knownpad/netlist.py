@@ -9,6 +9,7 @@ from knownpad import kit
 
 GENERATOR = "knownpad.netlist"
 METAL_RESISTORS = Path(__file__).with_name("metal_resistors.csv")
+METAL_RESISTOR_COLUMNS = ("path", "schematic_w", "schematic_l", "layout_w", "layout_l")
 
 ESD_KIT_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
 ESD_SUBSTITUTE = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -162,14 +163,25 @@ def read_metal_resistors(path=METAL_RESISTORS):
     """Rows of (path, {"W": (kit, drawn), "L": (kit, drawn)}); an empty cell leaves that size alone."""
     rows = []
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        missing = [name for name in METAL_RESISTOR_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise NetlistError(f"{path}: no column {', '.join(missing)}")
+        for row in reader:
+            if None in row or None in row.values():
+                raise NetlistError(f"{path}: line {reader.line_num} does not have the "
+                                   f"{len(reader.fieldnames)} fields of the header")
             sizes = {}
             for key in ("w", "l"):
                 kit_value, drawn = row[f"schematic_{key}"], row[f"layout_{key}"]
                 if bool(kit_value) != bool(drawn):
                     raise NetlistError(f"{path}: {row['path']} gives only one of schematic_{key} and layout_{key}")
                 if kit_value:
-                    sizes[key.upper()] = (float(kit_value), float(drawn))
+                    try:
+                        sizes[key.upper()] = (float(kit_value), float(drawn))
+                    except ValueError:
+                        raise NetlistError(f"{path}: {row['path']} has a size that is not a number "
+                                           f"({kit_value!r}, {drawn!r})") from None
             if not sizes:
                 raise NetlistError(f"{path}: {row['path']} changes no size")
             rows.append((row["path"], sizes))

@@ -18,7 +18,7 @@ RELATED_PIN = "OUT"
 BOUNDS_PCT = {"extracted": 10.0, "plain": 25.0}
 
 
-class ReferenceError(Exception):
+class ComparisonError(Exception):
     pass
 
 
@@ -48,9 +48,9 @@ def _finite(name, value):
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise ReferenceError(f"record {name} is not a number ({value!r})") from None
+        raise ComparisonError(f"record {name} is not a number ({value!r})") from None
     if not math.isfinite(number):
-        raise ReferenceError(f"record {name} is not finite ({value!r})")
+        raise ComparisonError(f"record {name} is not finite ({value!r})")
     return number
 
 
@@ -61,16 +61,16 @@ def _record(item):
     elif isinstance(item, Mapping):
         missing = [name for name in names if name not in item]
         if missing:
-            raise ReferenceError(f"record {dict(item)!r} lacks {', '.join(missing)}")
+            raise ComparisonError(f"record {dict(item)!r} lacks {', '.join(missing)}")
         values = {name: item[name] for name in names}
     else:
-        raise ReferenceError(f"record {item!r} is neither a Record nor a mapping")
+        raise ComparisonError(f"record {item!r} is neither a Record nor a mapping")
 
     if values["netlist_class"] not in BOUNDS_PCT:
-        raise ReferenceError(f"unknown netlist class {values['netlist_class']!r}; "
+        raise ComparisonError(f"unknown netlist class {values['netlist_class']!r}; "
                              f"known: {', '.join(BOUNDS_PCT)}")
     if values["kind"] not in KINDS:
-        raise ReferenceError(f"unknown kind {values['kind']!r}; known: {', '.join(KINDS)}")
+        raise ComparisonError(f"unknown kind {values['kind']!r}; known: {', '.join(KINDS)}")
     return Record(
         netlist_class=values["netlist_class"],
         load_pf=_finite("load_pf", values["load_pf"]),
@@ -82,7 +82,7 @@ def _record(item):
 def compare(records, header_path, when):
     records = [_record(item) for item in records]
     if not records:
-        raise ReferenceError("no measured records to compare with the kit")
+        raise ComparisonError("no measured records to compare with the kit")
 
     header_path = Path(header_path)
     header = read_header(header_path)
@@ -99,7 +99,7 @@ def compare(records, header_path, when):
         # the kit indexes total net capacitance, so the pad's own capacitance is added
         kit = interpolate(tables[record.kind], record.slew_ns, record.load_pf + pad.capacitance)
         if kit <= 0:
-            raise ReferenceError(f"kit {record.kind} at slew {record.slew_ns:g} ns and load "
+            raise ComparisonError(f"kit {record.kind} at slew {record.slew_ns:g} ns and load "
                                  f"{record.load_pf:g} pF is {kit:g} ns, not positive")
 
         rows.append(Row(
@@ -115,17 +115,32 @@ def compare(records, header_path, when):
     return rows
 
 
+def liberty_records(lib_path, slew_ns, loads_pf, netlist_class="extracted"):
+    """OUT to PAD values of a written Liberty, read at the outside load plus the file's own PAD capacitance."""
+    lib_path = Path(lib_path)
+    pad = read_header(lib_path).pins.get(PAD_PIN)
+    if pad is None or pad.capacitance is None:
+        raise KitError(f"{lib_path}: pin {PAD_PIN} has no capacitance")
+    records = []
+    for kind in KINDS:
+        table = kit_table(lib_path, PAD_PIN, RELATED_PIN, "", kind)
+        for load in loads_pf:
+            value = interpolate(table, slew_ns, load + pad.capacitance)
+            records.append(Record(netlist_class, load, slew_ns, kind, value))
+    return records
+
+
 def median_error(rows, netlist_class):
     errors = [abs(row.error_pct) for row in rows if row.netlist_class == netlist_class]
     if not errors:
-        raise ReferenceError(f"no {netlist_class} rows to take a median of")
+        raise ComparisonError(f"no {netlist_class} rows to take a median of")
     return statistics.median(errors)
 
 
 def gate(rows, bound_pct=10.0):
     median = median_error(rows, "extracted")
     if median > bound_pct:
-        raise ReferenceError(f"median error of the extracted netlist is {median:.3f} %, "
+        raise ComparisonError(f"median error of the extracted netlist is {median:.3f} %, "
                              f"above the {bound_pct:g} % bound")
     return median
 
@@ -133,7 +148,7 @@ def gate(rows, bound_pct=10.0):
 def _checked(rows):
     rows = list(rows)
     if not rows:
-        raise ReferenceError("no comparison rows to write")
+        raise ComparisonError("no comparison rows to write")
     return rows
 
 
@@ -179,7 +194,7 @@ def write_histogram_png(rows, path):
 def write_report_md(rows, path, run_name):
     rows = _checked(rows)
     if not str(run_name).strip():
-        raise ReferenceError("the report needs the name of the run that made it")
+        raise ComparisonError("the report needs the name of the run that made it")
 
     sources = sorted({(row.header, row.when) for row in rows})
     lines = [

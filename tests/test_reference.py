@@ -6,7 +6,7 @@ import pytest
 
 from knownpad.kit import Corner, KitError, header_file, read_header
 from knownpad.reference import (
-    BOUNDS_PCT, Record, ReferenceError, Row, compare, gate, median_error, write_csv,
+    BOUNDS_PCT, Record, ComparisonError, Row, compare, gate, median_error, write_csv,
     write_histogram_png, write_report_md)
 
 CASES = Path(__file__).parent / "cases"
@@ -66,9 +66,9 @@ def test_median_error(errors, expected):
 
 
 def test_median_error_empty_class():
-    with pytest.raises(ReferenceError, match="no plain rows"):
+    with pytest.raises(ComparisonError, match="no plain rows"):
         median_error([row("extracted", 1.0)], "plain")
-    with pytest.raises(ReferenceError, match="no extracted rows"):
+    with pytest.raises(ComparisonError, match="no extracted rows"):
         median_error([], "extracted")
 
 
@@ -76,9 +76,9 @@ def test_median_error_empty_class():
 
 def test_gate_bound():
     assert gate([row("extracted", e) for e in (9.999, -9.999, 11.0)]) == pytest.approx(9.999)
-    with pytest.raises(ReferenceError, match="above the 10 % bound"):
+    with pytest.raises(ComparisonError, match="above the 10 % bound"):
         gate([row("extracted", e) for e in (10.001, -10.001, 9.0)])
-    with pytest.raises(ReferenceError, match="no extracted rows"):
+    with pytest.raises(ComparisonError, match="no extracted rows"):
         gate([row("plain", 1.0)])
 
 
@@ -91,7 +91,7 @@ def test_gate_through_compare(measured, passes):
     if passes:
         gate(rows)
     else:
-        with pytest.raises(ReferenceError):
+        with pytest.raises(ComparisonError):
             gate(rows)
 
 
@@ -136,14 +136,14 @@ def test_compare_outside_grid(tt_header):
 
 
 def test_compare_bad_records():
-    with pytest.raises(ReferenceError, match="no measured records"):
+    with pytest.raises(ComparisonError, match="no measured records"):
         compare([], TINY, "!OE_N & !SLOW")
-    with pytest.raises(ReferenceError, match="lacks value_ns"):
+    with pytest.raises(ComparisonError, match="lacks value_ns"):
         compare([{"netlist_class": "plain", "load_pf": 2.0, "slew_ns": 0.1, "kind": "cell_rise"}],
                 TINY, "!OE_N & !SLOW")
-    with pytest.raises(ReferenceError, match="unknown netlist class"):
+    with pytest.raises(ComparisonError, match="unknown netlist class"):
         compare([record("typical", 2.0, 0.1, "cell_rise", 2.0)], TINY, "!OE_N & !SLOW")
-    with pytest.raises(ReferenceError, match="not finite"):
+    with pytest.raises(ComparisonError, match="not finite"):
         compare([record("plain", 2.0, 0.1, "cell_rise", float("nan"))], TINY, "!OE_N & !SLOW")
     rows = compare([Record("plain", 2.0, 0.1, "cell_rise", 2.0)], TINY, "!OE_N & !SLOW")
     assert rows[0].error_pct == 0.0
@@ -179,13 +179,13 @@ def test_outputs(tmp_path):
 
 
 def test_outputs_refuse_empty(tmp_path):
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ComparisonError):
         write_csv([], tmp_path / "empty.csv")
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ComparisonError):
         write_histogram_png([], tmp_path / "empty.png")
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ComparisonError):
         write_report_md([], tmp_path / "empty.md", "run")
-    with pytest.raises(ReferenceError, match="name of the run"):
+    with pytest.raises(ComparisonError, match="name of the run"):
         write_report_md([row("extracted", 1.0)], tmp_path / "unnamed.md", " ")
 
 

@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+This table is the project's record of the findings R1 to R7 of the plan's design review and of the cases C1 to C4 of a later review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - high
+     - The sign-off logic check pulls a three-stated PAD towards each rail and expects it there within one vector step. With a step of 6.41 ns PAD reached only 1.004 V and then 0.678 V of 3.3 V, because it floats with a time constant of 16 to 18 ns.
+     - ``step_ns = 60`` in signoff/knownpad.toml, which is more than three time constants.
+     - ``signoff run`` (logic check) in .ci/run.
+   * - R2
+     - high
+     - The kit's plain SPICE gives no AD, AS, PD or PS on any MOS line, so a simulation of it has no junction or wiring capacitance. The plain OUT to PAD arc at tt was 15 to 44 % off the kit's tables, with a median of 29.5 %.
+     - The extraction of the kit's layout is characterised and judged against the 10 % bound. The plain netlist is kept for comparison.
+     - reports/kit-comparison-tt.md, written by ``knownpad compare``, and the CI test tests/test_kit_gate.py, which reads the committed Liberty against the kit's tables.
+   * - R3
+     - high
+     - The junction fit of PAD's capacitance still meets its bound of 5 % or 10 fF with the grading coefficient m held at 1, so the bound cannot tell a wrong law. PAD's curve also contains the step of the receiver's gate capacitance.
+     - The law is proven on cases with a single junction, and the receiver gate is given a term of its own.
+     - Not built yet (``knownpad cv``).
+   * - R4
+     - medium
+     - A sign error in y3 leaves R_pi and the delays unchanged when the net is driven by an ideal source, so such a test cannot catch it. A one-pole Elmore model of the sink is off by about 10 %.
+     - The pi elements are checked against the exact moments and against OpenSTA's own reduction. The sink is modelled with two moments.
+     - Not built yet (``knownpad reduce``).
+   * - R5
+     - high
+     - Magic's extresist crashes on the output driver subcell. Where it runs, the gate net is split into one net per finger, and the check of 5 % or 2 ps then passes whatever the extraction holds.
+     - The whole net from the predriver to the gates is taken from one resistance extraction.
+     - Not built yet.
+   * - R6
+     - medium
+     - A disable delay that ends when PAD has moved 10 % towards a pull includes the time constant of the pull and the load. With 1 kohm at 90 pF this adds 9.5 ns.
+     - The disable delay ends when the driver's current falls below a share of its on current.
+     - Not built yet (OE_N arcs).
+   * - R7
+     - high
+     - The CI time was never added up from its runs. Added up, it comes to about 63 minutes on 2 cores.
+     - A budget from measured times is kept in reports/ci-budget.md. CI characterises one sample arc at one corner.
+     - reports/ci-budget.md and the wall time that .ci/run prints.
+   * - C1
+     - high
+     - With a load axis of outside load only, OpenSTA adds PAD's Liberty capacitance to ``set_load`` and reads a point about 1.1 pF heavier, which is 24 % slower at light load. Subtracting the pad capacitance in Tcl cannot reach loads below the pad capacitance.
+     - index_2 is the outside load plus the PAD capacitance of the same file, which is the kit's own convention. The Tcl subtraction is dropped.
+     - The OpenSTA check in tests/test_liberty.py, which reads the written file in OpenSTA and checks the lookup point, and the sign-off arcs check. Any row that the sign-off command's reading of index_2 leaves open is in signoff/pending.
+   * - C2
+     - high
+     - A disable delay that ends when the driver's current falls to a share of its on current has no value when the load holds PAD at the driven rail, because there is then no on current.
+     - Planned: PAD is held off the driven rail by a stated load that draws a known on current, the share is fixed, a minimum on current is required and the kit comparison is bounded.
+     - Not built yet. The rule is in the pending row for the OE_N arcs.
+   * - C3
+     - medium
+     - SDF INTERCONNECT delays taken from the gate net inside the pad give board or core wires the delay of an unrelated internal net.
+     - Planned: INTERCONNECT delays come only from reductions of the design's own nets in its SPEF, matched by pin name. The gate net keeps its SPEF and its pi model as separate views.
+     - Not built yet (``knownpad sdf``).
+   * - C4
+     - medium
+     - A timed path with SDF loaded hides errors in the Liberty and the SPEF, because SDF replaces the calculated delays.
+     - Planned: two OpenSTA sessions for each path, one with Liberty and SPEF only and one with Liberty and SDF, each held to 10 % against ngspice.
+     - Not built yet (timed paths).

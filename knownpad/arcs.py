@@ -1,0 +1,165 @@
+"""Transient runs of the OUT to PAD arc over a grid of input slew by outside load."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from knownpad import kit, measure, ngspice, raw
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# the edge starts after 1 ns and both edges share one transient; PAD must settle in the width
+START_NS = 1.0
+SETTLE_NS = 8.0
+SETTLE_NS_PER_PF = 0.45
+SETTLED = 0.02
+
+
+class ArcError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    slew_ns: float
+    load_pf: float
+
+    @property
+    def name(self):
+        return f"s{self.slew_ns:g}_c{self.load_pf:g}"
+
+
+def ramp_ns(slew_ns, header):
+    share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
+    return slew_ns / share
+
+
+def timing(point, header):
+    ramp = ramp_ns(point.slew_ns, header)
+    width = SETTLE_NS + SETTLE_NS_PER_PF * point.load_pf
+    stop = START_NS + 2 * (ramp + width)
+    step = 0.02 + 0.004 * point.load_pf
+    return {"delay_ns": f"{START_NS:g}", "ramp_ns": f"{ramp:.6g}", "width_ns": f"{width:.6g}",
+            "stop_ns": f"{stop:.6g}", "step_ns": f"{step:.4g}",
+            "fall_start": START_NS + ramp + width, "stop": stop}
+
+
+def jobs(bench, points, workers, folder, related="OUT", pin="PAD"):
+    """One job a worker, each holding a share of the points in one ngspice session."""
+    folder = Path(folder)
+    shares = [points[index::workers] for index in range(workers)]
+    result = []
+    for index, share in enumerate(shares):
+        if not share:
+            continue
+        entries = []
+        for point in share:
+            entry = timing(point, bench.header)
+            entry.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
+            entries.append(entry)
+        deck = bench.render("arc_tran.spice.j2", related=related, pin=pin,
+                            swing_in=f"{bench.swing(related):g}", points=entries,
+                            mode=bench.mode(overrides={"OE_N": bench.rail("OE_N", 0)}))
+        name = f"{related}_{pin}_{bench.netlist_class}_{index}"
+        result.append((share, ngspice.Job(name, folder / name, deck, [entry["raw"] for entry in entries])))
+    return result
+
+
+def measure_point(path, point, bench, related="OUT", pin="PAD"):
+    header = bench.header
+    waves = raw.read(path, [f"v({related})", f"v({pin})"])
+    time = waves["time"] * 1e9
+    vin, vout = waves[f"v({related})"], waves[f"v({pin})"]
+    low, high = bench.rail(pin, 0), bench.rail(pin, 1)
+    swing = high - low
+    in_mid = bench.rail(related, 0) + bench.swing(related) * header.input_threshold_pct_rise / 100.0
+    out_mid = low + swing * header.output_threshold_pct_rise / 100.0
+    slew_low = low + swing * header.slew_lower_threshold_pct_rise / 100.0
+    slew_high = low + swing * header.slew_upper_threshold_pct_rise / 100.0
+    fall_start = timing(point, header)["fall_start"]
+
+    # PAD must be at its rail before each edge and at the end, else the width was too short
+    for label, at in (("before the rising edge", START_NS), ("before the falling edge", fall_start),
+                      ("at the end", time[-1])):
+        level = numpy.interp(at, time, vout)
+        target = high if label == "before the falling edge" else low
+        if abs(level - target) > SETTLED * swing:
+            raise ArcError(f"{path}: {pin} is at {level:.3f} V {label}, not settled at {target:g} V")
+
+    values = {
+        "cell_rise": measure.delay(time, vin, vout, in_mid, out_mid, "rise", "rise"),
+        "rise_transition": measure.transition(time, vout, slew_low, slew_high, "rise"),
+        "cell_fall": measure.delay(time, vin, vout, in_mid, out_mid, "fall", "fall", after=fall_start - 0.5),
+        "fall_transition": measure.transition(time, vout, slew_low, slew_high, "fall", after=fall_start - 0.5),
+    }
+    for kind, value in values.items():
+        if not value > 0:
+            raise ArcError(f"{path}: {kind} is {value}, not positive")
+    return values
+
+
+def simulate(bench, points, workers, folder, related="OUT", pin="PAD"):
+    planned = jobs(bench, points, workers, folder, related, pin)
+    results = ngspice.run_all([job for _, job in planned], workers)
+    measured = {}
+    for share, job in planned:
+        for point, path in zip(share, results[job.name]):
+            measured[point] = measure_point(path, point, bench, related, pin)
+    return measured
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+    values: dict
+
+    def table(self, kind):
+        return numpy.array([[self.values[Point(slew, load)][kind] for load in self.loads]
+                            for slew in self.slews])
+
+    def lookup(self, kind):
+        return kit.Table(self.slews, self.loads, self.table(kind))
+
+
+def refinements(grid, probes, bound_pct, bound_ns):
+    """Axis points to add where a simulated midpoint misses the interpolated value by more than half the bound."""
+    slews, loads = set(), set()
+    for point, values in probes.items():
+        for kind in KINDS:
+            estimate = kit.interpolate(grid.lookup(kind), point.slew_ns, point.load_pf)
+            error = abs(estimate - values[kind])
+            if error > max(0.5 * bound_pct / 100.0 * abs(values[kind]), 0.5 * bound_ns):
+                if point.slew_ns not in grid.slews:
+                    slews.add(point.slew_ns)
+                if point.load_pf not in grid.loads:
+                    loads.add(point.load_pf)
+    return sorted(slews), sorted(loads)
+
+
+def midpoints(axis):
+    return [0.5 * (axis[index] + axis[index + 1]) for index in range(len(axis) - 1)]
+
+
+def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bound_ns=0.002, progress=print):
+    """Seed grid, then add axis points where the value between two points is poorly interpolated."""
+    slews, loads = sorted(slews), sorted(loads)
+    values = simulate(bench, [Point(s, c) for s in slews for c in loads], workers, Path(folder) / "seed")
+    if rounds == 0:
+        return Grid(slews, loads, values), {}
+    for round_number in range(rounds):
+        grid = Grid(slews, loads, values)
+        probes = [Point(s, c) for s in midpoints(slews) for c in loads]
+        probes += [Point(s, c) for s in slews for c in midpoints(loads)]
+        probed = simulate(bench, probes, workers, Path(folder) / f"probe{round_number}")
+        new_slews, new_loads = refinements(grid, probed, bound_pct, bound_ns)
+        progress(f"round {round_number}: {len(probes)} probes, adding slews {new_slews} and loads {new_loads}")
+        values.update(probed)
+        if not new_slews and not new_loads:
+            return Grid(slews, loads, values), probed
+        slews = sorted(slews + new_slews)
+        loads = sorted(loads + new_loads)
+        missing = [Point(s, c) for s in slews for c in loads if Point(s, c) not in values]
+        values.update(simulate(bench, missing, workers, Path(folder) / f"fill{round_number}"))
+    raise ArcError(f"the grid still misses between points after {rounds} rounds")

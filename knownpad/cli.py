@@ -1,0 +1,57 @@
+"""Command-line shell: one call per command, no measuring or fitting here."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from knownpad import flow, kit
+
+
+def add_common(parser):
+    parser.add_argument("--pad", default=kit.PAD)
+    parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="knownpad")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="schematic, plain netlist and the copy of the extraction")
+    add_common(netlist)
+    netlist.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+
+    liberty = commands.add_parser("liberty", help="characterise the pad and write one Liberty file per corner")
+    add_common(liberty)
+    liberty.add_argument("--corners", default="tt:25")
+    liberty.add_argument("--grid", choices=sorted(flow.GRIDS), default="full")
+    liberty.add_argument("--lib", default="lib", type=Path)
+    liberty.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+
+    compare = commands.add_parser("compare", help="OUT to PAD on both netlists against the kit's tables")
+    add_common(compare)
+    compare.add_argument("--corner", default="tt:25")
+    compare.add_argument("--reports", default="reports", type=Path)
+    compare.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.pad != kit.PAD:
+            raise kit.KitError(f"unknown pad {args.pad}; knownpad characterises {kit.PAD}")
+        if args.command == "netlist":
+            flow.build_netlists(args.out, args.config)
+        elif args.command == "liberty":
+            corners = kit.parse_corners(args.corners)
+            flow.write_liberty(corners, args.grid, args.out, args.lib, args.workers, args.config)
+        elif args.command == "compare":
+            corner = kit.parse_corners(args.corner)[0]
+            flow.compare(corner, args.out, args.reports, args.workers, args.config)
+    except flow.FLOW_ERRORS as error:
+        print(f"knownpad {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

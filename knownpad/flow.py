@@ -1,0 +1,130 @@
+"""The command flows: netlists, characterisation, Liberty and the kit comparison."""
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+from knownpad import arcs, bench, kit, liberty, measure, netlist, ngspice, pincap, raw, reference
+
+FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
+               raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
+               liberty.LibertyError, reference.ComparisonError, OSError)
+
+# seed grids; "full" gains points between seeds until interpolation holds, "sample" is the CI sample
+GRIDS = {
+    "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3},
+    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0},
+}
+COMPARE_SLEW_NS = 0.1
+COMPARE_LOADS_PF = [0.01, 0.1, 0.5, 1.0, 5.0, 20.0, 50.0]
+
+
+def paths(out):
+    folder = Path(out) / "netlist"
+    return {
+        "schematic": folder / f"{kit.PAD}.spice",
+        "plain": folder / f"{kit.PAD}.plain.spice",
+        "extracted": folder / f"{kit.PAD}.extracted.spice",
+        "extraction": Path(out) / "extracted" / f"{kit.PAD}.spice",
+    }
+
+
+def build_netlists(out, config):
+    files = paths(out)
+    files["schematic"].parent.mkdir(parents=True, exist_ok=True)
+    text = netlist.schematic()
+    files["schematic"].write_text(text)
+    files["plain"].write_text(netlist.plain(text))
+    print(f"wrote {files['schematic']} and {files['plain']}")
+
+    # the sign-off command matches layout and schematic and writes the flat extraction
+    command = ["signoff", "extract", str(config), kit.PAD, "--to", str(files["extraction"].parent)]
+    if shutil.which("signoff") is None:
+        raise OSError("signoff is not on PATH; the extraction needs it")
+    print("running " + " ".join(command))
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not files["extraction"].is_file():
+        reason = (done.stdout + done.stderr).strip().splitlines()
+        raise netlist.NetlistError(f"signoff extract failed: {reason[-1] if reason else done.returncode}")
+    files["extracted"].write_text(netlist.extracted(files["extraction"].read_text(), files["extraction"].name))
+    print(f"wrote {files['extracted']}")
+    return files
+
+
+def ensure_netlists(out, config):
+    files = paths(out)
+    if not all(files[key].is_file() for key in ("schematic", "plain", "extracted")):
+        return build_netlists(out, config)
+    return files
+
+
+def rest_levels(pad_bench):
+    levels = pad_bench.mode()
+    levels["OUT"] = pad_bench.rail("OUT", 0)
+    levels["OE_N"] = pad_bench.rail("OE_N", 1)
+    levels["PAD"] = pad_bench.rail("PAD", 0)
+    return levels
+
+
+def capacitance_pins(directions):
+    pins = [name for name, direction in directions.items() if direction == "input"]
+    return pins + ["PAD"]
+
+
+def write_liberty(corners, grid_name, out, lib_dir, workers, config):
+    files = ensure_netlists(out, config)
+    directions = liberty.pininfo(files["schematic"])
+    grid_settings = GRIDS[grid_name]
+    area = liberty.lef_area()
+    Path(lib_dir).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        label = liberty.library_name(corner)
+        runs = Path(out) / "runs" / f"{label}_{grid_name}"
+        pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
+        supplies = kit.supplies(pad_bench.header)
+        pins = [pin for pin in capacitance_pins(directions) if pin not in supplies]
+
+        print(f"{label}: pin capacitance of {len(pins)} pins")
+        capacitances = pincap.simulate(pad_bench, pins, workers, runs / "pincap", rest_levels(pad_bench))
+
+        print(f"{label}: OUT to PAD on the {grid_name} grid")
+        grid, probes = arcs.characterise(pad_bench, grid_settings["slews"], grid_settings["loads"], workers,
+                                         runs / "arcs", grid_settings["rounds"])
+
+        text = liberty.render(corner, pad_bench.header, files["extracted"], "extracted", directions,
+                              {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
+                              grid, area)
+        target = Path(lib_dir) / liberty.file_name(corner)
+        target.write_text(text)
+        record = {
+            "corner": f"{corner.process}:{corner.temp:g}", "grid": grid_name, "liberty": str(target),
+            "capacitance_pf": capacitances,
+            "grid_points": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in grid.values.items()],
+            "probes": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in probes.items()],
+        }
+        (runs / "record.json").write_text(json.dumps(record, indent=1))
+        print(f"wrote {target} and {runs / 'record.json'}")
+
+
+def compare(corner, out, reports, workers, config):
+    files = ensure_netlists(out, config)
+    header_path = kit.header_file(corner)
+    records = []
+    for netlist_class in ("extracted", "plain"):
+        pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class)
+        points = [arcs.Point(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
+        folder = Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}" / netlist_class
+        values = arcs.simulate(pad_bench, points, workers, folder)
+        for point, measured in values.items():
+            for kind, value in measured.items():
+                records.append(reference.Record(netlist_class, point.load_pf, point.slew_ns, kind, value))
+    rows = reference.compare(records, header_path, bench.MODE_WHEN)
+    name = f"kit-comparison-{corner.process}"
+    Path(reports).mkdir(parents=True, exist_ok=True)
+    run_name = f"knownpad compare --corner {corner.process}:{corner.temp:g}"
+    reference.write_csv(rows, Path(reports) / f"{name}.csv")
+    reference.write_histogram_png(rows, Path(reports) / f"{name}.png")
+    reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name)
+    print(f"wrote {Path(reports) / name}.md, .csv and .png")
+    reference.gate(rows)

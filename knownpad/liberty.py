@@ -1,0 +1,152 @@
+"""Liberty view of the pad in its configured mode."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from knownpad import kit
+
+TEMPLATES = Path(__file__).with_name("templates")
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+# functions in the configured mode; the mode pins are tied, so they appear in none
+FUNCTIONS = {
+    "PAD": ("OUT", "OE_N"),
+    "IN": ("PAD", None),
+    "IN_H": ("PAD", None),
+    "TIE_HI_ESD": ("1", None),
+    "TIE_LO_ESD": ("0", None),
+}
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    tables: list
+
+
+@dataclass
+class PinView:
+    name: str
+    direction: str
+    related_power_pin: str
+    related_ground_pin: str
+    capacitance: float | None = None
+    function: str | None = None
+    three_state: str | None = None
+    is_pad: bool = False
+    arcs: list = field(default_factory=list)
+
+
+def pininfo(schematic_path, cell=kit.PAD):
+    """Port directions from the *.PININFO lines of the cell."""
+    directions = {}
+    inside = False
+    for line in Path(schematic_path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper() == ".SUBCKT":
+            inside = words[1] == cell
+        elif inside and words[0].upper() == "*.PININFO":
+            for entry in words[1:]:
+                name, _, code = entry.rpartition(":")
+                if code not in DIRECTIONS:
+                    raise LibertyError(f"{schematic_path}: unknown PININFO direction in {entry}")
+                directions[name] = DIRECTIONS[code]
+        elif inside and words[0].upper() == ".ENDS":
+            break
+    if not directions:
+        raise LibertyError(f"{schematic_path}: no PININFO lines for {cell}")
+    return directions
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def library_name(corner):
+    temp = f"{corner.temp:g}".replace("-", "n")
+    return f"knownpad__top_gpiov2_{corner.process}_{temp}"
+
+
+def file_name(corner):
+    return library_name(corner) + ".lib"
+
+
+def out_pad_arc(grid, pad_capacitance):
+    """OUT to PAD tables, indexed by the net total (outside load plus the capacitance of PAD)."""
+    totals = [load + pad_capacitance for load in grid.loads]
+    name = f"out_pad_{len(grid.slews)}x{len(grid.loads)}"
+    template = {"name": name, "index_1": [number(s) for s in grid.slews], "index_2": [number(t) for t in totals]}
+    tables = []
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        rows = [[number(value) for value in row] for row in grid.table(kind)]
+        tables.append({"kind": kind, "template": name, "rows": rows})
+    return template, Arc("OUT", "combinational", "positive_unate", tables)
+
+
+def views(header, directions, capacitances, arcs, supplies):
+    pins = []
+    pg_pins = []
+    for name in directions:
+        if name in supplies:
+            entry = header.pg_pins.get(name)
+            if entry is None:
+                raise LibertyError(f"supply port {name} has no pg_pin in {header.path.name}")
+            pg_pins.append(entry)
+            continue
+        entry = header.pins.get(name)
+        if entry is None:
+            raise LibertyError(f"port {name} has no pin group in {header.path.name}")
+        view = PinView(name, directions[name], entry.related_power_pin, entry.related_ground_pin)
+        view.capacitance = capacitances.get(name)
+        if name in FUNCTIONS:
+            view.function, view.three_state = FUNCTIONS[name]
+        view.is_pad = name == "PAD"
+        view.arcs = arcs.get(name, [])
+        if view.direction == "input" and view.capacitance is None:
+            raise LibertyError(f"input {name} has no measured capacitance")
+        pins.append(view)
+    return pins, pg_pins
+
+
+def render(corner, header, netlist_path, netlist_class, directions, capacitances, grid, area):
+    """The Liberty text; every number is a measured value except the header and the area."""
+    supplies = kit.supplies(header)
+    if "PAD" not in capacitances:
+        raise LibertyError("PAD has no measured capacitance")
+    templates, arcs = [], {}
+    if grid is not None:
+        template, arc = out_pad_arc(grid, capacitances["PAD"])
+        templates.append(template)
+        arcs["PAD"] = [arc]
+    pins, pg_pins = views(header, directions, capacitances, arcs, supplies)
+    vccd = supplies["VCCD"]
+    conditions = f"{corner.process}_{corner.temp:g}C_{vccd:g}v".replace("-", "n").replace(".", "p")
+
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["num"] = number
+    return env.get_template("liberty.lib.j2").render(
+        library=library_name(corner), cell=kit.PAD, corner=f"{corner.process}:{corner.temp:g}",
+        netlist_name=Path(netlist_path).name, netlist_class=netlist_class, header=header,
+        temperature=corner.temp, voltage=vccd, voltage_map=dict(header.voltage_map),
+        conditions=conditions, templates=templates, area=area, pg_pins=pg_pins, pins=pins)
+
+
+def lef_area(cell=kit.PAD):
+    lef = kit.kit_dir() / "libs.ref/sky130_fd_io/lef/sky130_fd_io.lef"
+    text = lef.read_text()
+    found = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+    if found is None:
+        raise LibertyError(f"{lef}: no SIZE for {cell}")
+    return float(found.group(1)) * float(found.group(2))

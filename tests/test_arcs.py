@@ -1,0 +1,207 @@
+from types import SimpleNamespace
+
+import pytest
+
+from knownpad import arcs, kit, ngspice
+from knownpad.arcs import ArcError, Grid, Point
+
+HEADER = SimpleNamespace(
+    input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+    output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+    slew_lower_threshold_pct_rise=20.0, slew_lower_threshold_pct_fall=20.0,
+    slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0)
+
+# half of 5 % or 2 ps, as characterise uses them
+BOUND_PCT = 5.0
+BOUND_NS = 0.002
+
+SLEWS = [0.1, 1.0, 2.0]
+LOADS = [1.0, 5.0, 20.0]
+
+# bilinear laws a + b s + c C + d s C, with fall_transition small enough for the 1 ps floor to govern
+LAWS = {
+    "cell_rise": (1.2, 0.3, 0.05, 0.004),
+    "cell_fall": (2.1, 0.25, 0.07, 0.006),
+    "rise_transition": (0.5, 0.1, 0.1, 0.002),
+    "fall_transition": (0.02, 0.001, 0.0002, 0.00003),
+}
+
+
+class Rails:
+    """Stand-in for the bench: OUT swings 0 to 1.8 V, PAD 0 to 3.3 V."""
+
+    levels = {"OUT": (0.0, 1.8), "PAD": (0.0, 3.3)}
+
+    def __init__(self, header):
+        self.header = header
+
+    def rail(self, pin, level=1):
+        return self.levels[pin][level]
+
+    def swing(self, pin):
+        return self.rail(pin, 1) - self.rail(pin, 0)
+
+
+def law(kind, slew, load):
+    a, b, c, d = LAWS[kind]
+    return a + b * slew + c * load + d * slew * load
+
+
+def exact(points):
+    return {point: {kind: law(kind, point.slew_ns, point.load_pf) for kind in arcs.KINDS} for point in points}
+
+
+@pytest.fixture
+def grid():
+    return Grid(SLEWS, LOADS, exact([Point(s, c) for s in SLEWS for c in LOADS]))
+
+
+def missed(value, share):
+    """A measured value below the estimate whose miss is share times the half bound."""
+    relative = 0.5 * BOUND_PCT / 100.0
+    floor = 0.5 * BOUND_NS
+    if relative * value > 2 * floor:
+        return value / (1 + share * relative)
+    assert relative * value < floor
+    return value - share * floor
+
+
+# refinements
+
+def test_bilinear_table_needs_no_points(grid):
+    probes = [Point(s, c) for s in arcs.midpoints(SLEWS) for c in LOADS]
+    probes += [Point(s, c) for s in SLEWS for c in arcs.midpoints(LOADS)]
+    assert arcs.refinements(grid, exact(probes), BOUND_PCT, BOUND_NS) == ([], [])
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
+@pytest.mark.parametrize("share, added", [(1.01, True), (0.99, False)])
+def test_slew_probe_miss(grid, kind, share, added):
+    point = Point(0.55, 5.0)
+    probes = exact([point])
+    probes[point][kind] = missed(probes[point][kind], share)
+    assert arcs.refinements(grid, probes, BOUND_PCT, BOUND_NS) == ([0.55] if added else [], [])
+
+
+@pytest.mark.parametrize("kind", ["cell_fall", "fall_transition"])
+@pytest.mark.parametrize("share, added", [(1.01, True), (0.99, False)])
+def test_load_probe_miss(grid, kind, share, added):
+    point = Point(1.0, 12.5)
+    probes = exact([point])
+    probes[point][kind] = missed(probes[point][kind], share)
+    assert arcs.refinements(grid, probes, BOUND_PCT, BOUND_NS) == ([], [12.5] if added else [])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("over", ["slew", "load"])
+def test_unequal_misses_pick_axis(grid, over, reverse):
+    slew_probe, load_probe = Point(1.5, 20.0), Point(0.1, 3.0)
+    probes = exact([load_probe, slew_probe] if reverse else [slew_probe, load_probe])
+    shares = {"slew": 0.9, "load": 0.9}
+    shares[over] = 1.5
+    probes[slew_probe]["rise_transition"] = missed(probes[slew_probe]["rise_transition"], shares["slew"])
+    probes[load_probe]["cell_rise"] = missed(probes[load_probe]["cell_rise"], shares["load"])
+
+    expected = ([1.5], []) if over == "slew" else ([], [3.0])
+    assert arcs.refinements(grid, probes, BOUND_PCT, BOUND_NS) == expected
+
+
+# interpolation of a grid
+
+def test_lookup_is_indexed_slew_by_load():
+    values = {Point(s, c): {kind: 10 * i + j for kind in arcs.KINDS}
+              for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS)}
+    table = Grid(SLEWS, LOADS, values).lookup("cell_rise")
+    assert table.index_1.tolist() == SLEWS
+    assert table.index_2.tolist() == LOADS
+    assert table.values.tolist() == [[0, 1, 2], [10, 11, 12], [20, 21, 22]]
+
+
+@pytest.fixture
+def corners_differ():
+    rows = [[0.8, 1.3, 1.9], [1.1, 2.1, 2.9], [1.6, 3.3, 4.7]]
+    values = {Point(s, c): {kind: rows[i][j] for kind in arcs.KINDS}
+              for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS)}
+    return Grid(SLEWS, LOADS, values).lookup("cell_fall")
+
+
+def test_interpolate_in_last_interval(corners_differ):
+    # slew 1.7 is 0.7 of the way from 1 to 2 ns, load 14 is 0.6 of the way from 5 to 20 pF:
+    # 0.3 * 0.4 * 2.1 + 0.3 * 0.6 * 2.9 + 0.7 * 0.4 * 3.3 + 0.7 * 0.6 * 4.7 = 3.672
+    assert kit.interpolate(corners_differ, 1.7, 14.0) == pytest.approx(3.672, rel=1e-12)
+
+
+def test_interpolate_in_first_interval(corners_differ):
+    # 0.5 of the way from 0.1 to 1 ns, 0.25 of the way from 1 to 5 pF:
+    # 0.5 * 0.75 * 0.8 + 0.5 * 0.25 * 1.3 + 0.5 * 0.75 * 1.1 + 0.5 * 0.25 * 2.1 = 1.1375
+    assert kit.interpolate(corners_differ, 0.55, 2.0) == pytest.approx(1.1375, rel=1e-12)
+
+
+def test_interpolate_at_far_corner(corners_differ):
+    assert kit.interpolate(corners_differ, 2.0, 20.0) == pytest.approx(4.7, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(2.01, 5.0), (0.05, 5.0), (1.0, 20.5), (1.0, 0.5)])
+def test_interpolate_outside_fails(corners_differ, slew, load):
+    with pytest.raises(kit.KitError, match="outside the table"):
+        kit.interpolate(corners_differ, slew, load)
+
+
+# timing of a point
+
+def test_ramp_is_slew_over_share():
+    assert arcs.ramp_ns(0.3, HEADER) == pytest.approx(0.5, rel=1e-12)
+    assert arcs.ramp_ns(1.5, HEADER) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_timing_of_point():
+    entry = arcs.timing(Point(0.3, 2.0), HEADER)
+    assert float(entry["ramp_ns"]) == pytest.approx(0.5, rel=1e-6)
+    assert float(entry["width_ns"]) == pytest.approx(8.9, rel=1e-6)
+    assert entry["fall_start"] == pytest.approx(10.4, rel=1e-12)
+    assert entry["stop"] == pytest.approx(19.8, rel=1e-12)
+
+
+# measurement on a raw file
+
+POINT = Point(0.3, 2.0)
+
+# OUT ramps in 0.5 ns and falls from fall_start (10.4 ns), PAD rises in 1 ns and falls in 0.8 ns
+OUT_EDGES = "0 0 1n 0 1.5n 1.8 10.4n 1.8 10.9n 0"
+PAD_EDGES = "0 0 1.6n 0 2.6n {high} 11n {high} 11.8n 0"
+EXPECTED = {
+    "cell_rise": 2.1 - 1.25,
+    "rise_transition": 2.4 - 1.8,
+    "cell_fall": 11.4 - 10.65,
+    "fall_transition": 11.64 - 11.16,
+}
+
+
+def edges_raw(folder, pad_high):
+    deck = "\n".join([
+        "OUT and PAD edges of one arc point",
+        f"VOUT out 0 PWL({OUT_EDGES})",
+        f"VPAD pad 0 PWL({PAD_EDGES.format(high=pad_high)})",
+        ".control",
+        "set num_threads=1",
+        "tran 10p 19.8n",
+        "write edges.raw v(out) v(pad)",
+        ".endc",
+        ".end",
+        ""])
+    [path] = ngspice.run(ngspice.Job("edges", folder, deck, ["edges.raw"]))
+    return path
+
+
+def test_measure_point_edges(tmp_path):
+    path = edges_raw(tmp_path / "settled", 3.3)
+    values = arcs.measure_point(path, POINT, Rails(HEADER))
+    assert set(values) == set(EXPECTED)
+    for kind, value in EXPECTED.items():
+        assert values[kind] == pytest.approx(value, abs=1e-6), kind
+
+
+def test_unsettled_pad_fails(tmp_path):
+    path = edges_raw(tmp_path / "unsettled", 3.0)
+    with pytest.raises(ArcError, match="before the falling edge"):
+        arcs.measure_point(path, POINT, Rails(HEADER))

@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from knownpad import ngspice, pincap
+from knownpad.measure import MeasureError
+from knownpad.pincap import PinCapError, Probe
+
+CASES = Path(__file__).parent / "cases"
+BIAS = ["0", "1.8"]
+
+
+@pytest.fixture(scope="module")
+def ac_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pincap") / "pin_ac"
+    expect = [f"ac_{name}_{number}.raw" for name in "XRS" for number in range(len(BIAS))]
+    ngspice.run(ngspice.Job("pin_ac", folder, (CASES / "pin_ac.spice").read_text(), expect))
+    return folder
+
+
+def probe(name):
+    return Probe(name=name, bias=BIAS, raw_prefix=f"ac_{name}", rest="0")
+
+
+# bias points
+
+def test_bias_points_cover_swing():
+    points = pincap.bias_points(0, 3.3)
+    assert points[0] == 0
+    assert points[-1] == pytest.approx(3.3, abs=1e-12)
+    assert numpy.all(numpy.diff(points) > 0)
+    assert numpy.max(numpy.diff(points)) <= 0.1 + 1e-12
+
+
+def test_bias_points_of_uneven_swing():
+    points = pincap.bias_points(0, 1.95)
+    assert len(points) == 21
+    assert points[-1] == pytest.approx(1.95, abs=1e-12)
+    assert numpy.max(numpy.diff(points)) <= 0.1 + 1e-12
+
+
+# swing average
+
+def test_linear_law_averages_to_middle():
+    # C(V) = 1 + V pF on 0 to 2 V holds a charge of 4 pC, so the average is 2 pF
+    bias = [0.0, 0.3, 1.1, 1.25, 2.0]
+    values = [1 + volts for volts in bias]
+    assert pincap.swing_average(bias, values) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_trapezoid_average_of_unequal_steps():
+    # 0.5 * (1 + 3) / 2 + 1.5 * (3 + 2) / 2 = 4.75 over 2 V
+    assert pincap.swing_average([0.0, 0.5, 2.0], [1.0, 3.0, 2.0]) == pytest.approx(2.375, rel=1e-12)
+
+
+@pytest.mark.parametrize("bias, values", [
+    ([2.0, 1.0, 0.0], [1.0, 1.0, 1.0]),
+    ([0.0, 1.0, 0.5, 2.0], [1.0, 1.0, 1.0, 1.0]),
+    ([0.0, 1.0, 1.0, 2.0], [1.0, 1.0, 1.0, 1.0]),
+    ([1.0], [1.0]),
+])
+def test_bad_bias_fails(bias, values):
+    with pytest.raises(PinCapError, match="must rise"):
+        pincap.swing_average(bias, values)
+
+
+# AC probes
+
+def test_capacitor_reads_one_picofarad(ac_folder):
+    average, values = pincap.measure_probe(ac_folder, probe("X"))
+    assert average == pytest.approx(1.0, rel=1e-3)
+    assert values == pytest.approx([1.0, 1.0], rel=1e-3)
+
+
+def test_resistor_fails_frequency_check(ac_folder):
+    with pytest.raises(MeasureError, match="not capacitive"):
+        pincap.measure_probe(ac_folder, probe("R"))
+
+
+def test_series_resistor_fails_frequency_check(ac_folder):
+    # 10 kohm in series with 1 pF reads about 28 % less at 10 MHz than at 1 MHz
+    with pytest.raises(MeasureError, match="over a decade"):
+        pincap.measure_probe(ac_folder, probe("S"))
+
+
+def test_single_frequency_fails(tmp_path):
+    deck = (CASES / "pin_ac.spice").read_text().replace("ac dec 1 1e+06 1e+07", "ac lin 1 1e+06 1e+06")
+    expect = [f"ac_{name}_{number}.raw" for name in "XRS" for number in range(len(BIAS))]
+    ngspice.run(ngspice.Job("pin_ac", tmp_path / "pin_ac", deck, expect))
+    with pytest.raises(PinCapError, match="two frequencies"):
+        pincap.measure_probe(tmp_path / "pin_ac", probe("X"))

@@ -1,0 +1,102 @@
+# knownpad
+
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The view written now is the tt Liberty at 25 C, lib/knownpad__top_gpiov2_tt_25.lib, which contains the OUT to PAD arc and the capacitance of PAD and of every input pin. SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation deck |
+| Magic 8.3 | extraction of the kit's layout, run by the sign-off command |
+| OpenSTA 3.1 (`sta`) | reading the written Liberty in the tests and in the sign-off Liberty check |
+| Yosys | reading the written Liberty in the sign-off Liberty check |
+| Python 3.11 | the knownpad package and its tests |
+| `signoff` | the project's sign-off command, `signoff run signoff/knownpad.toml` |
+
+The kit is read from sky130A under `$PDK_ROOT`, which defaults to /opt/pdk. Only a run of `signoff run signoff/knownpad.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the pending list. It is not signed off, even though the command then exits with 0.
+
+## Set-up and runs
+
+Two commands do all set-up on a fresh machine. Each creates the virtual environment .venv with `python3.11 -m venv`, installs the package with `pip install -e '.[test]'` and builds what it needs.
+
+| Command | Action |
+|---|---|
+| `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25`, which writes lib/knownpad__top_gpiov2_tt_25.lib |
+| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and runs pytest |
+
+CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml`, and prints signoff/pending and its own wall time.
+
+## Data flow
+
+The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the metal resistors that the layout draws at other sizes than the kit gives (knownpad/metal_resistors.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction. knownpad copies it to build/netlist/sky130_fd_io__top_gpiov2.extracted.spice with the ESD clamp substituted, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp is replaced by sky130_fd_pr__nfet_g5v0d10v5 of the same size. Every deck includes that copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
+
+The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %.
+
+The full grid, the default of `knownpad liberty`, starts from input slews of 0.02, 0.4 and 1.5 ns and outside loads of 0.01, 1, 5, 20 and 50 pF. In up to three rounds it simulates the midpoints between axis points and adds an axis point wherever interpolation misses by more than half of 5 % or 2 ps, whichever is larger. The CI sample grid is 0.1 and 1 ns by 1 and 10 pF, without refinement. Every measured value is also written to a record of the run, such as build/runs/knownpad__top_gpiov2_tt_25_full/record.json.
+
+## Load index for STA
+
+The load index of the timing tables (index_2) is the total net capacitance, which is the outside (board) load plus the Liberty capacitance of PAD given in the same file. This is how OpenSTA looks up a pad output, because it adds the capacitance of the PAD pin to the value of `set_load`. A chip team therefore sets `set_load` to the board capacitance alone, as with the kit's Liberty. This was checked with OpenSTA 3.1, where a `set_load` of 2.0 pF on a pad pin of 1.0 pF capacitance was looked up at 3.0 pF.
+
+## Measurement definitions
+
+| Quantity | Definition |
+|---|---|
+| Delay | from 50 % of the input swing to 50 % of the output swing (kit header) |
+| Transition | 20 % to 80 % of the output swing (kit header) |
+| Input ramp | straight, with a 20 to 80 % time equal to the slew index |
+| OUT swing | VSSD to VCCHIB |
+| PAD swing | VSSIO to VDDIO |
+| Outside load | a capacitor from PAD to ground |
+| Settling | PAD must lie within 2 % of its swing of the expected rail before each edge and at the end of the run |
+| Pin capacitance | average of AC runs at 1 kHz over the pin's swing in bias steps of at most 0.1 V, which equals the charge over the swing divided by the swing. Each bias point must agree with its value at 10 kHz within 1 %, a band low enough that every slow inner node follows the pin |
+| PAD capacitance | as for the other pins, with the driver off (OE_N = 1) |
+| Pins at rest | during a capacitance run every other pin is held at its mode level, with OUT at 0 and OE_N at 1 |
+
+## Operating mode
+
+The pad is biased for a strong push-pull output with the CMOS input threshold. A level of 1 is the pin's related power rail in the kit header, and 0 its related ground rail.
+
+| Pin | Level | Rail | Volts at tt |
+|---|---|---|---|
+| DM[2], DM[1] | 1 | VCCD | 1.8 |
+| DM[0] | 0 | VSSD | 0 |
+| SLOW, VTRIP_SEL | 0 | VSSD | 0 |
+| ENABLE_H, ENABLE_INP_H, HLD_H_N | 1 | VDDIO | 3.3 |
+| ENABLE_VDDA_H | 1 | VDDA | 3.3 |
+| ENABLE_VSWITCH_H | 1 | VSWITCH | 3.3 |
+| ENABLE_VDDIO | 1 | VCCHIB | 1.8 |
+| HLD_OVR, INP_DIS, IB_MODE_SEL | 0 | VSSD | 0 |
+| ANALOG_EN, ANALOG_POL, ANALOG_SEL | 0 | VSSD | 0 |
+| OE_N, OUT to PAD arc | 0 | VSSD | 0 |
+| OE_N, pin capacitance | 1 | VCCHIB | 1.8 |
+
+The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`.
+
+## Operating point
+
+Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the same in `[spice] options`. The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction, and without the shunt the combined models reach no operating point.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`) |
+| knownpad/flow.py | command flows and grids |
+| knownpad/kit.py | kit paths, corners, the kit header and its tables |
+| knownpad/netlist.py | schematic cut and corrections, plain netlist, copy of the extraction |
+| knownpad/metal_resistors.csv | metal resistors drawn at other sizes than the kit gives |
+| knownpad/bench.py | operating mode, supplies and options of every deck |
+| knownpad/decks/ | ngspice deck templates |
+| knownpad/ngspice.py | batch runs of ngspice |
+| knownpad/raw.py | raw file reader |
+| knownpad/measure.py | crossings, delay, transition and capacitance |
+| knownpad/arcs.py | OUT to PAD transients and grid refinement |
+| knownpad/pincap.py | pin capacitance from AC runs |
+| knownpad/liberty.py | Liberty view, with its template in knownpad/templates/ |
+| knownpad/reference.py | comparison with the kit's tables and its report |
+| signoff/knownpad.toml | sign-off configuration |
+| lib/ | written Liberty |
+| reports/ | kit comparison and CI budget |
+| doc/design_review.rst | design review findings and the tests that cover them |
+| tests/ | pytest tests |
