@@ -35,6 +35,13 @@ def main(argv=None):
     compare.add_argument("--reports", default="reports", type=Path)
     compare.add_argument("--config", default="signoff/knownpad.toml", type=Path)
 
+    float_run = commands.add_parser("float", help="time constant of a three-stated PAD against a pull")
+    add_common(float_run)
+    float_run.add_argument("--corner", default="tt:25")
+    float_run.add_argument("--pull-ohm", type=float, required=True)
+    float_run.add_argument("--reports", default="reports", type=Path)
+    float_run.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+
     args = parser.parse_args(argv)
     try:
         if args.pad != kit.PAD:
@@ -47,6 +54,9 @@ def main(argv=None):
         elif args.command == "compare":
             corner = kit.parse_corners(args.corner)[0]
             flow.compare(corner, args.out, args.reports, args.workers, args.config)
+        elif args.command == "float":
+            corner = kit.parse_corners(args.corner)[0]
+            flow.float_constant(corner, args.pull_ohm, args.out, args.reports, args.config)
     except flow.FLOW_ERRORS as error:
         print(f"knownpad {args.command}: {error}", file=sys.stderr)
         return 1

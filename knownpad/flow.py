@@ -13,8 +13,8 @@ FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.Sim
 
 # seed grids; "full" gains points between seeds until interpolation holds, "sample" is the CI sample
 GRIDS = {
-    "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3},
-    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0},
+    "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3, "bias_step": 0.1},
+    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 0.6},
 }
 COMPARE_SLEW_NS = 0.1
 COMPARE_LOADS_PF = [0.01, 0.1, 0.5, 1.0, 5.0, 20.0, 50.0]
@@ -86,7 +86,8 @@ def write_liberty(corners, grid_name, out, lib_dir, workers, config):
         pins = [pin for pin in capacitance_pins(directions) if pin not in supplies]
 
         print(f"{label}: pin capacitance of {len(pins)} pins")
-        capacitances = pincap.simulate(pad_bench, pins, workers, runs / "pincap", rest_levels(pad_bench))
+        capacitances = pincap.simulate(pad_bench, pins, workers, runs / "pincap", rest_levels(pad_bench),
+                                      grid_settings["bias_step"])
 
         print(f"{label}: OUT to PAD on the {grid_name} grid")
         grid, probes = arcs.characterise(pad_bench, grid_settings["slews"], grid_settings["loads"], workers,
@@ -128,3 +129,46 @@ def compare(corner, out, reports, workers, config):
     reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name)
     print(f"wrote {Path(reports) / name}.md, .csv and .png")
     reference.gate(rows)
+
+
+def float_constant(corner, pull_ohm, out, reports, config):
+    """Time constant of a three-stated PAD pulled to each rail, the figure behind the logic check's step."""
+    files = ensure_netlists(out, config)
+    pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
+    low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
+    mode = rest_levels(pad_bench)
+    del mode["PAD"]
+    expected_ns = pull_ohm * 3e-12 * 1e9
+    back_ns = 1.0 + 8 * expected_ns
+    stop_ns = 2 * back_ns
+    deck = pad_bench.render("float_tran.spice.j2", mode=mode, low=f"{low:g}", high=f"{high:g}",
+                            pull_ohm=f"{pull_ohm:g}", back_ns=f"{back_ns:.6g}", back_end_ns=f"{back_ns + 0.01:.6g}",
+                            step_ns=f"{expected_ns / 200:.4g}", stop_ns=f"{stop_ns:.6g}")
+    folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
+    path = ngspice.run(ngspice.Job("float", folder, deck, ["float.raw"]))[0]
+    waves = raw.read(path, ["v(pull)", "v(pad)"])
+    time = waves["time"] * 1e9
+    swing = high - low
+    result = {}
+    for edge, start, share_63, share_90 in (("rise", 1.0, 0.632, 0.9), ("fall", back_ns, 0.368, 0.1)):
+        tau = measure.crossing(time, waves["v(pad)"], low + share_63 * swing, edge, after=start) - start
+        settle = measure.crossing(time, waves["v(pad)"], low + share_90 * swing, edge, after=start) - start
+        result[edge] = {"tau_ns": tau, "within_10pct_ns": settle}
+    name = f"float-{corner.process}"
+    Path(reports).mkdir(parents=True, exist_ok=True)
+    lines = [
+        f"# Three-stated PAD against a pull at {corner.process}:{corner.temp:g}",
+        "",
+        f"PAD is three-stated (OE_N = 1, OUT = 0, the mode pins at their levels) and pulled through {pull_ohm:g} ohm "
+        f"to a source that steps from {low:g} V to {high:g} V and back. Made by "
+        f"`knownpad float --corner {corner.process}:{corner.temp:g} --pull-ohm {pull_ohm:g}` "
+        f"on {files['extracted'].name}.",
+        "",
+        "| Edge | Time constant (63 %) | Within 10 % of the rail |",
+        "|---|---|---|",
+    ]
+    for edge, values in result.items():
+        lines.append(f"| {edge} | {values['tau_ns']:.1f} ns | {values['within_10pct_ns']:.1f} ns |")
+    (Path(reports) / f"{name}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return result

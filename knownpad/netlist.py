@@ -8,8 +8,8 @@ from pathlib import Path
 from knownpad import kit
 
 GENERATOR = "knownpad.netlist"
-METAL_RESISTORS = Path(__file__).with_name("metal_resistors.csv")
-METAL_RESISTOR_COLUMNS = ("path", "schematic_w", "schematic_l", "layout_w", "layout_l")
+DRAWN_SIZES = Path(__file__).with_name("drawn_sizes.csv")
+DRAWN_SIZE_COLUMNS = ("path", "schematic_w", "schematic_l", "layout_w", "layout_l")
 
 ESD_KIT_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
 ESD_SUBSTITUTE = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -159,12 +159,12 @@ def uniquify_path(cells, top, path):
     return current, find_instance(current, names[-1])
 
 
-def read_metal_resistors(path=METAL_RESISTORS):
+def read_drawn_sizes(path=DRAWN_SIZES):
     """Rows of (path, {"W": (kit, drawn), "L": (kit, drawn)}); an empty cell leaves that size alone."""
     rows = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [name for name in METAL_RESISTOR_COLUMNS if name not in (reader.fieldnames or [])]
+        missing = [name for name in DRAWN_SIZE_COLUMNS if name not in (reader.fieldnames or [])]
         if missing:
             raise NetlistError(f"{path}: no column {', '.join(missing)}")
         for row in reader:
@@ -188,7 +188,7 @@ def read_metal_resistors(path=METAL_RESISTORS):
     return rows
 
 
-def correct(cells, top, metal_resistors):
+def correct(cells, top, drawn_sizes):
     notes = []
 
     host = cells.get(STUB_HOST)
@@ -205,15 +205,15 @@ def correct(cells, top, metal_resistors):
     notes.append(f"{STUB_HOST}: net16 of {', '.join(STUB_PORTS)} is an open metal1 token "
                  "in the layout, not VDDIO_Q")
 
-    for path, sizes in metal_resistors:
+    for path, sizes in drawn_sizes:
         cell, number = uniquify_path(cells, top, path)
         for key, (kit_value, drawn) in sizes.items():
             found = get_size(cell.lines[number], key)
             if abs(found - kit_value) > 1e-9:
                 raise NetlistError(f"{path}: the kit gives {key}={found:g}, the table {kit_value:g}")
             cell.lines[number] = set_size(cell.lines[number], key, drawn)
-    notes.append(f"metal resistors drawn at other sizes than the kit gives: {len(metal_resistors)}, "
-                 f"listed in {METAL_RESISTORS.name}")
+    notes.append(f"devices drawn at other sizes than the kit gives: {len(drawn_sizes)}, "
+                 f"listed in {DRAWN_SIZES.name}")
     return notes
 
 
@@ -234,11 +234,11 @@ def write_cells(cells, header):
     return "\n".join(out) + "\n"
 
 
-def schematic(top=kit.PAD, source=None, metal_resistors=None):
+def schematic(top=kit.PAD, source=None, drawn_sizes=None):
     """The project's schematic: the kit hierarchy of the pad with the layout corrections."""
     source = Path(source or kit.kit_spice())
     cells = hierarchy(read_spice(source), top)
-    resistors = read_metal_resistors() if metal_resistors is None else metal_resistors
+    resistors = read_drawn_sizes() if drawn_sizes is None else drawn_sizes
     notes = correct(cells, top, resistors)
     header = [f"{top} schematic, written by {GENERATOR} from {source.name} of the kit",
               "corrections:"] + [f"  {note}" for note in notes]

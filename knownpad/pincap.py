@@ -8,7 +8,9 @@ import numpy
 from knownpad import measure, ngspice, raw
 from knownpad.bench import node
 
-FREQUENCY_HZ = 1e3
+# the capacitance is read at the lowest decade that agrees with the next one; slow inner nodes
+# (latches near their trip point, subthreshold paths) make the lowest decades disagree at some biases
+FREQUENCIES_HZ = (1e3, 1e4, 1e5, 1e6, 1e7)
 MAX_STEP_V = 0.1
 
 
@@ -37,7 +39,7 @@ def swing_average(bias, values):
     return float(numpy.trapezoid(values, bias) / (bias[-1] - bias[0]))
 
 
-def jobs(bench, pins, workers, folder, rest):
+def jobs(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
     """Spread the pins over the workers; every pin not under test stays at its rest level."""
     folder = Path(folder)
     shares = [pins[index::workers] for index in range(workers)]
@@ -50,42 +52,55 @@ def jobs(bench, pins, workers, folder, rest):
             low, high = bench.rail(pin, 0), bench.rail(pin, 1)
             if pin not in rest:
                 raise PinCapError(f"pin {pin} has no rest level")
-            probes.append(Probe(pin, [f"{volts:.6g}" for volts in bias_points(low, high)], f"ac_{node(pin)}",
-                                f"{rest[pin]:.6g}"))
+            bias = [f"{volts:.6g}" for volts in bias_points(low, high, max_step)]
+            probes.append(Probe(pin, bias, f"ac_{node(pin)}", f"{rest[pin]:.6g}"))
         tested = {probe.name for probe in probes}
         levels = {pin: volts for pin, volts in rest.items() if pin not in tested}
-        deck = bench.render("pin_ac.spice.j2", probes=probes, frequency_low=f"{FREQUENCY_HZ:g}",
-                            frequency_high=f"{10 * FREQUENCY_HZ:g}", mode=levels)
+        deck = bench.render("pin_ac.spice.j2", probes=probes, frequency_low=f"{FREQUENCIES_HZ[0]:g}",
+                            frequency_high=f"{FREQUENCIES_HZ[-1]:g}", mode=levels)
         expect = [f"{probe.raw_prefix}_{number}.raw" for probe in probes for number in range(len(probe.bias))]
         name = f"pincap_{bench.netlist_class}_{index}"
         planned.append((probes, ngspice.Job(name, folder / name, deck, expect)))
     return planned
 
 
+def capacitive_decade(frequency, farads, where):
+    """Index of the lowest frequency whose capacitance the next decade confirms within 1 %."""
+    for index in range(len(frequency) - 1):
+        try:
+            measure.check_frequency(farads[index], farads[index + 1])
+        except measure.MeasureError:
+            continue
+        return index
+    spread = ", ".join(f"{f:g} Hz: {c * 1e15:.3f} fF" for f, c in zip(frequency, farads))
+    raise PinCapError(f"{where}: no two neighbouring decades agree within 1 % ({spread})")
+
+
 def measure_probe(job_folder, probe):
-    values = []
+    values, used = [], []
     for number, bias in enumerate(probe.bias):
         path = Path(job_folder) / f"{probe.raw_prefix}_{number}.raw"
         current = f"i(vp{node(probe.name).lower()})"
         waves = raw.read(path, [current])
         frequency = waves["frequency"]
-        if len(frequency) != 2:
-            raise PinCapError(f"{path}: expected two frequencies, found {len(frequency)}")
+        if len(frequency) != len(FREQUENCIES_HZ) or not numpy.allclose(frequency, FREQUENCIES_HZ):
+            raise PinCapError(f"{path}: frequencies {list(frequency)}, expected {list(FREQUENCIES_HZ)}")
 
         # the source's branch current flows into its positive node, so the pin draws -i
         farads = measure.capacitance(frequency, -waves[current])
-        measure.check_frequency(farads[0], farads[1])
-        values.append(farads[0] * 1e12)
-    return swing_average([float(bias) for bias in probe.bias], values), values
+        index = capacitive_decade(frequency, farads, f"{probe.name} at {bias} V ({path})")
+        values.append(farads[index] * 1e12)
+        used.append(float(frequency[index]))
+    return swing_average([float(bias) for bias in probe.bias], values), values, used
 
 
-def simulate(bench, pins, workers, folder, rest):
-    planned = jobs(bench, pins, workers, folder, rest)
+def simulate(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
+    planned = jobs(bench, pins, workers, folder, rest, max_step)
     ngspice.run_all([job for _, job in planned], workers)
     result = {}
     for probes, job in planned:
         for probe in probes:
-            average, values = measure_probe(job.folder, probe)
+            average, values, used = measure_probe(job.folder, probe)
             result[probe.name] = {"capacitance_pf": average, "bias_v": [float(b) for b in probe.bias],
-                                  "values_pf": values}
+                                  "values_pf": values, "frequency_hz": used}
     return result

@@ -37,7 +37,7 @@ def kit_cells():
 
 
 def table_rows():
-    with open(netlist.METAL_RESISTORS, newline="") as handle:
+    with open(netlist.DRAWN_SIZES, newline="") as handle:
         return {row["path"]: row for row in csv.DictReader(handle)}
 
 
@@ -83,11 +83,11 @@ def test_header_lists_every_correction(written):
     assert len(stub_notes) == 1
     assert all(instance in stub_notes[0] for instance in STUBS)
 
-    count = len(netlist.read_metal_resistors())
-    resistor_notes = [line for line in header if "metal resistors" in line]
+    count = len(netlist.read_drawn_sizes())
+    resistor_notes = [line for line in header if "drawn at other sizes" in line]
     assert len(resistor_notes) == 1
     assert re.search(rf"\b{count}\b", resistor_notes[0])
-    assert "metal_resistors.csv" in resistor_notes[0]
+    assert "drawn_sizes.csv" in resistor_notes[0]
 
 
 # corrections
@@ -125,7 +125,7 @@ def test_picked_row_is_at_drawn_size(cells, kit_cells, path):
 
 
 def test_every_row_is_at_drawn_size(cells):
-    for path, sizes in netlist.read_metal_resistors():
+    for path, sizes in netlist.read_drawn_sizes():
         line = instance_line(cells, kit.PAD, path)
         for key, (_, drawn) in sizes.items():
             assert size(line, key) == pytest.approx(drawn, abs=1e-12), path
@@ -221,12 +221,12 @@ def test_path_to_missing_instance_fails():
         netlist.uniquify_path(cells, "knownpad_pair", "Xmiddle/RI1")
 
 
-# table of metal resistors
+# table of drawn sizes
 
 def test_table_reads_sizes(tmp_path):
-    table = tmp_path / "metal_resistors.csv"
+    table = tmp_path / "drawn_sizes.csv"
     table.write_text(COLUMNS + "Xa/RI1,0.26,,0.65,\nXb/Rshort,1,1,0.23,0.025\n")
-    assert netlist.read_metal_resistors(table) == [
+    assert netlist.read_drawn_sizes(table) == [
         ("Xa/RI1", {"W": (0.26, 0.65)}),
         ("Xb/Rshort", {"W": (1.0, 0.23), "L": (1.0, 0.025)}),
     ]
@@ -244,24 +244,24 @@ def test_table_reads_sizes(tmp_path):
     (COLUMNS + "Xa/RI1,,,,\n", "changes no size"),
 ])
 def test_garbled_table_fails(tmp_path, text, word):
-    table = tmp_path / "metal_resistors.csv"
+    table = tmp_path / "drawn_sizes.csv"
     table.write_text(text)
     with pytest.raises(NetlistError, match=word):
-        netlist.read_metal_resistors(table)
+        netlist.read_drawn_sizes(table)
 
 
 def test_row_with_wrong_kit_size_fails(tmp_path):
     # the kit gives W=0.66 here, so a table row of 0.26 is wrong
-    table = tmp_path / "metal_resistors.csv"
+    table = tmp_path / "drawn_sizes.csv"
     table.write_text(COLUMNS + f"{PICKED[0]},0.26,,1.32,\n")
     with pytest.raises(NetlistError, match=r"kit gives W=0\.66"):
-        netlist.schematic(metal_resistors=netlist.read_metal_resistors(table))
+        netlist.schematic(drawn_sizes=netlist.read_drawn_sizes(table))
 
 
 def test_row_with_missing_instance_fails():
     rows = [("Xopath_q0/Xodrvr_q0/Xodrvr_q0/Xres_q0/XI28/RI9", {"W": (0.66, 1.32)})]
     with pytest.raises(NetlistError, match="RI9"):
-        netlist.schematic(metal_resistors=rows)
+        netlist.schematic(drawn_sizes=rows)
 
 
 # top cell

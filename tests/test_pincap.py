@@ -14,7 +14,7 @@ BIAS = ["0", "1.8"]
 @pytest.fixture(scope="module")
 def ac_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pincap") / "pin_ac"
-    expect = [f"ac_{name}_{number}.raw" for name in "XRS" for number in range(len(BIAS))]
+    expect = [f"ac_{name}_{number}.raw" for name in "XRSL" for number in range(len(BIAS))]
     ngspice.run(ngspice.Job("pin_ac", folder, (CASES / "pin_ac.spice").read_text(), expect))
     return folder
 
@@ -68,25 +68,41 @@ def test_bad_bias_fails(bias, values):
 # AC probes
 
 def test_capacitor_reads_one_picofarad(ac_folder):
-    average, values = pincap.measure_probe(ac_folder, probe("X"))
+    average, values, used = pincap.measure_probe(ac_folder, probe("X"))
     assert average == pytest.approx(1.0, rel=1e-3)
     assert values == pytest.approx([1.0, 1.0], rel=1e-3)
+    assert used == [1e3, 1e3]
 
 
 def test_resistor_fails_frequency_check(ac_folder):
-    with pytest.raises(MeasureError, match="not capacitive"):
+    with pytest.raises(PinCapError, match="no two neighbouring decades agree"):
         pincap.measure_probe(ac_folder, probe("R"))
 
 
-def test_series_resistor_fails_frequency_check(ac_folder):
-    # 10 kohm in series with 1 pF reads about 28 % less at 10 MHz than at 1 MHz
-    with pytest.raises(MeasureError, match="over a decade"):
-        pincap.measure_probe(ac_folder, probe("S"))
+def test_series_resistor_read_below_its_pole(ac_folder):
+    # 10 kohm in series with 1 pF has its pole at 16 MHz, so the lowest decades read 1 pF
+    average, values, used = pincap.measure_probe(ac_folder, probe("S"))
+    assert average == pytest.approx(1.0, rel=1e-3)
+    assert used == [1e3, 1e3]
+
+
+def test_pole_below_the_band_fails(ac_folder):
+    # 1 Gohm in series with 1 pF has its pole at 160 Hz, so no decade of the band agrees with the next
+    with pytest.raises(PinCapError, match="no two neighbouring decades agree"):
+        pincap.measure_probe(ac_folder, probe("L"))
+
+
+def test_capacitive_decade_picks_lowest_agreeing_pair():
+    frequency = [1e3, 1e4, 1e5, 1e6]
+    assert pincap.capacitive_decade(frequency, [2.0, 1.5, 1.495, 1.494], "x") == 1
+    assert pincap.capacitive_decade(frequency, [1.0, 1.0099, 1.5, 2.0], "x") == 0
+    with pytest.raises(PinCapError):
+        pincap.capacitive_decade(frequency, [1.0, 1.0101, 1.03, 1.06], "x")
 
 
 def test_single_frequency_fails(tmp_path):
-    deck = (CASES / "pin_ac.spice").read_text().replace("ac dec 1 1e+06 1e+07", "ac lin 1 1e+06 1e+06")
-    expect = [f"ac_{name}_{number}.raw" for name in "XRS" for number in range(len(BIAS))]
+    deck = (CASES / "pin_ac.spice").read_text().replace("ac dec 1 1e3 1e7", "ac lin 1 1e+06 1e+06")
+    expect = [f"ac_{name}_{number}.raw" for name in "XRSL" for number in range(len(BIAS))]
     ngspice.run(ngspice.Job("pin_ac", tmp_path / "pin_ac", deck, expect))
-    with pytest.raises(PinCapError, match="two frequencies"):
+    with pytest.raises(PinCapError, match="frequencies"):
         pincap.measure_probe(tmp_path / "pin_ac", probe("X"))

@@ -28,7 +28,7 @@ CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.
 
 ## Data flow
 
-The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the metal resistors that the layout draws at other sizes than the kit gives (knownpad/metal_resistors.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction. knownpad copies it to build/netlist/sky130_fd_io__top_gpiov2.extracted.spice with the ESD clamp substituted, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp is replaced by sky130_fd_pr__nfet_g5v0d10v5 of the same size. Every deck includes that copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
+The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the devices that the layout draws at other sizes than the kit gives, metal tokens and shorts and the two local ESD clamps (knownpad/drawn_sizes.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction. knownpad copies it to build/netlist/sky130_fd_io__top_gpiov2.extracted.spice with the ESD clamp substituted, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp is replaced by sky130_fd_pr__nfet_g5v0d10v5 of the same size. Every deck includes that copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
 The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %.
 
@@ -49,7 +49,7 @@ The load index of the timing tables (index_2) is the total net capacitance, whic
 | PAD swing | VSSIO to VDDIO |
 | Outside load | a capacitor from PAD to ground |
 | Settling | PAD must lie within 2 % of its swing of the expected rail before each edge and at the end of the run |
-| Pin capacitance | average of AC runs at 1 kHz over the pin's swing in bias steps of at most 0.1 V, which equals the charge over the swing divided by the swing. Each bias point must agree with its value at 10 kHz within 1 %, a band low enough that every slow inner node follows the pin |
+| Pin capacitance | average over the pin's swing, in bias steps of at most 0.1 V, of Im(Y)/(2 pi f) from AC runs, which equals the charge over the swing divided by the swing. Each bias point is read at the lowest of 1 kHz, 10 kHz, 100 kHz and 1 MHz whose value the next decade confirms within 1 %, and a point where no two neighbouring decades agree is an error |
 | PAD capacitance | as for the other pins, with the driver off (OE_N = 1) |
 | Pins at rest | during a capacitance run every other pin is held at its mode level, with OUT at 0 and OE_N at 1 |
 
@@ -85,7 +85,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/flow.py | command flows and grids |
 | knownpad/kit.py | kit paths, corners, the kit header and its tables |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, copy of the extraction |
-| knownpad/metal_resistors.csv | metal resistors drawn at other sizes than the kit gives |
+| knownpad/drawn_sizes.csv | metal tokens, metal shorts and the two local ESD clamps of the input buffer, drawn at other sizes than the kit gives |
 | knownpad/bench.py | operating mode, supplies and options of every deck |
 | knownpad/decks/ | ngspice deck templates |
 | knownpad/ngspice.py | batch runs of ngspice |
