@@ -152,7 +152,9 @@ def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bo
         grid = Grid(slews, loads, values)
         probes = [Point(s, c) for s in midpoints(slews) for c in loads]
         probes += [Point(s, c) for s in slews for c in midpoints(loads)]
-        probed = simulate(bench, probes, workers, Path(folder) / f"probe{round_number}")
+        fresh = [point for point in probes if point not in values]
+        probed = {point: values[point] for point in probes if point in values}
+        probed.update(simulate(bench, fresh, workers, Path(folder) / f"probe{round_number}"))
         new_slews, new_loads = refinements(grid, probed, bound_pct, bound_ns)
         progress(f"round {round_number}: {len(probes)} probes, adding slews {new_slews} and loads {new_loads}")
         values.update(probed)

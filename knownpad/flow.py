@@ -139,11 +139,11 @@ def float_constant(corner, pull_ohm, out, reports, config):
     mode = rest_levels(pad_bench)
     del mode["PAD"]
     expected_ns = pull_ohm * 3e-12 * 1e9
-    back_ns = 1.0 + 8 * expected_ns
+    back_ns = 1.0 + 5 * expected_ns
     stop_ns = 2 * back_ns
     deck = pad_bench.render("float_tran.spice.j2", mode=mode, low=f"{low:g}", high=f"{high:g}",
                             pull_ohm=f"{pull_ohm:g}", back_ns=f"{back_ns:.6g}", back_end_ns=f"{back_ns + 0.01:.6g}",
-                            step_ns=f"{expected_ns / 200:.4g}", stop_ns=f"{stop_ns:.6g}")
+                            step_ns=f"{expected_ns / 100:.4g}", stop_ns=f"{stop_ns:.6g}")
     folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
     path = ngspice.run(ngspice.Job("float", folder, deck, ["float.raw"]))[0]
     waves = raw.read(path, ["v(pull)", "v(pad)"])

@@ -1,0 +1,28 @@
+from pathlib import Path
+
+import pytest
+
+from knownpad import flow, kit
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
+PULL_OHM = 10e3
+
+
+@pytest.fixture(scope="module")
+def floated(tmp_path_factory):
+    corner = kit.parse_corners("tt:25")[0]
+    reports = tmp_path_factory.mktemp("float")
+    return flow.float_constant(corner, PULL_OHM, ROOT / "build", reports, ROOT / "signoff" / "knownpad.toml")
+
+
+def test_three_stated_pad_follows_a_pull_to_each_rail(floated):
+    for edge in ("rise", "fall"):
+        assert 0 < floated[edge]["tau_ns"] < floated[edge]["within_10pct_ns"]
+
+
+def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated):
+    pad = kit.read_header(COMMITTED).pins["PAD"].capacitance
+    for edge in ("rise", "fall"):
+        pad_from_float = floated[edge]["tau_ns"] * 1e-9 / PULL_OHM * 1e12
+        assert pad_from_float == pytest.approx(pad, rel=0.10)
