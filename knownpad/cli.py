@@ -28,6 +28,8 @@ def main(argv=None):
     liberty.add_argument("--grid", choices=sorted(flow.GRIDS), default="full")
     liberty.add_argument("--lib", default="lib", type=Path)
     liberty.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+    liberty.add_argument("--reports", default="reports", type=Path)
+    liberty.add_argument("--from-record", type=Path, help="write from the measured values of an earlier run")
 
     compare = commands.add_parser("compare", help="OUT to PAD on both netlists against the kit's tables")
     add_common(compare)
@@ -50,7 +52,10 @@ def main(argv=None):
             flow.build_netlists(args.out, args.config)
         elif args.command == "liberty":
             corners = kit.parse_corners(args.corners)
-            flow.write_liberty(corners, args.grid, args.out, args.lib, args.workers, args.config)
+            if args.from_record:
+                flow.render_record(args.from_record, args.lib, args.reports, args.config, args.out)
+                return 0
+            flow.write_liberty(corners, args.grid, args.out, args.lib, args.workers, args.config, args.reports)
         elif args.command == "compare":
             corner = kit.parse_corners(args.corner)[0]
             flow.compare(corner, args.out, args.reports, args.workers, args.config)

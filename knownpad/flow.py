@@ -72,12 +72,10 @@ def capacitance_pins(directions):
     return pins + ["PAD"]
 
 
-def write_liberty(corners, grid_name, out, lib_dir, workers, config):
+def write_liberty(corners, grid_name, out, lib_dir, workers, config, reports="reports"):
     files = ensure_netlists(out, config)
     directions = liberty.pininfo(files["schematic"])
     grid_settings = GRIDS[grid_name]
-    area = liberty.lef_area()
-    Path(lib_dir).mkdir(parents=True, exist_ok=True)
     for corner in corners:
         label = liberty.library_name(corner)
         runs = Path(out) / "runs" / f"{label}_{grid_name}"
@@ -93,19 +91,89 @@ def write_liberty(corners, grid_name, out, lib_dir, workers, config):
         grid, probes = arcs.characterise(pad_bench, grid_settings["slews"], grid_settings["loads"], workers,
                                          runs / "arcs", grid_settings["rounds"])
 
-        text = liberty.render(corner, pad_bench.header, files["extracted"], "extracted", directions,
-                              {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
-                              grid, area)
-        target = Path(lib_dir) / liberty.file_name(corner)
-        target.write_text(text)
         record = {
-            "corner": f"{corner.process}:{corner.temp:g}", "grid": grid_name, "liberty": str(target),
-            "capacitance_pf": capacitances,
+            "corner": f"{corner.process}:{corner.temp:g}", "grid": grid_name, "netlist": str(files["extracted"]),
+            "slews": grid.slews, "loads": grid.loads, "capacitance_pf": capacitances,
             "grid_points": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in grid.values.items()],
             "probes": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in probes.items()],
         }
         (runs / "record.json").write_text(json.dumps(record, indent=1))
-        print(f"wrote {target} and {runs / 'record.json'}")
+        print(f"wrote {runs / 'record.json'}")
+        render_record(runs / "record.json", lib_dir, reports, config, out)
+
+
+def points_of(entries):
+    return {arcs.Point(entry["slew_ns"], entry["load_pf"]): {kind: entry[kind] for kind in arcs.KINDS}
+            for entry in entries}
+
+
+def render_record(record_path, lib_dir, reports, config, out):
+    """Write the Liberty (and, for a refined grid, its report) from the measured values of one run."""
+    record = json.loads(Path(record_path).read_text())
+    files = ensure_netlists(out, config)
+    corner = kit.parse_corners(record["corner"])[0]
+    header = kit.read_header(kit.header_file(corner))
+    grid = arcs.Grid(record["slews"], record["loads"], points_of(record["grid_points"]))
+    probes = points_of(record["probes"])
+    capacitances = record["capacitance_pf"]
+    text = liberty.render(corner, header, Path(record["netlist"]), "extracted",
+                          liberty.pininfo(files["schematic"]),
+                          {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
+                          grid, liberty.lef_area())
+    target = Path(lib_dir) / liberty.file_name(corner)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
+    if probes:
+        report = Path(reports) / f"liberty-{corner.process}.md"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(liberty_report(corner, record["grid"], target, grid, probes, capacitances, header))
+        print(f"wrote {report}")
+
+
+def probe_errors(grid, probes):
+    """Worst interpolation error of the final probes, per table, in percent and in ps."""
+    worst = {}
+    for kind in arcs.KINDS:
+        table = grid.lookup(kind)
+        errors = []
+        for point, values in probes.items():
+            estimate = kit.interpolate(table, point.slew_ns, point.load_pf)
+            errors.append((abs(estimate - values[kind]) / values[kind] * 100.0,
+                           abs(estimate - values[kind]) * 1000.0, point))
+        worst[kind] = max(errors, key=lambda item: item[0])
+    return worst
+
+
+def liberty_report(corner, grid_name, target, grid, probes, capacitances, header):
+    label = f"{corner.process}:{corner.temp:g}"
+    lines = [
+        f"# Liberty at {label}",
+        "",
+        f"Made by `knownpad liberty --pad {kit.PAD} --corners {label}` ({grid_name} grid) on the extracted "
+        f"netlist, written to {target}. The load index below is the outside load; the file's index_2 adds "
+        f"the PAD capacitance of {capacitances['PAD']['capacitance_pf']:.4g} pF.",
+        "",
+        "| Axis | Points |",
+        "|---|---|",
+        f"| input slew (ns) | {', '.join(f'{value:g}' for value in grid.slews)} |",
+        f"| outside load (pF) | {', '.join(f'{value:g}' for value in grid.loads)} |",
+        "",
+        f"The last round simulated {len(probes)} points between grid points, none of which the grid "
+        "interpolates worse than half of 5 % or 2 ps. The worst of them per table:",
+        "",
+        "| Table | Error | Slew (ns) | Outside load (pF) |",
+        "|---|---|---|---|",
+    ]
+    for kind, (percent, picoseconds, point) in probe_errors(grid, probes).items():
+        lines.append(f"| {kind} | {percent:.2f} % ({picoseconds:.1f} ps) | {point.slew_ns:g} | {point.load_pf:g} |")
+    lines += ["", "Pin capacitance, the average over the pin's swing, with the kit header's value for reference:",
+              "", "| Pin | Capacitance (pF) | Kit header (pF) |", "|---|---|---|"]
+    for pin, values in sorted(capacitances.items()):
+        entry = header.pins.get(pin)
+        kit_value = f"{entry.capacitance:.4g}" if entry is not None and entry.capacitance is not None else "none"
+        lines.append(f"| {pin} | {values['capacitance_pf']:.4g} | {kit_value} |")
+    return "\n".join(lines) + "\n"
 
 
 def compare(corner, out, reports, workers, config):

@@ -87,7 +87,7 @@ def out_pad_arc(grid, pad_capacitance):
     template = {"name": name, "index_1": [number(s) for s in grid.slews], "index_2": [number(t) for t in totals]}
     tables = []
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        rows = [[number(value) for value in row] for row in grid.table(kind)]
+        rows = ['"' + ", ".join(number(value) for value in row) + '"' for row in grid.table(kind)]
         tables.append({"kind": kind, "template": name, "rows": rows})
     return template, Arc("OUT", "combinational", "positive_unate", tables)
 

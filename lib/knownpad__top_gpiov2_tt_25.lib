@@ -230,23 +230,23 @@ library ("knownpad__top_gpiov2_tt_25") {
         timing_sense : positive_unate;
         cell_rise ("out_pad_3x9") {
           values ("3.17836, 3.59821, 4.03118, 4.29392, 4.66618, 4.97326, 5.52022, 6.54512, 7.54908", \
-"3.30398, 3.72112, 4.15515, 4.41443, 4.7859, 5.08853, 5.61979, 6.64863, 7.6542", \
-"3.44235, 3.86007, 4.29495, 4.55705, 4.92737, 5.23584, 5.78166, 6.83314, 7.84061");
+                  "3.30398, 3.72112, 4.15515, 4.41443, 4.7859, 5.08853, 5.61979, 6.64863, 7.6542", \
+                  "3.44235, 3.86007, 4.29495, 4.55705, 4.92737, 5.23584, 5.78166, 6.83314, 7.84061");
         }
         rise_transition ("out_pad_3x9") {
           values ("1.24334, 1.36759, 1.47433, 1.50116, 1.60701, 1.84014, 2.44793, 3.86311, 5.3189", \
-"1.24334, 1.36758, 1.47435, 1.50115, 1.60683, 1.84012, 2.44775, 3.85378, 5.32898", \
-"1.24335, 1.36756, 1.47433, 1.50121, 1.607, 1.84046, 2.44785, 3.85999, 5.35598");
+                  "1.24334, 1.36758, 1.47435, 1.50115, 1.60683, 1.84012, 2.44775, 3.85378, 5.32898", \
+                  "1.24335, 1.36756, 1.47433, 1.50121, 1.607, 1.84046, 2.44785, 3.85999, 5.35598");
         }
         cell_fall ("out_pad_3x9") {
           values ("3.56108, 3.83108, 4.18397, 4.46567, 4.90949, 5.35283, 6.13886, 7.45023, 8.45054", \
-"3.76176, 4.03186, 4.38787, 4.66021, 5.12586, 5.51701, 6.32436, 7.64548, 8.59262", \
-"4.21255, 4.48359, 4.83704, 5.11715, 5.56949, 5.99276, 6.78117, 8.08828, 9.08436");
+                  "3.76176, 4.03186, 4.38787, 4.66021, 5.12586, 5.51701, 6.32436, 7.64548, 8.59262", \
+                  "4.21255, 4.48359, 4.83704, 5.11715, 5.56949, 5.99276, 6.78117, 8.08828, 9.08436");
         }
         fall_transition ("out_pad_3x9") {
           values ("0.968976, 1.06758, 1.22163, 1.41742, 1.85178, 2.32278, 3.15387, 4.07264, 4.6219", \
-"0.968952, 1.0675, 1.2215, 1.41727, 1.85169, 2.32264, 3.15367, 4.06764, 4.61903", \
-"0.968775, 1.06723, 1.22117, 1.41691, 1.85155, 2.32259, 3.15313, 4.06236, 4.62055");
+                  "0.968952, 1.0675, 1.2215, 1.41727, 1.85169, 2.32264, 3.15367, 4.06764, 4.61903", \
+                  "0.968775, 1.06723, 1.22117, 1.41691, 1.85155, 2.32259, 3.15313, 4.06236, 4.62055");
         }
       }
     }
@@ -275,13 +275,11 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : output;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      function : "1";
     }
     pin ("TIE_LO_ESD") {
       direction : output;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      function : "0";
     }
     pin ("VTRIP_SEL") {
       direction : input;

@@ -76,8 +76,7 @@ library ("{{ library }}") {
         timing_sense : {{ arc.timing_sense }};
 {% for table in arc.tables %}
         {{ table.kind }} ("{{ table.template }}") {
-          values ({% for row in table.rows %}"{{ row | join(', ') }}"{% if not loop.last %}, \
-                  {% endif %}{% endfor %});
+          values ({{ table.rows | join(', \\\n                  ') }});
         }
 {% endfor %}
       }

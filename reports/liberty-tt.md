@@ -1,0 +1,42 @@
+# Liberty at tt:25
+
+Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_tt_25.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.962 pF.
+
+| Axis | Points |
+|---|---|
+| input slew (ns) | 0.02, 0.4, 1.5 |
+| outside load (pF) | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+
+The last round simulated 42 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Outside load (pF) |
+|---|---|---|---|
+| cell_rise | 1.03 % (39.7 ps) | 0.02 | 2 |
+| cell_fall | 1.06 % (84.0 ps) | 0.95 | 35 |
+| rise_transition | 1.56 % (23.9 ps) | 0.02 | 6.875 |
+| fall_transition | 2.17 % (80.1 ps) | 0.4 | 27.5 |
+
+Pin capacitance, the average over the pin's swing, with the kit header's value for reference:
+
+| Pin | Capacitance (pF) | Kit header (pF) |
+|---|---|---|
+| ANALOG_EN | 0.03855 | 0.03278 |
+| ANALOG_POL | 0.02288 | 0.01768 |
+| ANALOG_SEL | 0.02538 | 0.01676 |
+| DM[0] | 0.009847 | 0.006331 |
+| DM[1] | 0.006331 | 0.004674 |
+| DM[2] | 0.007131 | 0.006439 |
+| ENABLE_H | 0.01919 | 0.01819 |
+| ENABLE_INP_H | 0.01184 | 0.0123 |
+| ENABLE_VDDA_H | 0.04197 | 0.03301 |
+| ENABLE_VDDIO | 0.06359 | 0.05197 |
+| ENABLE_VSWITCH_H | 0.03402 | 0.02824 |
+| HLD_H_N | 0.01033 | 0.005352 |
+| HLD_OVR | 0.00781 | 0.00688 |
+| IB_MODE_SEL | 0.005637 | 0.005341 |
+| INP_DIS | 0.007157 | 0.006639 |
+| OE_N | 0.02687 | 0.0249 |
+| OUT | 0.04209 | 0.03679 |
+| PAD | 1.962 | 1.117 |
+| SLOW | 0.01755 | 0.01412 |
+| VTRIP_SEL | 0.007472 | 0.006725 |
