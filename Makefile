@@ -22,7 +22,9 @@ compare: netlists
 	$(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --workers $(WORKERS)
 
 sample: netlists
+	@echo "sample started at $$(date +%T)"
 	$(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
+	@echo "sample ended at $$(date +%T)"
 
 test: sample
-	$(BIN)/pytest -q tests
+	$(BIN)/pytest -q --durations=8 tests

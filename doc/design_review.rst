@@ -14,9 +14,9 @@ This table is the project's record of the findings R1 to R7 of the plan's design
      - Test or run that covers it
    * - R1
      - high
-     - The sign-off logic check pulls a three-stated PAD towards each rail and expects it there within one vector step. With a step of 6.41 ns PAD reached only 1.004 V and then 0.678 V of 3.3 V, because it floats with a time constant of 16 to 18 ns.
-     - ``step_ns = 60`` in signoff/knownpad.toml, which is more than three time constants.
-     - ``signoff run`` (logic check) in .ci/run.
+     - The sign-off logic check pulls a three-stated PAD towards each rail and expects it there within one vector step. With a step of 6.41 ns PAD reached only 1.004 V and then 0.678 V of 3.3 V.
+     - None in the design. The sign-off command's pull is a conductance that scales with 1/step_ns (5.87 uS for 42 ns at step_ns = 60, 0.587 uS for 423 ns at step_ns = 600, read from its logic deck), so it moves the same charge whatever the step. PAD with the driver off holds about 2 pF (1.96 pF in the tt Liberty; 20 ns against 10 kohm in ``knownpad float``), and reached 0.283 V at step_ns = 60. No step can pass, so the logic item of PAD is a 'tool:' row in signoff/pending. step_ns = 60 is kept because it gave the shortest logic run measured (7 vectors).
+     - The own float check tests/test_float.py stands in: with OE_N = 1, PAD follows a 10 kohm pull to each rail, and the time constant agrees with the Liberty capacitance of PAD within 10 %. reports/float-tt.md holds the measurement.
    * - R2
      - high
      - The kit's plain SPICE gives no AD, AS, PD or PS on any MOS line, so a simulation of it has no junction or wiring capacitance. The plain OUT to PAD arc at tt was 15 to 44 % off the kit's tables, with a median of 29.5 %.
@@ -51,7 +51,7 @@ This table is the project's record of the findings R1 to R7 of the plan's design
      - high
      - With a load axis of outside load only, OpenSTA adds PAD's Liberty capacitance to ``set_load`` and reads a point about 1.1 pF heavier, which is 24 % slower at light load. Subtracting the pad capacitance in Tcl cannot reach loads below the pad capacitance.
      - index_2 is the outside load plus the PAD capacitance of the same file, which is the kit's own convention. The Tcl subtraction is dropped.
-     - The OpenSTA check in tests/test_liberty.py, which reads the written file in OpenSTA and checks the lookup point, and the sign-off arcs check. Any row that the sign-off command's reading of index_2 leaves open is in signoff/pending.
+     - tests/test_liberty.py reads a written file in OpenSTA and checks the lookup point. The sign-off arcs check places the whole index_2 outside PAD, so it simulates 1.96 pF more than the table point and missed the fall slew by 11.5 % on the grid and 8.3 % between points. Those two items are 'tool:' rows in signoff/pending, and tests/test_resimulate.py simulates the same two points with the table's outside load, within 5 % or 2 ps.
    * - C2
      - high
      - A disable delay that ends when the driver's current falls to a share of its on current has no value when the load holds PAD at the driven rail, because there is then no on current.

@@ -11,10 +11,11 @@ FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.Sim
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
                liberty.LibertyError, reference.ComparisonError, OSError)
 
-# seed grids; "full" gains points between seeds until interpolation holds, "sample" is the CI sample
+# seed grids; "full" gains points between seeds until interpolation holds. "sample" is the CI sample,
+# whose pin capacitances are read at the two rails only to keep CI within its budget
 GRIDS = {
     "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3, "bias_step": 0.1},
-    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 0.6},
+    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 5.0},
 }
 COMPARE_SLEW_NS = 0.1
 COMPARE_LOADS_PF = [0.01, 0.1, 0.5, 1.0, 5.0, 20.0, 50.0]
@@ -211,7 +212,7 @@ def float_constant(corner, pull_ohm, out, reports, config):
     stop_ns = 2 * back_ns
     deck = pad_bench.render("float_tran.spice.j2", mode=mode, low=f"{low:g}", high=f"{high:g}",
                             pull_ohm=f"{pull_ohm:g}", back_ns=f"{back_ns:.6g}", back_end_ns=f"{back_ns + 0.01:.6g}",
-                            step_ns=f"{expected_ns / 100:.4g}", stop_ns=f"{stop_ns:.6g}")
+                            step_ns=f"{expected_ns / 50:.4g}", stop_ns=f"{stop_ns:.6g}")
     folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
     path = ngspice.run(ngspice.Job("float", folder, deck, ["float.raw"]))[0]
     waves = raw.read(path, ["v(pull)", "v(pad)"])

@@ -1,0 +1,287 @@
+/* knownpad__top_gpiov2_tt_25: sky130_fd_io__top_gpiov2 at tt:25, written by knownpad.liberty.
+   Every table value and capacitance is measured in ngspice on sky130_fd_io__top_gpiov2.extracted.spice (extracted).
+   Units, thresholds and supplies come from the kit header sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.
+   The load index is the net total: the outside load plus the capacitance of PAD given below. */
+library ("knownpad__top_gpiov2_tt_25") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  voltage_map (VSS, 0);
+  voltage_map (VCCD, 1.8);
+  voltage_map (VCCHIB, 1.8);
+  voltage_map (VDDA, 3.3);
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VDDIO_Q, 3.3);
+  voltage_map (VSSA, 0);
+  voltage_map (VSSD, 0);
+  voltage_map (VSSIO, 0);
+  voltage_map (VSSIO_Q, 0);
+  voltage_map (VSWITCH, 3.3);
+  operating_conditions ("tt_25C_1p8v") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+  }
+  default_operating_conditions : "tt_25C_1p8v";
+  lu_table_template ("out_pad_2x2") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1");
+    index_2 ("2.99001, 11.99");
+  }
+
+  cell ("sky130_fd_io__top_gpiov2") {
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    area : 16000;
+    pg_pin (VCCD) {
+      voltage_name : VCCD;
+      pg_type : primary_power;
+    }
+    pg_pin (VCCHIB) {
+      voltage_name : VCCHIB;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDA) {
+      voltage_name : VDDA;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO) {
+      voltage_name : VDDIO;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDIO_Q) {
+      voltage_name : VDDIO_Q;
+      pg_type : primary_power;
+    }
+    pg_pin (VSSA) {
+      voltage_name : VSSA;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSD) {
+      voltage_name : VSSD;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO) {
+      voltage_name : VSSIO;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSSIO_Q) {
+      voltage_name : VSSIO_Q;
+      pg_type : primary_ground;
+    }
+    pg_pin (VSWITCH) {
+      voltage_name : VSWITCH;
+      pg_type : primary_power;
+    }
+    pin ("AMUXBUS_A") {
+      direction : inout;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+    }
+    pin ("AMUXBUS_B") {
+      direction : inout;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+    }
+    pin ("ANALOG_EN") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0375097;
+    }
+    pin ("ANALOG_POL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0224756;
+    }
+    pin ("ANALOG_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0249165;
+    }
+    pin ("DM[2]") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00687961;
+    }
+    pin ("DM[1]") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00598604;
+    }
+    pin ("DM[0]") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00959915;
+    }
+    pin ("ENABLE_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.0162929;
+    }
+    pin ("ENABLE_INP_H") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.0111426;
+    }
+    pin ("ENABLE_VDDA_H") {
+      direction : input;
+      related_power_pin : VDDA;
+      related_ground_pin : VSSA;
+      capacitance : 0.037498;
+    }
+    pin ("ENABLE_VDDIO") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.0635995;
+    }
+    pin ("ENABLE_VSWITCH_H") {
+      direction : input;
+      related_power_pin : VSWITCH;
+      related_ground_pin : VSSA;
+      capacitance : 0.0303136;
+    }
+    pin ("HLD_H_N") {
+      direction : input;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      capacitance : 0.00586721;
+    }
+    pin ("HLD_OVR") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00757557;
+    }
+    pin ("IB_MODE_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00543736;
+    }
+    pin ("IN") {
+      direction : output;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      function : "PAD";
+    }
+    pin ("IN_H") {
+      direction : output;
+      related_power_pin : VDDIO_Q;
+      related_ground_pin : VSSD;
+      function : "PAD";
+    }
+    pin ("INP_DIS") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0069039;
+    }
+    pin ("OE_N") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.0264515;
+    }
+    pin ("OUT") {
+      direction : input;
+      related_power_pin : VCCHIB;
+      related_ground_pin : VSSD;
+      capacitance : 0.0411256;
+    }
+    pin ("PAD") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+      is_pad : true;
+      capacitance : 1.99001;
+      function : "OUT";
+      three_state : "OE_N";
+      timing () {
+        related_pin : "OUT";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise ("out_pad_2x2") {
+          values ("3.62906, 4.79943", \
+                  "3.81683, 4.99072");
+        }
+        rise_transition ("out_pad_2x2") {
+          values ("1.36756, 1.67555", \
+                  "1.36759, 1.67559");
+        }
+        cell_fall ("out_pad_2x2") {
+          values ("3.8741, 5.11496", \
+                  "4.29767, 5.54009");
+        }
+        fall_transition ("out_pad_2x2") {
+          values ("1.06751, 2.00625", \
+                  "1.06738, 2.00611");
+        }
+      }
+    }
+    pin ("PAD_A_ESD_0_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("PAD_A_ESD_1_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("PAD_A_NOESD_H") {
+      direction : inout;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("SLOW") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.0173109;
+    }
+    pin ("TIE_HI_ESD") {
+      direction : output;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("TIE_LO_ESD") {
+      direction : output;
+      related_power_pin : VDDIO;
+      related_ground_pin : VSSIO;
+    }
+    pin ("VTRIP_SEL") {
+      direction : input;
+      related_power_pin : VCCD;
+      related_ground_pin : VSSD;
+      capacitance : 0.00722006;
+    }
+  }
+}

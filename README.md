@@ -75,7 +75,7 @@ The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] &
 
 ## Operating point
 
-Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the same in `[spice] options`. The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction, and without the shunt the combined models reach no operating point.
+Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the same in `[spice] options`. The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
 
 ## Layout
 
