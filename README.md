@@ -26,6 +26,8 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml`, and prints signoff/pending and its own wall time.
 
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load.
+
 ## Data flow
 
 The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the devices that the layout draws at other sizes than the kit gives, metal tokens and shorts and the two local ESD clamps (knownpad/drawn_sizes.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction. knownpad copies it to build/netlist/sky130_fd_io__top_gpiov2.extracted.spice with the ESD clamp substituted, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp is replaced by sky130_fd_pr__nfet_g5v0d10v5 of the same size. Every deck includes that copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
@@ -81,7 +83,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 
 | Path | Contents |
 |---|---|
-| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`) |
+| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`) |
 | knownpad/flow.py | command flows and grids |
 | knownpad/kit.py | kit paths, corners, the kit header and its tables |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, copy of the extraction |
@@ -96,7 +98,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/liberty.py | Liberty view, with its template in knownpad/templates/ |
 | knownpad/reference.py | comparison with the kit's tables and its report |
 | signoff/knownpad.toml | sign-off configuration |
-| lib/ | written Liberty |
-| reports/ | kit comparison and CI budget |
+| lib/ | written Liberty, and the CI sample in lib/sample/ |
+| reports/ | layout match, Liberty run, kit comparison, float measurement and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
