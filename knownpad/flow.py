@@ -215,7 +215,7 @@ def float_constant(corner, pull_ohm, out, reports, config):
                             step_ns=f"{expected_ns / 50:.4g}", stop_ns=f"{stop_ns:.6g}")
     folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
     path = ngspice.run(ngspice.Job("float", folder, deck, ["float.raw"]))[0]
-    waves = raw.read(path, ["v(pull)", "v(pad)"])
+    waves = raw.read(path, ["v(pull)", "v(pad)", "v(tie_hi_esd)", "v(tie_lo_esd)"])
     time = waves["time"] * 1e9
     swing = high - low
     result = {}
@@ -223,6 +223,11 @@ def float_constant(corner, pull_ohm, out, reports, config):
         tau = measure.crossing(time, waves["v(pad)"], low + share_63 * swing, edge, after=start) - start
         settle = measure.crossing(time, waves["v(pad)"], low + share_90 * swing, edge, after=start) - start
         result[edge] = {"tau_ns": tau, "within_10pct_ns": settle}
+
+    # the tie outputs are constant, so the run also shows where they sit while PAD moves
+    for pin in ("TIE_HI_ESD", "TIE_LO_ESD"):
+        wave = waves[f"v({pin.lower()})"]
+        result[pin] = {"min_v": float(wave.min()), "max_v": float(wave.max())}
     name = f"float-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)
     lines = [
@@ -236,8 +241,12 @@ def float_constant(corner, pull_ohm, out, reports, config):
         "| Edge | Time constant (63 %) | Within 10 % of the rail |",
         "|---|---|---|",
     ]
-    for edge, values in result.items():
+    for edge in ("rise", "fall"):
+        values = result[edge]
         lines.append(f"| {edge} | {values['tau_ns']:.1f} ns | {values['within_10pct_ns']:.1f} ns |")
+    lines += ["", "| Tie output | Lowest | Highest |", "|---|---|---|"]
+    for pin in ("TIE_HI_ESD", "TIE_LO_ESD"):
+        lines.append(f"| {pin} | {result[pin]['min_v']:.4f} V | {result[pin]['max_v']:.4f} V |")
     (Path(reports) / f"{name}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return result

@@ -16,6 +16,8 @@ FUNCTIONS = {
     "PAD": ("OUT", "OE_N"),
     "IN": ("PAD", None),
     "IN_H": ("PAD", None),
+    "TIE_HI_ESD": ("1", None),
+    "TIE_LO_ESD": ("0", None),
 }
 
 

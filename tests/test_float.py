@@ -26,3 +26,15 @@ def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated):
     for edge in ("rise", "fall"):
         pad_from_float = floated[edge]["tau_ns"] * 1e-9 / PULL_OHM * 1e12
         assert pad_from_float == pytest.approx(pad, rel=0.10)
+
+
+def test_tie_outputs_hold_their_rails(floated):
+    corner = kit.parse_corners("tt:25")[0]
+    header = kit.read_header(kit.header_file(corner))
+    supplies = kit.supplies(header)
+    for pin, level in (("TIE_HI_ESD", 1), ("TIE_LO_ESD", 0)):
+        entry = header.pins[pin]
+        rail = supplies[entry.related_power_pin if level else entry.related_ground_pin]
+        swing = supplies[entry.related_power_pin] - supplies[entry.related_ground_pin]
+        for bound in ("min_v", "max_v"):
+            assert abs(floated[pin][bound] - rail) <= 0.1 * swing, f"{pin} {bound} {floated[pin][bound]}"

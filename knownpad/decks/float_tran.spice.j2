@@ -8,6 +8,6 @@ RPULL PULL PAD {{ pull_ohm }}
 .control
 set num_threads=1
 tran {{ step_ns }}n {{ stop_ns }}n
-write float.raw v(PULL) v(PAD)
+write float.raw v(PULL) v(PAD) v(TIE_HI_ESD) v(TIE_LO_ESD)
 .endc
 .end

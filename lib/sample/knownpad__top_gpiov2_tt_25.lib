@@ -271,11 +271,13 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : output;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      function : "1";
     }
     pin ("TIE_LO_ESD") {
       direction : output;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      function : "0";
     }
     pin ("VTRIP_SEL") {
       direction : input;

@@ -6,3 +6,8 @@ PAD is three-stated (OE_N = 1, OUT = 0, the mode pins at their levels) and pulle
 |---|---|---|
 | rise | 20.2 ns | 46.1 ns |
 | fall | 19.8 ns | 45.5 ns |
+
+| Tie output | Lowest | Highest |
+|---|---|---|
+| TIE_HI_ESD | 3.2946 V | 3.3068 V |
+| TIE_LO_ESD | -0.0172 V | 0.0191 V |
