@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table is the project's record of the findings R1 to R7 of the plan's design review and of the cases C1 to C4 of a later review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture and of the cases C1 to C4 of a later review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
 
 .. list-table::
    :header-rows: 1

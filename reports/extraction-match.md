@@ -26,4 +26,4 @@ The combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 below W = 1
 
 ## Result
 
-With these corrections the match passes and the flat extraction (parasitics "c", 11,237 wiring capacitors) is written in about 45 s. The extraction reproduces the plan's reference figures for OUT to PAD at tt with a 0.1 ns input ramp: 3.21 ns rise and 3.60 ns fall at 0.01 pF, 4.32 ns and 4.51 ns at 5 pF, and 7.57 ns and 8.45 ns at 50 pF (run of knownpad.arcs on build/netlist/sky130_fd_io__top_gpiov2.extracted.spice).
+With these corrections the match passes and the flat extraction (parasitics "c", 11,237 wiring capacitors) is written in about 45 s. The extraction reproduces the figures that the knownpad architecture (section Netlist) gives for OUT to PAD at tt with a 0.1 ns input ramp: 3.21 ns rise and 3.60 ns fall at 0.01 pF, 4.32 ns and 4.51 ns at 5 pF, and 7.57 ns and 8.45 ns at 50 pF (run of knownpad.arcs on build/netlist/sky130_fd_io__top_gpiov2.extracted.spice).
