@@ -48,11 +48,8 @@ def timing(point, header):
 def jobs(bench, points, workers, folder, related="OUT", pin="PAD"):
     """One job a worker, each holding a share of the points in one ngspice session."""
     folder = Path(folder)
-    shares = [points[index::workers] for index in range(workers)]
     result = []
-    for index, share in enumerate(shares):
-        if not share:
-            continue
+    for index, share in ngspice.shares(points, workers):
         entries = []
         for point in share:
             entry = timing(point, bench.header)

@@ -31,6 +31,12 @@ FAILURES = (
 )
 
 
+def shares(items, workers):
+    """Deal the items round-robin to the workers, leaving out workers that get none."""
+    dealt = [(index, list(items[index::workers])) for index in range(workers)]
+    return [(index, share) for index, share in dealt if share]
+
+
 class SimulationError(Exception):
     pass
 

@@ -42,11 +42,8 @@ def swing_average(bias, values):
 def jobs(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
     """Spread the pins over the workers; every pin not under test stays at its rest level."""
     folder = Path(folder)
-    shares = [pins[index::workers] for index in range(workers)]
     planned = []
-    for index, share in enumerate(shares):
-        if not share:
-            continue
+    for index, share in ngspice.shares(pins, workers):
         probes = []
         for pin in share:
             low, high = bench.rail(pin, 0), bench.rail(pin, 1)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad.ngspice import Job, SimulationError, run, run_all
+from knownpad.ngspice import Job, SimulationError, run, run_all, shares
 
 CASES = Path(__file__).parent / "cases"
 
@@ -118,3 +118,9 @@ def test_run_all_refuses_shared_folder(tmp_path):
     jobs = [job("rc", tmp_path / "same"), job("no_raw", tmp_path / "same")]
     with pytest.raises(SimulationError, match="same"):
         run_all(jobs, workers=1)
+
+
+def test_shares_deal_round_robin_and_drop_empty_workers():
+    assert shares(["a", "b", "c"], 2) == [(0, ["a", "c"]), (1, ["b"])]
+    assert shares(["a"], 3) == [(0, ["a"])]
+    assert shares([], 2) == []
