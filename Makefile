@@ -4,7 +4,11 @@ BIN := $(VENV)/bin
 PAD := sky130_fd_io__top_gpiov2
 WORKERS ?= $(shell nproc)
 
-.PHONY: models test netlists sample compare
+# every step prints its wall time and the processor time of all its processes
+SHELL := /bin/bash
+export TIMEFORMAT := %R s wall, %U s user, %S s system
+
+.PHONY: models test netlists sample compare copycheck
 
 $(BIN)/knownpad: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -13,18 +17,19 @@ $(BIN)/knownpad: pyproject.toml
 	touch $@
 
 netlists: $(BIN)/knownpad
-	$(BIN)/knownpad netlist
+	time $(BIN)/knownpad netlist --workers $(WORKERS)
 
 models: netlists
-	$(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --workers $(WORKERS)
+	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --workers $(WORKERS)
 
 compare: netlists
-	$(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --workers $(WORKERS)
+	time $(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --workers $(WORKERS)
+
+copycheck: netlists
+	time $(BIN)/knownpad copycheck --corner tt:25 --workers $(WORKERS)
 
 sample: netlists
-	@echo "sample started at $$(date +%T)"
-	$(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
-	@echo "sample ended at $$(date +%T)"
+	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
 
 test: sample
-	$(BIN)/pytest -q --durations=8 tests
+	time $(BIN)/pytest -q --durations=12 tests

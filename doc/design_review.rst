@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture and of the cases C1 to C4 of a later review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, and of the findings R8 to R12 of the second round of the design review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ This table is the project's record of the findings R1 to R7 of the design review
      - A timed path with SDF loaded hides errors in the Liberty and the SPEF, because SDF replaces the calculated delays.
      - Planned: two OpenSTA sessions for each path, one with Liberty and SPEF only and one with Liberty and SDF, each held to 10 % against ngspice.
      - Not built yet (timed paths).
+   * - R8
+     - high
+     - The sign-off arcs check places the whole index_2 outside PAD, so it simulates PAD's own capacitance twice at every PAD table point, at every corner.
+     - index_2 stays the net total that OpenSTA and the kit look up. Each item that misses only through the double count is a 'tool:' row in signoff/pending.
+     - tests/test_resimulate.py simulates every such item of the tt run with the table's outside load, within 5 % or 2 ps, as a CI gate. The other corners are not built yet.
+   * - R9
+     - high
+     - Three corners do not fit the CI budget on 2 cores when the pad is simulated from the unreduced extraction (about 63 minutes).
+     - The characterised copy shorts metal ties under 0.05 ohm and merges parallel MOS instances (knownpad/characterised.py). The own re-simulations at tt share one ngspice session.
+     - tests/test_copycheck.py compares one OUT to PAD point and PAD's capacitance at two biases on the reduced and the unreduced copy within 0.5 % (reports/netlist-reduction.md). reports/ci-budget.md gives each part in core seconds from a clean run and the sum projected for 2 cores.
+   * - R10
+     - medium
+     - A predriver fault named by gate and drain nets can hit both devices of the last stage, or the other edge, once parallel fingers are merged.
+     - The fault selects its device by model, gate net and unordered drain and source pair, and its build fails unless exactly one merged instance matches. It is caught by an own command that re-simulates a committed OUT to PAD point of middle load.
+     - The ``[[fault]]`` entry in signoff/knownpad.toml with tests/faults/predriver_length.patch and tests/test_predriver_point.py. reports/predriver-fault.md gives the device and the delay change it makes.
+   * - R11
+     - medium
+     - SDF INTERCONNECT delays or a SPEF that name the gate net inside the pad point to pins that a design holding the pad as one cell does not have.
+     - INTERCONNECT delays come only from the design's own nets, matched by pin name. The gate net keeps its own SPEF and pi model.
+     - Not built yet (``knownpad sdf`` and ``knownpad reduce``).
+   * - R12
+     - low
+     - A reader that matched ``when`` by substring could take the DM = 010 group, whose text holds the configured condition, and the kit's enable and disable groups from OE_N share one ``when``.
+     - The kit reader matches ``when`` exactly after removing spaces and outer parentheses, and refuses a match of more than one group. Selection by timing_type comes with the OE_N arcs.
+     - tests/test_kit.py reads the DM = 010 group apart from the configured one and shows that the two OE_N groups under one ``when`` are refused. Selection by timing_type is not built yet.

@@ -35,24 +35,24 @@ def ramp_ns(slew_ns, header):
     return slew_ns / share
 
 
-def timing(point, header):
+def timing(point, header, step_ns=None):
     ramp = ramp_ns(point.slew_ns, header)
     width = SETTLE_NS + SETTLE_NS_PER_PF * point.load_pf
     stop = START_NS + 2 * (ramp + width)
-    step = 0.02 + 0.004 * point.load_pf
+    step = 0.02 + 0.004 * point.load_pf if step_ns is None else step_ns
     return {"delay_ns": f"{START_NS:g}", "ramp_ns": f"{ramp:.6g}", "width_ns": f"{width:.6g}",
             "stop_ns": f"{stop:.6g}", "step_ns": f"{step:.4g}",
             "fall_start": START_NS + ramp + width, "stop": stop}
 
 
-def jobs(bench, points, workers, folder, related="OUT", pin="PAD"):
+def jobs(bench, points, workers, folder, related="OUT", pin="PAD", step_ns=None):
     """One job a worker, each holding a share of the points in one ngspice session."""
     folder = Path(folder)
     result = []
     for index, share in ngspice.shares(points, workers):
         entries = []
         for point in share:
-            entry = timing(point, bench.header)
+            entry = timing(point, bench.header, step_ns)
             entry.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
             entries.append(entry)
         deck = bench.render("arc_tran.spice.j2", related=related, pin=pin,

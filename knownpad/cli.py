@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from knownpad import flow, kit
+from knownpad import copycheck, flow, kit
 
 
 def add_common(parser):
@@ -44,12 +44,17 @@ def main(argv=None):
     float_run.add_argument("--reports", default="reports", type=Path)
     float_run.add_argument("--config", default="signoff/knownpad.toml", type=Path)
 
+    copy_check = commands.add_parser("copycheck", help="characterised copy against the unreduced extraction")
+    add_common(copy_check)
+    copy_check.add_argument("--corner", default="tt:25")
+    copy_check.add_argument("--reports", default="reports", type=Path)
+
     args = parser.parse_args(argv)
     try:
         if args.pad != kit.PAD:
             raise kit.KitError(f"unknown pad {args.pad}; knownpad characterises {kit.PAD}")
         if args.command == "netlist":
-            flow.build_netlists(args.out, args.config)
+            flow.build_netlists(args.out, args.config, args.workers)
         elif args.command == "liberty":
             corners = kit.parse_corners(args.corners)
             if args.from_record:
@@ -62,6 +67,9 @@ def main(argv=None):
         elif args.command == "float":
             corner = kit.parse_corners(args.corner)[0]
             flow.float_constant(corner, args.pull_ohm, args.out, args.reports, args.config)
+        elif args.command == "copycheck":
+            corner = kit.parse_corners(args.corner)[0]
+            copycheck.run(corner, args.out, args.reports, args.workers)
     except flow.FLOW_ERRORS as error:
         print(f"knownpad {args.command}: {error}", file=sys.stderr)
         return 1

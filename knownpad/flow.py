@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from knownpad import arcs, bench, kit, liberty, measure, netlist, ngspice, pincap, raw, reference
+from knownpad import arcs, bench, characterised, kit, liberty, measure, netlist, ngspice, pincap, raw, reference
 
 FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
@@ -27,11 +27,12 @@ def paths(out):
         "schematic": folder / f"{kit.PAD}.spice",
         "plain": folder / f"{kit.PAD}.plain.spice",
         "extracted": folder / f"{kit.PAD}.extracted.spice",
+        "unreduced": folder / f"{kit.PAD}.unreduced.spice",
         "extraction": Path(out) / "extracted" / f"{kit.PAD}.spice",
     }
 
 
-def build_netlists(out, config):
+def build_netlists(out, config, workers=1):
     files = paths(out)
     files["schematic"].parent.mkdir(parents=True, exist_ok=True)
     text = netlist.schematic()
@@ -48,14 +49,23 @@ def build_netlists(out, config):
     if done.returncode != 0 or not files["extraction"].is_file():
         reason = (done.stdout + done.stderr).strip().splitlines()
         raise netlist.NetlistError(f"signoff extract failed: {reason[-1] if reason else done.returncode}")
-    files["extracted"].write_text(netlist.extracted(files["extraction"].read_text(), files["extraction"].name))
-    print(f"wrote {files['extracted']}")
+    unreduced = netlist.extracted(files["extraction"].read_text(), files["extraction"].name)
+    files["unreduced"].write_text(unreduced)
+    print(f"wrote {files['unreduced']}")
+
+    # the characterised copy: ties shorted by their resistance at every corner, then parallel devices merged
+    ties = [characterised.tie_geometry(item) for item in characterised.ties(characterised.parse(unreduced))]
+    ohms = characterised.tie_resistances(ties, Path(out) / "runs" / "ties", workers)
+    reduced, counts = characterised.reduce(unreduced, ohms)
+    files["extracted"].write_text(characterised.write(reduced, characterised.header(counts, files["extraction"].name)))
+    print(f"wrote {files['extracted']}: {counts.mos_before} to {counts.mos_after} MOS instances, "
+          f"{counts.ties_shorted} of {counts.ties} ties shorted")
     return files
 
 
 def ensure_netlists(out, config):
     files = paths(out)
-    if not all(files[key].is_file() for key in ("schematic", "plain", "extracted")):
+    if not all(files[key].is_file() for key in ("schematic", "plain", "extracted", "unreduced")):
         return build_netlists(out, config)
     return files
 
@@ -200,21 +210,18 @@ def compare(corner, out, reports, workers, config):
     reference.gate(rows)
 
 
-def float_constant(corner, pull_ohm, out, reports, config):
-    """Time constant of a three-stated PAD pulled to each rail, the figure behind the logic check's step."""
-    files = ensure_netlists(out, config)
-    pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
-    low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
-    mode = rest_levels(pad_bench)
-    del mode["PAD"]
+# the pull is taken out of the arcs by this resistance rather than removed, so one netlist serves both runs
+PULL_OFF_OHM = 1e15
+
+
+def float_timing(pull_ohm):
     expected_ns = pull_ohm * 3e-12 * 1e9
     back_ns = 1.0 + 5 * expected_ns
-    stop_ns = 2 * back_ns
-    deck = pad_bench.render("float_tran.spice.j2", mode=mode, low=f"{low:g}", high=f"{high:g}",
-                            pull_ohm=f"{pull_ohm:g}", back_ns=f"{back_ns:.6g}", back_end_ns=f"{back_ns + 0.01:.6g}",
-                            step_ns=f"{expected_ns / 50:.4g}", stop_ns=f"{stop_ns:.6g}")
-    folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
-    path = ngspice.run(ngspice.Job("float", folder, deck, ["float.raw"]))[0]
+    return {"ohm": f"{pull_ohm:g}", "back_ns": f"{back_ns:.6g}", "back_end_ns": f"{back_ns + 0.01:.6g}",
+            "step_ns": f"{expected_ns / 50:.4g}", "stop_ns": f"{2 * back_ns:.6g}", "back": back_ns}
+
+
+def float_values(path, back_ns, low, high):
     waves = raw.read(path, ["v(pull)", "v(pad)", "v(tie_hi_esd)", "v(tie_lo_esd)"])
     time = waves["time"] * 1e9
     swing = high - low
@@ -228,6 +235,46 @@ def float_constant(corner, pull_ohm, out, reports, config):
     for pin in ("TIE_HI_ESD", "TIE_LO_ESD"):
         wave = waves[f"v({pin.lower()})"]
         result[pin] = {"min_v": float(wave.min()), "max_v": float(wave.max())}
+    return result
+
+
+def own_session(corner, points, pull_ohm, out, config, folder=None):
+    """The float run (none if pull_ohm is None) and the OUT to PAD points of one corner in one ngspice session.
+
+    Returns the float values, or None, and the measured values of each point.
+    """
+    files = ensure_netlists(out, config)
+    pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
+    low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
+    pull = None if pull_ohm is None else float_timing(pull_ohm)
+    entries = []
+    for point in points:
+        entry = arcs.timing(point, pad_bench.header)
+        entry.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
+        entries.append(entry)
+    expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries]
+    if not expect:
+        return None, {}
+
+    deck = pad_bench.render("own_tran.spice.j2", mode=pad_bench.mode(), low=f"{low:g}", high=f"{high:g}",
+                            oe_n_low=f"{pad_bench.rail('OE_N', 0):g}", oe_n_high=f"{pad_bench.rail('OE_N', 1):g}",
+                            off_ohm=f"{PULL_OFF_OHM:g}", swing_in=f"{pad_bench.swing('OUT'):g}",
+                            pull=pull, points=entries)
+    folder = Path(folder) if folder else Path(out) / "runs" / f"own_{corner.process}_{corner.temp:g}"
+    found = ngspice.run(ngspice.Job("own", folder, deck, expect))
+    floated = float_values(found.pop(0), pull["back"], low, high) if pull else None
+    measured = {point: arcs.measure_point(path, point, pad_bench) for point, path in zip(points, found)}
+    return floated, measured
+
+
+def float_constant(corner, pull_ohm, out, reports, config):
+    """Time constant of a three-stated PAD pulled to each rail, the figure behind the logic check's step."""
+    files = ensure_netlists(out, config)
+    pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
+    low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
+    folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
+    result, _ = own_session(corner, [], pull_ohm, out, config, folder)
+
     name = f"float-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)
     lines = [

@@ -23,6 +23,7 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 
 TIME_SCALE_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 LOAD_SCALE_PF = {"ff": 1e-3, "pf": 1.0}
+ROUNDING = 1e-12
 
 
 class KitError(Exception):
@@ -602,6 +603,12 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
 
 
 def _bracket(axis, point, name):
+    # a point that misses an end by float rounding alone, as a load plus a printed capacitance can, is on it
+    slack = ROUNDING * max(abs(axis[0]), abs(axis[-1]))
+    if axis[0] - slack <= point < axis[0]:
+        point = axis[0]
+    elif axis[-1] < point <= axis[-1] + slack:
+        point = axis[-1]
     if not (axis[0] <= point <= axis[-1]):
         raise KitError(f"{name} {point!r} is outside the table ({axis[0]:g} to {axis[-1]:g})")
     lower = int(np.searchsorted(axis, point, side="right")) - 1

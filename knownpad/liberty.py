@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 import jinja2
@@ -82,11 +83,17 @@ def file_name(corner):
     return library_name(corner) + ".lib"
 
 
+def load_index(loads, pad_capacitance):
+    """index_2 as the exact decimal sum of each outside load and the printed capacitance of PAD."""
+    printed = Decimal(number(pad_capacitance))
+    return [format(Decimal(number(load)) + printed, "f") for load in loads]
+
+
 def out_pad_arc(grid, pad_capacitance):
     """OUT to PAD tables, indexed by the net total (outside load plus the capacitance of PAD)."""
-    totals = [load + pad_capacitance for load in grid.loads]
     name = f"out_pad_{len(grid.slews)}x{len(grid.loads)}"
-    template = {"name": name, "index_1": [number(s) for s in grid.slews], "index_2": [number(t) for t in totals]}
+    template = {"name": name, "index_1": [number(s) for s in grid.slews],
+                "index_2": load_index(grid.loads, pad_capacitance)}
     tables = []
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         rows = ['"' + ", ".join(number(value) for value in row) + '"' for row in grid.table(kind)]
@@ -124,6 +131,9 @@ def render(corner, header, netlist_path, netlist_class, directions, capacitances
     supplies = kit.supplies(header)
     if "PAD" not in capacitances:
         raise LibertyError("PAD has no measured capacitance")
+
+    # round PAD to its printed value first, so index_2 is built from the number written under the pin
+    capacitances = {**capacitances, "PAD": float(number(capacitances["PAD"]))}
     templates, arcs = [], {}
     if grid is not None:
         template, arc = out_pad_arc(grid, capacitances["PAD"])

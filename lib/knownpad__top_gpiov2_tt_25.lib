@@ -44,7 +44,7 @@ library ("knownpad__top_gpiov2_tt_25") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
-    index_2 ("1.97208, 2.96208, 4.96208, 6.96208, 10.7121, 14.4621, 21.9621, 36.9621, 51.9621");
+    index_2 ("1.97224, 2.96224, 4.96224, 6.96224, 10.71224, 14.46224, 21.96224, 36.96224, 51.96224");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -118,7 +118,7 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0253829;
+      capacitance : 0.0253828;
     }
     pin ("DM[2]") {
       direction : input;
@@ -142,19 +142,19 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0191919;
+      capacitance : 0.0191421;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0118422;
+      capacitance : 0.0118408;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.0419663;
+      capacitance : 0.0419656;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
@@ -166,13 +166,13 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
-      capacitance : 0.0340213;
+      capacitance : 0.0340212;
     }
     pin ("HLD_H_N") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0103278;
+      capacitance : 0.0103276;
     }
     pin ("HLD_OVR") {
       direction : input;
@@ -208,20 +208,20 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0268652;
+      capacitance : 0.0268651;
     }
     pin ("OUT") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0420918;
+      capacitance : 0.0420917;
     }
     pin ("PAD") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 1.96208;
+      capacitance : 1.96224;
       function : "OUT";
       three_state : "OE_N";
       timing () {
@@ -229,24 +229,24 @@ library ("knownpad__top_gpiov2_tt_25") {
         timing_type : combinational;
         timing_sense : positive_unate;
         cell_rise ("out_pad_3x9") {
-          values ("3.17836, 3.59821, 4.03118, 4.29392, 4.66618, 4.97326, 5.52022, 6.54512, 7.54908", \
-                  "3.30398, 3.72112, 4.15515, 4.41443, 4.7859, 5.08853, 5.61979, 6.64863, 7.6542", \
-                  "3.44235, 3.86007, 4.29495, 4.55705, 4.92737, 5.23584, 5.78166, 6.83314, 7.84061");
+          values ("3.17878, 3.59844, 4.03148, 4.2942, 4.66648, 4.97375, 5.51959, 6.54374, 7.54951", \
+                  "3.30442, 3.72135, 4.15545, 4.41472, 4.7862, 5.08882, 5.6201, 6.64983, 7.65455", \
+                  "3.44279, 3.8603, 4.29526, 4.55739, 4.92782, 5.23627, 5.7817, 6.83351, 7.8447");
         }
         rise_transition ("out_pad_3x9") {
-          values ("1.24334, 1.36759, 1.47433, 1.50116, 1.60701, 1.84014, 2.44793, 3.86311, 5.3189", \
-                  "1.24334, 1.36758, 1.47435, 1.50115, 1.60683, 1.84012, 2.44775, 3.85378, 5.32898", \
-                  "1.24335, 1.36756, 1.47433, 1.50121, 1.607, 1.84046, 2.44785, 3.85999, 5.35598");
+          values ("1.24367, 1.3678, 1.47444, 1.50124, 1.60712, 1.84029, 2.44801, 3.86222, 5.32188", \
+                  "1.24366, 1.36781, 1.47448, 1.50124, 1.60695, 1.84023, 2.44788, 3.85344, 5.32929", \
+                  "1.24367, 1.36777, 1.47445, 1.50129, 1.60709, 1.84059, 2.44796, 3.85983, 5.3561");
         }
         cell_fall ("out_pad_3x9") {
-          values ("3.56108, 3.83108, 4.18397, 4.46567, 4.90949, 5.35283, 6.13886, 7.45023, 8.45054", \
-                  "3.76176, 4.03186, 4.38787, 4.66021, 5.12586, 5.51701, 6.32436, 7.64548, 8.59262", \
-                  "4.21255, 4.48359, 4.83704, 5.11715, 5.56949, 5.99276, 6.78117, 8.08828, 9.08436");
+          values ("3.56229, 3.83425, 4.18796, 4.46994, 4.91392, 5.35727, 6.14303, 7.47838, 8.45601", \
+                  "3.76297, 4.03502, 4.39185, 4.66446, 5.13029, 5.52147, 6.32885, 7.64961, 8.59665", \
+                  "4.21376, 4.48672, 4.84103, 5.1214, 5.57392, 6.00464, 6.7857, 8.09275, 9.08997");
         }
         fall_transition ("out_pad_3x9") {
-          values ("0.968976, 1.06758, 1.22163, 1.41742, 1.85178, 2.32278, 3.15387, 4.07264, 4.6219", \
-                  "0.968952, 1.0675, 1.2215, 1.41727, 1.85169, 2.32264, 3.15367, 4.06764, 4.61903", \
-                  "0.968775, 1.06723, 1.22117, 1.41691, 1.85155, 2.32259, 3.15313, 4.06236, 4.62055");
+          values ("0.973168, 1.07211, 1.22522, 1.41962, 1.85314, 2.32355, 3.15438, 4.07359, 4.62264", \
+                  "0.973117, 1.07204, 1.22516, 1.41952, 1.85306, 2.32347, 3.15424, 4.06817, 4.61956", \
+                  "0.972951, 1.07171, 1.22473, 1.41921, 1.85288, 2.3232, 3.15366, 4.06283, 4.62129");
         }
       }
     }

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import flow, kit
+from knownpad import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
@@ -10,10 +10,8 @@ PULL_OHM = 10e3
 
 
 @pytest.fixture(scope="module")
-def floated(tmp_path_factory):
-    corner = kit.parse_corners("tt:25")[0]
-    reports = tmp_path_factory.mktemp("float")
-    return flow.float_constant(corner, PULL_OHM, ROOT / "build", reports, ROOT / "signoff" / "knownpad.toml")
+def floated(own_runs):
+    return own_runs["float"]
 
 
 def test_three_stated_pad_follows_a_pull_to_each_rail(floated):

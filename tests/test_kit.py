@@ -260,6 +260,17 @@ def test_interpolate_hand_table():
             interpolate(table, slew, load)
 
 
+def test_interpolate_takes_a_rounding_miss_as_the_end():
+    table = Table(np.array([0.1, 0.5]), np.array([1.0, 3.0]), np.array([[1.0, 2.0], [4.0, 7.0]]))
+
+    # 1e-12 of the largest end is the slack; 2e-12 is past it
+    assert interpolate(table, 0.5, 3.0 + 2e-12) == 7.0
+    assert interpolate(table, 0.1 - 4e-13, 1.0 - 2e-12) == 1.0
+    for slew, load in ((0.5, 3.0 + 4e-12), (0.1 - 1e-12, 1.0)):
+        with pytest.raises(KitError, match="outside the table"):
+            interpolate(table, slew, load)
+
+
 def test_table_rejects_bad_grid():
     with pytest.raises(KitError, match="increasing"):
         Table(np.array([0.5, 0.1]), np.array([1.0, 3.0]), np.ones((2, 2)))
@@ -267,3 +278,14 @@ def test_table_rejects_bad_grid():
         Table(np.array([0.1, 0.5]), np.array([1.0, 3.0]), np.ones((2, 3)))
     with pytest.raises(KitError, match="two points"):
         Table(np.array([0.1]), np.array([1.0, 3.0]), np.ones((1, 2)))
+
+
+def test_kit_table_never_takes_a_group_that_only_contains_the_when(tt_header, tt_rise):
+    # the DM = 010 group's text holds the configured condition, less its first '!'
+    other = kit_table(tt_header, "PAD", "OUT", "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise")
+    assert not np.array_equal(other.values, tt_rise.values)
+
+
+def test_kit_table_refuses_enable_and_disable_under_one_when(tt_header):
+    with pytest.raises(KitError, match="2 groups"):
+        kit_table(tt_header, "PAD", "OE_N", "DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise")

@@ -23,6 +23,10 @@ TABLES = {
 }
 PAD_PF = 1.25
 
+# an ff:-40 sample, where a .6g index_2 less the capacitance put 10 pF past the axis
+FF_LOADS = [0.01, 1.0, 10.0]
+FF_PAD_PF = 1.905434567
+
 # board load and input slew for OpenSTA, both off the grid
 BOARD_PF = 3.0
 SLEW_NS = 0.4
@@ -60,13 +64,17 @@ def capacitances(directions):
     return values
 
 
-@pytest.fixture(scope="module")
-def grid():
+def build_grid(loads):
     values = {}
     for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
+        for j, load in enumerate(loads):
             values[arcs.Point(slew, load)] = {kind: table[i][j] for kind, table in TABLES.items()}
-    return arcs.Grid(SLEWS, LOADS, values)
+    return arcs.Grid(SLEWS, loads, values)
+
+
+@pytest.fixture(scope="module")
+def grid():
+    return build_grid(LOADS)
 
 
 @pytest.fixture(scope="module")
@@ -146,6 +154,35 @@ def test_load_index_is_net_total(cell):
     [template] = library.get_groups("lu_table_template")
     assert numbers(template["index_1"]) == pytest.approx(SLEWS)
     assert numbers(template["index_2"]) == pytest.approx([load + PAD_PF for load in LOADS])
+
+
+@pytest.fixture(scope="module")
+def ff_lib(corner, header, schematic_file, directions, capacitances, tmp_path_factory):
+    content = liberty.render(corner, header, schematic_file, "schematic", directions,
+                             {**capacitances, "PAD": FF_PAD_PF}, build_grid(FF_LOADS), 1000.0)
+    path = tmp_path_factory.mktemp("ff") / liberty.file_name(corner)
+    path.write_text(content)
+    table = kit.kit_table(path, "PAD", "OUT", "", "cell_rise")
+    return content, table, kit.read_header(path).pins["PAD"].capacitance
+
+
+def test_outside_loads_come_back_from_the_file(ff_lib):
+    content, table, pad = ff_lib
+    assert re.search(r'pin \("PAD"\) \{[^}]*capacitance : 1\.90543;', content)
+
+    assert re.search(r'index_2 \("1\.91543, 2\.90543, 11\.90543"\)', content)
+    assert table.index_2 - pad == pytest.approx(FF_LOADS, abs=1e-12)
+
+    # first and last point of each axis, looked up as a reader does, at the load plus the capacitance
+    assert table.index_1[-1] == SLEWS[-1]
+    assert kit.interpolate(table, SLEWS[0], FF_LOADS[0] + pad) == pytest.approx(TABLES["cell_rise"][0][0])
+    assert kit.interpolate(table, SLEWS[-1], FF_LOADS[-1] + pad) == pytest.approx(TABLES["cell_rise"][-1][-1])
+
+
+def test_load_past_the_last_is_refused(ff_lib):
+    _, table, pad = ff_lib
+    with pytest.raises(kit.KitError, match="outside the table"):
+        kit.interpolate(table, SLEWS[-1], FF_LOADS[-1] + 1e-6 + pad)
 
 
 def test_every_signal_pin_is_present(cell, directions):

@@ -2,15 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import arcs, bench, kit
+from knownpad import arcs, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
-NETLIST = ROOT / "build" / "netlist" / "sky130_fd_io__top_gpiov2.extracted.spice"
 
-# the points where the sign-off arcs check placed the whole index_2 outside PAD: one on the grid
-# and one between points, given here as the table's slew and index_2
-POINTS = [(0.02, 10.7121), (0.21, 18.2121)]
+# the points where the sign-off arcs check placed the whole index_2 outside PAD, one on the grid
+# and one between points, given as table slew and outside load (index_2 less the capacitance of PAD)
+POINTS = [(0.02, 8.75), (0.21, 16.25)]
 BOUND_PCT = 5.0
 BOUND_NS = 0.002
 
@@ -20,22 +19,18 @@ def within(table_ns, simulated_ns):
 
 
 @pytest.fixture(scope="module")
-def resimulated(tmp_path_factory):
-    corner = kit.parse_corners("tt:25")[0]
-    pad = kit.read_header(COMMITTED).pins["PAD"].capacitance
-    pad_bench = bench.Bench.load(corner, NETLIST, "extracted")
-    points = {arcs.Point(slew, round(index - pad, 6)): (slew, index) for slew, index in POINTS}
-    values = arcs.simulate(pad_bench, list(points), 2, tmp_path_factory.mktemp("resimulate"))
-    return {points[point]: measured for point, measured in values.items()}
+def resimulated(own_runs):
+    return own_runs["points"]
 
 
 @pytest.mark.parametrize("kind", arcs.KINDS)
-@pytest.mark.parametrize("slew, index", POINTS)
-def test_table_agrees_with_ngspice_at_outside_load(resimulated, kind, slew, index):
+@pytest.mark.parametrize("slew, outside", POINTS)
+def test_table_agrees_with_ngspice_at_outside_load(resimulated, kind, slew, outside):
     table = kit.kit_table(COMMITTED, "PAD", "OUT", "", kind)
+    index = outside + kit.read_header(COMMITTED).pins["PAD"].capacitance
     value = kit.interpolate(table, slew, index)
-    simulated = resimulated[(slew, index)][kind]
-    assert within(value, simulated), f"{kind} at {slew} ns, index {index} pF: table {value}, ngspice {simulated}"
+    simulated = resimulated[(slew, outside)][kind]
+    assert within(value, simulated), f"{kind} at {slew} ns, index {index:.5f} pF: table {value}, ngspice {simulated}"
 
 
 def test_bound_just_past_fails():

@@ -44,7 +44,7 @@ library ("knownpad__top_gpiov2_tt_25") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1");
-    index_2 ("2.99001, 11.99");
+    index_2 ("2.98984, 11.98984");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -142,19 +142,19 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0162929;
+      capacitance : 0.0162816;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0111426;
+      capacitance : 0.0111373;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.037498;
+      capacitance : 0.0374972;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
@@ -214,14 +214,14 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0411256;
+      capacitance : 0.0411255;
     }
     pin ("PAD") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 1.99001;
+      capacitance : 1.98984;
       function : "OUT";
       three_state : "OE_N";
       timing () {
@@ -229,20 +229,20 @@ library ("knownpad__top_gpiov2_tt_25") {
         timing_type : combinational;
         timing_sense : positive_unate;
         cell_rise ("out_pad_2x2") {
-          values ("3.62906, 4.79943", \
-                  "3.81683, 4.99072");
+          values ("3.62928, 4.79972", \
+                  "3.81706, 4.99103");
         }
         rise_transition ("out_pad_2x2") {
-          values ("1.36756, 1.67555", \
-                  "1.36759, 1.67559");
+          values ("1.36778, 1.67567", \
+                  "1.36781, 1.6757");
         }
         cell_fall ("out_pad_2x2") {
-          values ("3.8741, 5.11496", \
-                  "4.29767, 5.54009");
+          values ("3.87724, 5.11929", \
+                  "4.30084, 5.54455");
         }
         fall_transition ("out_pad_2x2") {
-          values ("1.06751, 2.00625", \
-                  "1.06738, 2.00611");
+          values ("1.07208, 2.00733", \
+                  "1.07189, 2.00716");
         }
       }
     }

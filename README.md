@@ -24,13 +24,26 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25`, which writes lib/knownpad__top_gpiov2_tt_25.lib |
 | `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and runs pytest |
 
-CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml`, and prints signoff/pending and its own wall time.
+Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load.
+CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
+
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load. The float run and every re-simulated OUT to PAD point of tt share one ngspice session, which tests/conftest.py starts once for the test files that use it.
+
+The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md).
 
 ## Data flow
 
-The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the devices that the layout draws at other sizes than the kit gives, metal tokens and shorts and the two local ESD clamps (knownpad/drawn_sizes.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction. knownpad copies it to build/netlist/sky130_fd_io__top_gpiov2.extracted.spice with the ESD clamp substituted, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp is replaced by sky130_fd_pr__nfet_g5v0d10v5 of the same size. Every deck includes that copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
+The schematic is the kit's SPICE cut to the pad's hierarchy, with the corrections that make it match the layout, and is written to build/netlist/sky130_fd_io__top_gpiov2.spice. The corrections are the open NWELLRING tokens of two local ESD clamps in the input buffer and the devices that the layout draws at other sizes than the kit gives, metal tokens and shorts and the two local ESD clamps (knownpad/drawn_sizes.csv). `signoff extract` matches the layout against this schematic and writes the flat extraction.
+
+knownpad writes two copies of the extraction. The unreduced copy, build/netlist/sky130_fd_io__top_gpiov2.unreduced.spice, only substitutes the ESD clamp, because the combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 under W = 17.495 um. The clamp becomes sky130_fd_pr__nfet_g5v0d10v5 of the same size. The characterised copy, build/netlist/sky130_fd_io__top_gpiov2.extracted.spice, is reduced further in two steps (knownpad/characterised.py), and its first lines give each step with its counts.
+
+| Step | Rule |
+|---|---|
+| metal ties | A `sky130_fd_pr__res_generic_*` tie becomes a merge of its two nets when its resistance is under 0.05 ohm at tt:25, ss:125 and ff:-40, read from ngspice with the combined models. Two nets that each hold a port are never joined. A resistor or capacitor left with both ends on one net is removed |
+| parallel devices | MOS instances with the same model, gate, bulk, unordered drain and source pair, W and L become one instance with `m` set to their count. AD, AS, PD and PS are averaged with drain and source oriented alike, so the total junction area and perimeter stay |
+
+Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
 The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %.
 
@@ -83,10 +96,12 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 
 | Path | Contents |
 |---|---|
-| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`) |
+| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `copycheck`) |
 | knownpad/flow.py | command flows and grids |
 | knownpad/kit.py | kit paths, corners, the kit header and its tables |
-| knownpad/netlist.py | schematic cut and corrections, plain netlist, copy of the extraction |
+| knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
+| knownpad/characterised.py | characterised copy: metal ties shorted, parallel devices merged |
+| knownpad/copycheck.py | the characterised copy against the unreduced one |
 | knownpad/drawn_sizes.csv | metal tokens, metal shorts and the two local ESD clamps of the input buffer, drawn at other sizes than the kit gives |
 | knownpad/bench.py | operating mode, supplies and options of every deck |
 | knownpad/decks/ | ngspice deck templates |

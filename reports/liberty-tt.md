@@ -12,9 +12,9 @@ The last round simulated 42 points between grid points, none of which the grid i
 | Table | Error | Slew (ns) | Outside load (pF) |
 |---|---|---|---|
 | cell_rise | 1.03 % (39.7 ps) | 0.02 | 2 |
-| cell_fall | 1.06 % (84.0 ps) | 0.95 | 35 |
-| rise_transition | 1.56 % (23.9 ps) | 0.02 | 6.875 |
-| fall_transition | 2.17 % (80.1 ps) | 0.4 | 27.5 |
+| cell_fall | 1.07 % (85.0 ps) | 0.95 | 35 |
+| rise_transition | 1.56 % (23.8 ps) | 0.02 | 6.875 |
+| fall_transition | 2.17 % (80.0 ps) | 0.4 | 27.5 |
 
 Pin capacitance, the average over the pin's swing, with the kit header's value for reference:
 
@@ -26,7 +26,7 @@ Pin capacitance, the average over the pin's swing, with the kit header's value f
 | DM[0] | 0.009847 | 0.006331 |
 | DM[1] | 0.006331 | 0.004674 |
 | DM[2] | 0.007131 | 0.006439 |
-| ENABLE_H | 0.01919 | 0.01819 |
+| ENABLE_H | 0.01914 | 0.01819 |
 | ENABLE_INP_H | 0.01184 | 0.0123 |
 | ENABLE_VDDA_H | 0.04197 | 0.03301 |
 | ENABLE_VDDIO | 0.06359 | 0.05197 |
