@@ -46,7 +46,7 @@ This table is the project's record of the findings R1 to R7 of the design review
      - high
      - The CI time was never added up from its runs. Added up, it comes to about 63 minutes on 2 cores.
      - A budget from measured times is kept in reports/ci-budget.md. CI characterises one sample arc at one corner.
-     - reports/ci-budget.md (a clean run of .ci/run took 36 minutes with two workers) and the wall time that .ci/run prints.
+     - reports/ci-budget.md (a clean run of .ci/run of commit 4c292e8 took 29.5 minutes on 8 cores, projected at 36 minutes for 2 cores) and the wall time that .ci/run prints.
    * - C1
      - high
      - With a load axis of outside load only, OpenSTA adds PAD's Liberty capacitance to ``set_load`` and reads a point about 1.1 pF heavier, which is 24 % slower at light load. Subtracting the pad capacitance in Tcl cannot reach loads below the pad capacitance.

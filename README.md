@@ -114,6 +114,6 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/reference.py | comparison with the kit's tables and its report |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
