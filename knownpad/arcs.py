@@ -45,21 +45,24 @@ def timing(point, header, step_ns=None):
             "fall_start": START_NS + ramp + width, "stop": stop}
 
 
+def entry(point, header, step_ns=None):
+    """Timing, load and raw file of one point, as the transient decks take them."""
+    values = timing(point, header, step_ns)
+    values.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
+    return values
+
+
 def jobs(bench, points, workers, folder, related="OUT", pin="PAD", step_ns=None):
     """One job a worker, each holding a share of the points in one ngspice session."""
     folder = Path(folder)
     result = []
     for index, share in ngspice.shares(points, workers):
-        entries = []
-        for point in share:
-            entry = timing(point, bench.header, step_ns)
-            entry.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
-            entries.append(entry)
+        entries = [entry(point, bench.header, step_ns) for point in share]
         deck = bench.render("arc_tran.spice.j2", related=related, pin=pin,
                             swing_in=f"{bench.swing(related):g}", points=entries,
                             mode=bench.mode(overrides={"OE_N": bench.rail("OE_N", 0)}))
         name = f"{related}_{pin}_{bench.netlist_class}_{index}"
-        result.append((share, ngspice.Job(name, folder / name, deck, [entry["raw"] for entry in entries])))
+        result.append((share, ngspice.Job(name, folder / name, deck, [item["raw"] for item in entries])))
     return result
 
 

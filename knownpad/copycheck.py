@@ -88,13 +88,7 @@ def capacitance_job(pad_bench, folder, rest):
     low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
     bias = [f"{low + share * (high - low):.6g}" for share in BIAS_SHARES]
     probe = pincap.Probe("PAD", bias, f"ac_{node('PAD')}", f"{rest['PAD']:.6g}")
-    levels = {pin: volts for pin, volts in rest.items() if pin != "PAD"}
-    deck = pad_bench.render("pin_ac.spice.j2", probes=[probe], mode=levels,
-                            frequency_low=f"{pincap.FREQUENCIES_HZ[0]:g}",
-                            frequency_high=f"{pincap.FREQUENCIES_HZ[-1]:g}")
-    name = f"pincap_PAD_{pad_bench.netlist_class}"
-    expect = [f"{probe.raw_prefix}_{number}.raw" for number in range(len(bias))]
-    return probe, ngspice.Job(name, Path(folder) / name, deck, expect)
+    return probe, pincap.job(pad_bench, [probe], rest, Path(folder) / f"pincap_PAD_{pad_bench.netlist_class}")
 
 
 def session_seconds(folder):

@@ -247,11 +247,7 @@ def own_session(corner, points, pull_ohm, out, config, folder=None):
     pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
     low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
     pull = None if pull_ohm is None else float_timing(pull_ohm)
-    entries = []
-    for point in points:
-        entry = arcs.timing(point, pad_bench.header)
-        entry.update(load_pf=f"{point.load_pf:.6g}", raw=f"{point.name}.raw")
-        entries.append(entry)
+    entries = [arcs.entry(point, pad_bench.header) for point in points]
     expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries]
     if not expect:
         return None, {}

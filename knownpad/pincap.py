@@ -51,14 +51,18 @@ def jobs(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
                 raise PinCapError(f"pin {pin} has no rest level")
             bias = [f"{volts:.6g}" for volts in bias_points(low, high, max_step)]
             probes.append(Probe(pin, bias, f"ac_{node(pin)}", f"{rest[pin]:.6g}"))
-        tested = {probe.name for probe in probes}
-        levels = {pin: volts for pin, volts in rest.items() if pin not in tested}
-        deck = bench.render("pin_ac.spice.j2", probes=probes, frequency_low=f"{FREQUENCIES_HZ[0]:g}",
-                            frequency_high=f"{FREQUENCIES_HZ[-1]:g}", mode=levels)
-        expect = [f"{probe.raw_prefix}_{number}.raw" for probe in probes for number in range(len(probe.bias))]
-        name = f"pincap_{bench.netlist_class}_{index}"
-        planned.append((probes, ngspice.Job(name, folder / name, deck, expect)))
+        planned.append((probes, job(bench, probes, rest, folder / f"pincap_{bench.netlist_class}_{index}")))
     return planned
+
+
+def job(bench, probes, rest, folder):
+    """One AC session of the probes, with every pin not under test at its rest level."""
+    tested = {probe.name for probe in probes}
+    levels = {pin: volts for pin, volts in rest.items() if pin not in tested}
+    deck = bench.render("pin_ac.spice.j2", probes=probes, frequency_low=f"{FREQUENCIES_HZ[0]:g}",
+                        frequency_high=f"{FREQUENCIES_HZ[-1]:g}", mode=levels)
+    expect = [f"{probe.raw_prefix}_{number}.raw" for probe in probes for number in range(len(probe.bias))]
+    return ngspice.Job(Path(folder).name, Path(folder), deck, expect)
 
 
 def capacitive_decade(frequency, farads, where):
