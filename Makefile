@@ -8,7 +8,7 @@ WORKERS ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
-.PHONY: models test netlists sample compare copycheck cv
+.PHONY: models test netlists sample compare copycheck cv ladders
 
 $(BIN)/knownpad: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,10 @@ cv: netlists
 	time $(BIN)/knownpad cv --pad $(PAD) --pin all --corner ss --temp 125 --summary reports/cv-pins-ss.md --workers $(WORKERS)
 	time $(BIN)/knownpad cv --pad $(PAD) --pin all --corner ff --temp -40 --summary reports/cv-pins-ff.md --workers $(WORKERS)
 	time $(BIN)/knownpad cv --pad $(PAD) --pin PAD --corner ss --temp 125 --to reports --workers $(WORKERS)
+
+# the fixed ladder list, reduced and checked; no netlist needed
+ladders: $(BIN)/knownpad
+	time $(BIN)/python -m knownpad.reduction reports/ladders.md --workers $(WORKERS)
 
 copycheck: netlists
 	time $(BIN)/knownpad copycheck --corner tt:25 --workers $(WORKERS)

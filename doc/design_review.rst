@@ -30,8 +30,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R4
      - medium
      - A sign error in y3 leaves R_pi and the delays unchanged when the net is driven by an ideal source, so such a test cannot catch it. A one-pole Elmore model of the sink is off by about 10 %.
-     - The pi elements are checked against the exact moments and against OpenSTA's own reduction. The sink is modelled with two moments.
-     - Not built yet (``knownpad reduce``).
+     - The pi elements from the AC fit are checked against the exact moments of the net's conductance and capacitance matrices and against OpenSTA's own reduction of the written SPEF. Each sink is modelled with the first two moments of its transfer function (two poles, or a pole and a zero where the sink's spread exceeds its delay), and every sink's 50 % delay is compared with the full net through a source resistance.
+     - tests/test_reduce_ladders.py on the ladders of knownpad/ladder.py, which catches the flipped y3 (tests/faults/y3_sign.patch, C_far off by 200 %) and Rg in place of Rg/3 (tests/faults/rg_for_rg3.patch); reports/ladders.md. Through a tenth of the line's resistance the sinks near a driven end miss, and OpenSTA's reduction of a ladder driven from both ends misses R_pi by 100 to 308 %; each miss is a row of signoff/pending.
    * - R5
      - high
      - Magic's extresist crashes on the output driver subcell. Where it runs, the gate net is split into one net per finger, and the check of 5 % or 2 ps then passes whatever the extraction holds.

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from knownpad import copycheck, cv, flow, kit
+from knownpad import copycheck, cv, flow, kit, reduction
 
 
 def add_common(parser):
@@ -22,6 +22,16 @@ def cv_corner(corner, temp):
     if temp is None:
         raise kit.KitError(f"corner {corner} needs --temp")
     return f"{corner}:{temp:g}"
+
+
+def ohm_list(text):
+    try:
+        values = [float(value) for value in text.split(",") if value.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma list of resistances in ohm") from None
+    if not values or any(not value > 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} must hold resistances above zero")
+    return values
 
 
 def main(argv=None):
@@ -64,6 +74,13 @@ def main(argv=None):
     sweep.add_argument("--summary", type=Path, help="also write a table of every pin swept")
     sweep.add_argument("--config", default="signoff/knownpad.toml", type=Path)
 
+    reduce = commands.add_parser("reduce", help="moments, pi model, Elmore delays and SPEF of one RC net")
+    add_common(reduce)
+    reduce.add_argument("--net", required=True, help="the subcircuit that holds the net; its first port drives")
+    reduce.add_argument("--deck", required=True, type=Path)
+    reduce.add_argument("--source-ohm", required=True, type=ohm_list, help="source resistances of the delay check, a comma list")
+    reduce.add_argument("--to", default=Path("build/reduce"), type=Path)
+
     copy_check = commands.add_parser("copycheck", help="characterised copy against the unreduced extraction")
     add_common(copy_check)
     copy_check.add_argument("--corner", default="tt:25")
@@ -94,6 +111,17 @@ def main(argv=None):
             if missed:
                 for pin, checks in missed.items():
                     print(f"knownpad cv: {pin} misses its {' and '.join(checks)} check", file=sys.stderr)
+                return 1
+        elif args.command == "reduce":
+            result, missed, written = reduction.run(args.net, args.deck, args.source_ohm, args.out, args.to,
+                                                    args.workers)
+            for line in reduction.summary_lines(result):
+                print(line)
+            for path in written:
+                print(f"wrote {path}")
+            if missed:
+                for key, reason in missed:
+                    print(f"knownpad reduce: {args.net} misses its {key} check: {reason}", file=sys.stderr)
                 return 1
         elif args.command == "copycheck":
             corner = kit.parse_corners(args.corner)[0]

@@ -1,3 +1,7 @@
+import json
+
+import pytest
+
 from knownpad import cli
 
 
@@ -38,3 +42,31 @@ def test_cv_refuses_a_supply_pin(tmp_path, capsys):
     assert status == 1
     assert "not VDDIO" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_reduce_writes_every_view(tmp_path, capsys):
+    status = cli.main(["reduce", "--net", "two", "--deck", "tests/cases/two_sections.spice", "--source-ohm", "1000",
+                       "--out", str(tmp_path / "build"), "--to", str(tmp_path / "reduce")])
+    assert status == 0, capsys.readouterr().err
+    assert "pi model: C_near" in capsys.readouterr().out
+    pi = json.loads((tmp_path / "reduce" / "two.json").read_text())["pi"]
+    assert [pi["c_near"], pi["r_pi"], pi["c_far"]] == pytest.approx([0.0384615e-12, 676.0, 0.961538e-12], rel=1e-4)
+    assert sorted(path.name for path in (tmp_path / "reduce").iterdir()) == [
+        "net_cells.lib", "two.json", "two.md", "two.png", "two.spef", "two.v"]
+
+
+def test_reduce_of_missing_net_fails_and_writes_nothing(tmp_path, capsys):
+    status = cli.main(["reduce", "--net", "three", "--deck", "tests/cases/two_sections.spice", "--source-ohm", "1000",
+                       "--out", str(tmp_path / "build"), "--to", str(tmp_path / "reduce")])
+    assert status == 1
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("knownpad reduce:") and "no subcircuit three" in error and len(error.splitlines()) == 1
+    assert not any(tmp_path.iterdir())
+
+
+def test_reduce_names_a_missed_delay_check(tmp_path, capsys):
+    status = cli.main(["reduce", "--net", "ladder_one_20", "--deck", "tests/cases/ladder_one_20.spice",
+                       "--source-ohm", "200,2000", "--out", str(tmp_path / "build"), "--to", str(tmp_path / "reduce")])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "misses its delay-200ohm check" in error and "delay-2000ohm" not in error

@@ -24,13 +24,13 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25`, which writes lib/knownpad__top_gpiov2_tt_25.lib |
 | `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and runs pytest |
 
-`make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
 CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
 
 Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load. The float run and every re-simulated OUT to PAD point of tt share one ngspice session, which tests/conftest.py starts once for the test files that use it.
 
-The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case.
+The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
 
 ## Data flow
 
@@ -67,6 +67,23 @@ Vr is V - VSS for n diffusions (in p-substrate or p-well) and VDD - V for p diff
 The law is proven where m and phi can be told apart, on the single junctions of tests/cases/single_junctions.toml: the kit diode sky130_fd_pr__diode_pw2nd_05v5 and one drain each of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, the two devices that hold every junction on PAD. Each is swept from 0 V to its rated reverse bias at the process and temperature of tt:25, ss:125 and ff:-40 and fitted with a single part and no fixed part (knownpad/diffusion.py). The fitted m must lie within 0.012 of the model's own mj, and phi within 0.035 V of its pb at the corner's temperature. reports/single-junctions.md gives the reason for the bound and the fitted values, and tests/test_single_junction.py runs the nine sessions.
 
 `knownpad liberty` stops when PAD misses either check. Each pin's parameters, checks and plot are written to build/cv/cv-PIN-PROCESS-TEMP.json, .md and .png, and `--summary FILE` adds a table of every pin swept.
+
+## Reduction of an RC net
+
+`knownpad reduce --net NET --deck DECK --source-ohm R1,R2` reduces the RC net held by subcircuit NET in DECK. The subcircuit's first port is the driving point and its other ports are the sinks, and it may hold only resistors and capacitors. An AC source holds the driving point, and the sweep runs from 0.01 to 0.3 of 1/(2 pi tau) at 20 points a decade, where tau is the net's total resistance times its total capacitance. The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ... is fitted by least squares, with Im(Y)/w as a series in w^2 of four terms and Re(Y)/w^2 of three, and each sink's transfer function is fitted in the same way for its first two moments. The same moments are computed from the net's conductance and capacitance matrices, and every fitted moment must agree with them within 0.01 %.
+
+| Figure | Formula |
+|---|---|
+| pi model (O'Brien and Savarino) | C_far = y2^2/y3, C_near = y1 - C_far, R_pi = -y3^2/y2^3 |
+| effective resistance | R_eff = -y2/y1^2 |
+| Elmore delay of a sink | -m1 of its transfer function |
+| sink model | 1/(1 + a1 s + a2 s^2) with a1 = -m1 and a2 = m1^2 - m2 where a2 > 0, else (1 + alpha tau s)/(1 + tau s) with tau = m2/a1 and alpha = 1 - a1/tau |
+
+A pi model is realisable when 0 < C_far <= y1 and R_pi > 0, and any other model stops the command with its values. A single RC section has C_far = y1, and a fitted C_far within 0.01 % above y1 is taken as y1. The command then drives the full net and its reduced model through each source resistance with one ramp in ngspice, and every sink's 50 % delay of the reduced model must lie within 5 % or 2 ps of the full net's, whichever is larger. It writes NET.json, NET.md, a plot of the fit (NET.png), the SPEF of the net, a Verilog design that holds just this net between a stand-in driver and stand-in sinks, and the stand-in cells' Liberty, to `--to` (build/reduce by default). OpenSTA reads these and its `report_dcalc` gives its own pi model of the SPEF, which must agree with the fitted one within 1 %. The command exits with 1 and names each check that missed.
+
+OpenSTA treats a capacitor between two nodes of the same net as two grounded capacitors, one at each end, and reduces a net as a tree, so a resistor that closes a loop is not in its pi model. The exact moments hold both.
+
+The method is proven on the uniform ladders of knownpad/ladder.py, n T sections of 2 kohm and 0.25 pF in all for n = 1, 2, 5, 20 and 200, driven from one end or from both ends (tests/cases/ladder_*.spice, written by `python -m knownpad.ladder tests/cases`). Their closed forms are y1 = C, R_eff = Rg/3 (1 + 1/2n^2) from one end and Rg/12 (1 + 2/n^2) from both ends, and y3 = Rg^2 C^3 (8n^4 + 5n^2 + 2)/60n^4 and Rg^2 C^3 (2n^4 + 5n^2 + 8)/240n^4, so R_eff tends to the distributed gate's Rg/3 and Rg/12 with Rg = R_sheet x W/(N x L) (Implementation Technology, Sections 6.2.2.5 and 6.2.3.2). tests/test_reduce_ladders.py checks every ladder's fitted R_eff against its closed form, its moments and pi elements against the exact ones, its pi elements against OpenSTA's, and every sink's delay through 0.1, 1 and 4 times the ladder's own resistance. `make ladders` writes reports/ladders.md. Through a tenth of the ladder's resistance the sinks near a driven end miss on every ladder of two sections or more driven from one end and of five or more driven from both, and OpenSTA's R_pi of every ladder driven from both ends misses. Each of these stands in signoff/pending with its error, and the test fails on any other miss or on a row under which nothing misses.
 
 ## Load index for STA
 
@@ -115,7 +132,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 
 | Path | Contents |
 |---|---|
-| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `cv`, `copycheck`) |
+| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `cv`, `reduce`, `copycheck`) |
 | knownpad/flow.py | command flows and grids |
 | knownpad/kit.py | kit paths, corners, the kit header and its tables |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
@@ -134,8 +151,12 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/diffusion.py | junction parameters of the kit's diode and MOS models, and the single-junction runs |
 | knownpad/liberty.py | Liberty view, with its template in knownpad/templates/ |
 | knownpad/reference.py | comparison with the kit's tables and its report |
+| knownpad/moments.py | RC net reader, exact and fitted moments, pi model, sink models |
+| knownpad/ladder.py | uniform RC ladders and their closed forms |
+| knownpad/reduction.py | `knownpad reduce`: AC and transient runs, checks, reports, and the ladder list |
+| knownpad/spef.py | SPEF of a net, its stand-in design, and OpenSTA's reduction of it |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
