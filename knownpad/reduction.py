@@ -19,7 +19,7 @@ DELAY_FRACTION = 0.05
 DELAY_FLOOR_S = 2e-12
 
 # the ramp, the step and the stop time in units of the slowest time constant, (source + net R) x net C;
-# a step of 1/1000 of it is under 0.7 % of the shortest delay that the source resistance allows
+# the shortest sink delay of the ladders (22 ps through 200 ohm) spans 40 steps
 RISE_SHARE = 1e-3
 STEP_SHARE = 1e-3
 STOP_SHARE = 5.0

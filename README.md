@@ -83,7 +83,7 @@ A pi model is realisable when 0 < C_far <= y1 and R_pi > 0, and any other model 
 
 OpenSTA treats a capacitor between two nodes of the same net as two grounded capacitors, one at each end, and reduces a net as a tree, so a resistor that closes a loop is not in its pi model. The exact moments hold both.
 
-The method is proven on the uniform ladders of knownpad/ladder.py, n T sections of 2 kohm and 0.25 pF in all for n = 1, 2, 5, 20 and 200, driven from one end or from both ends (tests/cases/ladder_*.spice, written by `python -m knownpad.ladder tests/cases`). Their closed forms are y1 = C, R_eff = Rg/3 (1 + 1/2n^2) from one end and Rg/12 (1 + 2/n^2) from both ends, and y3 = Rg^2 C^3 (8n^4 + 5n^2 + 2)/60n^4 and Rg^2 C^3 (2n^4 + 5n^2 + 8)/240n^4, so R_eff tends to the distributed gate's Rg/3 and Rg/12 with Rg = R_sheet x W/(N x L) (Implementation Technology, Sections 6.2.2.5 and 6.2.3.2). tests/test_reduce_ladders.py checks every ladder's fitted R_eff against its closed form, its moments and pi elements against the exact ones, its pi elements against OpenSTA's, and every sink's delay through 0.1, 1 and 4 times the ladder's own resistance. `make ladders` writes reports/ladders.md. Through a tenth of the ladder's resistance the sinks near a driven end miss on every ladder of two sections or more driven from one end and of five or more driven from both, and OpenSTA's R_pi of every ladder driven from both ends misses. Each of these stands in signoff/pending with its error, and the test fails on any other miss or on a row under which nothing misses.
+The method is checked on the uniform ladders of knownpad/ladder.py, n T sections of 2 kohm and 0.25 pF in all for n = 1, 2, 5, 20 and 200, driven from one end or from both ends (tests/cases/ladder_*.spice, written by `python -m knownpad.ladder tests/cases`). Their closed forms are y1 = C, R_eff = Rg/3 (1 + 1/2n^2) from one end and Rg/12 (1 + 2/n^2) from both ends, and y3 = Rg^2 C^3 (8n^4 + 5n^2 + 2)/60n^4 and Rg^2 C^3 (2n^4 + 5n^2 + 8)/240n^4, so R_eff tends to the distributed gate's Rg/3 and Rg/12 with Rg = R_sheet x W/(N x L) (Implementation Technology, Sections 6.2.2.5 and 6.2.3.2). tests/test_reduce_ladders.py checks every ladder's fitted R_eff against its closed form, its moments and pi elements against the exact ones, its pi elements against OpenSTA's, and every sink's delay through 0.1, 1 and 4 times the ladder's own resistance. `make ladders` writes reports/ladders.md. Through a tenth of the ladder's resistance the sinks near a driven end miss on every ladder of two sections or more driven from one end and of five or more driven from both, and OpenSTA's R_pi of every ladder driven from both ends misses. Each of these stands in signoff/pending with its error, and the test fails on any other miss or on a row under which nothing misses.
 
 ## Load index for STA
 
