@@ -25,7 +25,7 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R3
      - high
      - The junction fit of PAD's capacitance still meets its bound of 5 % or 10 fF with the grading coefficient m held at 1, so the bound cannot tell a wrong law. PAD's curve also contains the step of the receiver's gate capacitance.
-     - The law is proven on cases with a single junction (a kit diode and the drains of the two devices on PAD), whose fitted m and phi must lie within a stated bound of the model's own mj and temperature-adjusted pb at the temperature of each corner. On PAD the law is fitted to a receiver cut, a copy in which the receiver's gates are moved to VSSIO, and the receiver term (the whole pin less the cut) is measured at every point and reported apart. The cv report names every parameter that the PAD data cannot separate.
+     - The law is tested on cases with a single junction (a kit diode and the drains of the two devices on PAD), whose fitted m and phi must lie within a stated bound of the model's own mj and temperature-adjusted pb at the temperature of each corner. On PAD the law is fitted to a receiver cut, a copy in which the receiver's gates are moved to VSSIO, and the receiver term (the whole pin less the cut) is measured at every point and reported apart. The cv report names every parameter that the PAD data cannot separate.
      - tests/test_single_junction.py, which catches the m = 1 fault (tests/faults/m_fixed.patch); tests/test_cv_gate.py on the CI sample's PAD sweep; reports/cv-PAD-ss-125.md.
    * - R4
      - medium

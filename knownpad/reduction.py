@@ -168,6 +168,13 @@ class Reduction:
         return moments.effective_resistance(*self.fit.y[:2])
 
 
+def reduced_model(net, fit):
+    """The pi model and every sink's model from the fitted moments; one that is not realisable is an error."""
+    pi = moments.pi_model(*fit.y)
+    sinks = {sink: moments.sink_model(*fit.sinks[sink], where=f"{net.name} sink {sink}") for sink in net.sinks}
+    return pi, sinks
+
+
 def reduce(net, deck, folder, workers=1):
     """AC run, fit, exact moments and pi model of one net; the transient checks come after, one per source."""
     folder = Path(folder)
@@ -176,9 +183,8 @@ def reduce(net, deck, folder, workers=1):
     fit, frequency, admittance = fitted(net, job.folder / AC_RAW)
     exact = moments.exact(net)
     worst_moment = compare_moments(fit, exact)
-    pi = moments.pi_model(*fit.y)
+    pi, sinks = reduced_model(net, fit)
     worst_pi = compare_pi(pi, moments.pi_model(*exact.y), "the exact moments")
-    sinks = {sink: moments.sink_model(*fit.sinks[sink], where=f"{net.name} sink {sink}") for sink in net.sinks}
     return Reduction(net, fit, exact, pi, sinks, frequency, admittance, worst_moment, worst_pi)
 
 
@@ -372,8 +378,7 @@ def ladder_results(folder, workers):
                   "opensta": None, "delays": {}, "error": None}
         records.append(record)
         try:
-            pi = moments.pi_model(*fit.y)
-            sinks = {sink: moments.sink_model(*fit.sinks[sink], where=f"{net.name} sink {sink}") for sink in net.sinks}
+            pi, sinks = reduced_model(net, fit)
         except ReduceError as error:
             record["error"] = str(error)
             continue

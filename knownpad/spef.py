@@ -141,8 +141,7 @@ def sta_reduction(folder, spef, verilog, liberty):
     module = re.search(r"^module\s+(\S+)", Path(verilog).read_text(), re.M)
     if module is None:
         raise SpefError(f"{verilog} holds no module")
-    script = folder / "script.tcl"
-    script.write_text(
+    script = (
         f"read_liberty {{{Path(liberty).resolve()}}}\n"
         f"read_verilog {{{Path(verilog).resolve()}}}\n"
         f"link_design {{{module.group(1)}}}\n"
@@ -150,12 +149,19 @@ def sta_reduction(folder, spef, verilog, liberty):
         f"set_input_transition {SLEW_NS} [get_ports {INPUT}]\n"
         "set_cmd_units -capacitance pF -resistance kOhm -time ns\n"
         "report_dcalc -from drv/A -to drv/Z -digits 8\n")
+    return parse_report(run_sta(folder, script), log)
 
+
+def run_sta(folder, script):
+    """OpenSTA's output of a Tcl script run in folder; any warning or error fails, and the output is kept in sta.log."""
+    folder = Path(folder)
+    log = folder / "sta.log"
+    (folder / "script.tcl").write_text(script)
     program = shutil.which("sta")
     if program is None:
         raise SpefError(f"sta is not on PATH, so {log} was not written")
     try:
-        done = subprocess.run([program, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+        done = subprocess.run([program, "-no_init", "-no_splash", "-exit", "script.tcl"], cwd=folder,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         log.write_text(f"sta ran past {TIMEOUT_S} s and was stopped\n")
@@ -167,4 +173,4 @@ def sta_reduction(folder, spef, verilog, liberty):
     complaints = [line.strip() for line in done.stdout.splitlines() if re.match(r"\s*(warning|error)\b", line, re.I)]
     if complaints:
         raise SpefError(f"sta reported {complaints[0]!r}; see {log}")
-    return parse_report(done.stdout, log)
+    return done.stdout

@@ -1,13 +1,12 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from knownpad import arcs, kit, liberty
+from knownpad import arcs, kit, liberty, spef
 from knownpad.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -238,22 +237,13 @@ def run_sta(folder, liberty_path):
         "  output pad;\n"
         f"  {kit.PAD} u (.OUT(out), .OE_N(oe_n), .PAD(pad));\n"
         "endmodule\n")
-    (folder / "lookup.tcl").write_text(
-        f"read_liberty {liberty_path}\n"
-        "read_verilog top.v\n"
-        "link_design top\n"
-        f"set_load {BOARD_PF} [get_ports pad]\n"
-        f"set_input_transition {SLEW_NS} [get_ports out]\n"
-        "report_dcalc -from u/OUT -to u/PAD -digits 6\n")
-    program = shutil.which("sta")
-    assert program is not None, "sta is not on PATH"
-    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", "lookup.tcl"], cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    complaints = [line for line in output.splitlines() if re.match(r"\s*(warning|error)\b", line, re.I)]
-    assert not complaints, output
-    return output
+    return spef.run_sta(folder,
+                        f"read_liberty {liberty_path}\n"
+                        "read_verilog top.v\n"
+                        "link_design top\n"
+                        f"set_load {BOARD_PF} [get_ports pad]\n"
+                        f"set_input_transition {SLEW_NS} [get_ports out]\n"
+                        "report_dcalc -from u/OUT -to u/PAD -digits 6\n")
 
 
 def section(output, start, end=None):

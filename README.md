@@ -64,7 +64,7 @@ Vr is V - VSS for n diffusions (in p-substrate or p-well) and VDD - V for p diff
 | the law against the cut at every half step | 5 % or 10 fF, whichever is larger |
 | the bias-averaged capacitance against the charge over the swing from the AC runs of the whole pin | 5 % or 10 fF, whichever is larger |
 
-The law is proven where m and phi can be told apart, on the single junctions of tests/cases/single_junctions.toml: the kit diode sky130_fd_pr__diode_pw2nd_05v5 and one drain each of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, the two devices that hold every junction on PAD. Each is swept from 0 V to its rated reverse bias at the process and temperature of tt:25, ss:125 and ff:-40 and fitted with a single part and no fixed part (knownpad/diffusion.py). The fitted m must lie within 0.012 of the model's own mj, and phi within 0.035 V of its pb at the corner's temperature. reports/single-junctions.md gives the reason for the bound and the fitted values, and tests/test_single_junction.py runs the nine sessions.
+The law is tested where m and phi can be told apart, on the single junctions of tests/cases/single_junctions.toml: the kit diode sky130_fd_pr__diode_pw2nd_05v5 and one drain each of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, the two devices that hold every junction on PAD. Each is swept from 0 V to its rated reverse bias at the process and temperature of tt:25, ss:125 and ff:-40 and fitted with a single part and no fixed part (knownpad/diffusion.py). The fitted m must lie within 0.012 of the model's own mj, and phi within 0.035 V of its pb at the corner's temperature. reports/single-junctions.md gives the reason for the bound and the fitted values, and tests/test_single_junction.py runs the nine sessions.
 
 `knownpad liberty` stops when PAD misses either check. Each pin's parameters, checks and plot are written to build/cv/cv-PIN-PROCESS-TEMP.json, .md and .png, and `--summary FILE` adds a table of every pin swept.
 
