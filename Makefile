@@ -8,7 +8,7 @@ WORKERS ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
-.PHONY: models test netlists sample compare copycheck cv ladders
+.PHONY: models test netlists sample compare copycheck cv ladders gatenet gatenet-report
 
 $(BIN)/knownpad: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,11 +36,19 @@ cv: netlists
 ladders: $(BIN)/knownpad
 	time $(BIN)/python -m knownpad.reduction reports/ladders.md --workers $(WORKERS)
 
+# the predriver-to-gate nets extracted with resistance, the deck that tests/cases/gpio_ext.spice commits
+gatenet: netlists
+	time $(BIN)/knownpad gatenet --workers $(WORKERS)
+
+# every gate net of the committed deck reduced and checked, with its report
+gatenet-report: netlists
+	time $(BIN)/python -m knownpad.gatenet reports/gate-net.md --workers $(WORKERS)
+
 copycheck: netlists
 	time $(BIN)/knownpad copycheck --corner tt:25 --workers $(WORKERS)
 
 sample: netlists
 	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
 
-test: sample
+test: sample gatenet
 	time $(BIN)/pytest -q --durations=12 tests

@@ -35,8 +35,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R5
      - high
      - Magic's extresist crashes on the output driver subcell. Where it runs, the gate net is split into one net per finger, and the check of 5 % or 2 ps then passes whatever the extraction holds.
-     - The whole net from the predriver to the gates is taken from one resistance extraction.
-     - Not built yet.
+     - The whole net from the predriver to the gates is taken from one resistance extraction of the pad, with the metal tie markers taken out of a flattened copy of its GDS, so that extresist completes. Every gate is a sink with its gate capacitance, and each net is driven through the predriver's measured resistance and, to test the sink models, through the net's R_eff.
+     - tests/cases/gpio_ext.spice (written by `knownpad gatenet`, rebuilt by `make test` and compared with the committed deck as a network); tests/test_gate_net.py; reports/gate-net.md. OpenSTA's pi model misses on all four nets, whose resistor networks hold loops; each miss is a row of signoff/pending.
    * - R6
      - medium
      - A disable delay that ends when PAD has moved 10 % towards a pull includes the time constant of the pull and the load. With 1 kohm at 90 pF this adds 9.5 ns.

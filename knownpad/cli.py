@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from knownpad import copycheck, cv, flow, kit, reduction
+from knownpad import copycheck, cv, flow, gatenet, kit, reduction
 
 
 def add_common(parser):
@@ -78,8 +78,15 @@ def main(argv=None):
     add_common(reduce)
     reduce.add_argument("--net", required=True, help="the subcircuit that holds the net; its first port drives")
     reduce.add_argument("--deck", required=True, type=Path)
-    reduce.add_argument("--source-ohm", required=True, type=ohm_list, help="source resistances of the delay check, a comma list")
+    reduce.add_argument("--source-ohm", type=ohm_list,
+                        help="source resistances of the delay check, a comma list; by default the rise and fall "
+                             "resistances that the deck states on its source_ohm line for the net")
     reduce.add_argument("--to", default=Path("build/reduce"), type=Path)
+
+    gate = commands.add_parser("gatenet", help="the predriver-to-gate nets extracted with resistance, as one deck")
+    add_common(gate)
+    gate.add_argument("--corner", default="tt:25")
+    gate.add_argument("--config", default=Path("signoff/knownpad.toml"), type=Path)
 
     copy_check = commands.add_parser("copycheck", help="characterised copy against the unreduced extraction")
     add_common(copy_check)
@@ -113,8 +120,8 @@ def main(argv=None):
                     print(f"knownpad cv: {pin} misses its {' and '.join(checks)} check", file=sys.stderr)
                 return 1
         elif args.command == "reduce":
-            result, missed, written = reduction.run(args.net, args.deck, args.source_ohm, args.out, args.to,
-                                                    args.workers)
+            sources = args.source_ohm or gatenet.deck_sources(args.deck, args.net)
+            result, missed, written = reduction.run(args.net, args.deck, sources, args.out, args.to, args.workers)
             for line in reduction.summary_lines(result):
                 print(line)
             for path in written:
@@ -123,6 +130,11 @@ def main(argv=None):
                 for key, reason in missed:
                     print(f"knownpad reduce: {args.net} misses its {key} check: {reason}", file=sys.stderr)
                 return 1
+        elif args.command == "gatenet":
+            flow.ensure_netlists(args.out, args.config)
+            built = gatenet.build(args.out, args.corner, args.workers)
+            for line in gatenet.summary_lines(built):
+                print(line)
         elif args.command == "copycheck":
             corner = kit.parse_corners(args.corner)[0]
             copycheck.run(corner, args.out, args.reports, args.workers)

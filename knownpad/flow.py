@@ -5,13 +5,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from knownpad import (arcs, bench, characterised, cv, diffusion, junction, kit, ladder, liberty, measure,
-                      moments, netlist, ngspice, pincap, raw, reference, spef)
+from knownpad import (arcs, bench, characterised, cv, diffusion, gatenet, junction, kit, ladder, liberty,
+                      measure, moments, netlist, ngspice, pincap, raw, reference, spef)
 
 FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
                liberty.LibertyError, reference.ComparisonError, cv.CvError, junction.JunctionError,
-               diffusion.DiffusionError, moments.ReduceError, spef.SpefError, ladder.LadderError, OSError)
+               diffusion.DiffusionError, moments.ReduceError, spef.SpefError, ladder.LadderError,
+               gatenet.GateNetError, OSError)
 
 # seed grids; "full" gains points between seeds until interpolation holds. "sample" is the CI sample,
 # whose pin capacitances are read at the two rails only to keep CI within its budget

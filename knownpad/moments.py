@@ -1,5 +1,7 @@
 """Driving-point and transfer moments of an RC net, its pi model, Elmore delays and effective resistance."""
 
+import heapq
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,8 +13,9 @@ from knownpad.characterised import spice_number
 
 GROUND = {"0", "gnd"}
 
-# the fit band in omega times the net's time constant (its total R times its total C), which is an
-# upper bound of every time constant of the net, so the series converges over the whole band
+# the fit band in omega times the net's time constant (the largest resistance of a shortest path from the
+# driving point to a node, times the total C); no node's resistance from the drive exceeds its shortest path,
+# so this bounds every time constant of a net of grounded capacitors and the series converges over the band
 BAND = (0.01, 0.3)
 POINTS_PER_DECADE = 20
 
@@ -42,8 +45,27 @@ class Net:
         return sum(farads for _, _, farads in self.capacitors)
 
     @property
+    def path_resistance(self):
+        """The largest resistance of a shortest path from the driving point to any node."""
+        links = {}
+        for first, second, ohms in self.resistors:
+            links.setdefault(first, []).append((second, ohms))
+            links.setdefault(second, []).append((first, ohms))
+        distance = {self.drive: 0.0}
+        queue = [(0.0, self.drive)]
+        while queue:
+            here, node = heapq.heappop(queue)
+            if here > distance[node]:
+                continue
+            for there, ohms in links.get(node, []):
+                if here + ohms < distance.get(there, math.inf):
+                    distance[there] = here + ohms
+                    heapq.heappush(queue, (here + ohms, there))
+        return max(distance.values())
+
+    @property
     def time_constant(self):
-        return self.total_resistance * self.total_capacitance
+        return self.path_resistance * self.total_capacitance
 
     @property
     def nodes(self):

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 from spicelib import RawRead
 
-SCALES = ("time", "frequency")
+# a DC sweep of a source writes its scale as v(v-sweep)
+SCALES = ("time", "frequency", "v(v-sweep)")
 
 
 class RawError(Exception):
@@ -32,7 +33,7 @@ def read(path, vectors):
         names = plot.get_trace_names()
         scale = names[0].lower()
         if scale not in SCALES:
-            raise _fail(path, f"scale vector is {names[0]}, not time or frequency")
+            raise _fail(path, f"scale vector is {names[0]}, not time, frequency or v(v-sweep)")
 
         lookup = {name.lower(): name for name in names}
         waves = {scale: numpy.asarray(plot.get_wave(names[0]))}

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -70,3 +71,20 @@ def test_reduce_names_a_missed_delay_check(tmp_path, capsys):
     assert status == 1
     error = capsys.readouterr().err
     assert "misses its delay-200ohm check" in error and "delay-2000ohm" not in error
+
+
+def test_reduce_takes_sources_from_deck(tmp_path, capsys):
+    deck = tmp_path / "two.spice"
+    deck.write_text("* source_ohm two rise=1000 fall=2500\n" + Path("tests/cases/two_sections.spice").read_text())
+    status = cli.main(["reduce", "--net", "two", "--deck", str(deck), "--out", str(tmp_path / "build"),
+                       "--to", str(tmp_path / "reduce")])
+    assert status == 0, capsys.readouterr().err
+    assert sorted(json.loads((tmp_path / "reduce" / "two.json").read_text())["delays"]) == ["1000", "2500"]
+
+
+def test_reduce_without_sources_anywhere_fails(tmp_path, capsys):
+    status = cli.main(["reduce", "--net", "two", "--deck", "tests/cases/two_sections.spice",
+                       "--out", str(tmp_path / "build"), "--to", str(tmp_path / "reduce")])
+    assert status == 1
+    assert "states the source of net two 0 times" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

@@ -7,7 +7,8 @@ knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice a
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation deck |
-| Magic 8.3 | extraction of the kit's layout, run by the sign-off command |
+| Magic 8.3 | extraction of the kit's layout, run by the sign-off command, and the extraction with resistance of the predriver-to-gate nets |
+| KLayout's Python module (`klayout`, from PyPI) | the flattened copy of the pad's layout that Magic extracts with resistance, and the contacts of the driver's fingers |
 | OpenSTA 3.1 (`sta`) | reading the written Liberty in the tests and in the sign-off Liberty check |
 | Yosys | reading the written Liberty in the sign-off Liberty check |
 | Python 3.11 | the knownpad package and its tests |
@@ -22,9 +23,9 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | Command | Action |
 |---|---|
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25`, which writes lib/knownpad__top_gpiov2_tt_25.lib |
-| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and runs pytest |
+| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and the deck of the predriver-to-gate nets (`knownpad gatenet`), and runs pytest |
 
-`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
 CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
 
@@ -70,7 +71,7 @@ The law is tested where m and phi can be told apart, on the single junctions of 
 
 ## Reduction of an RC net
 
-`knownpad reduce --net NET --deck DECK --source-ohm R1,R2` reduces the RC net held by subcircuit NET in DECK. The subcircuit's first port is the driving point and its other ports are the sinks, and it may hold only resistors and capacitors. An AC source holds the driving point, and the sweep runs from 0.01 to 0.3 of 1/(2 pi tau) at 20 points a decade, where tau is the net's total resistance times its total capacitance. The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ... is fitted by least squares, with Im(Y)/w as a series in w^2 of four terms and Re(Y)/w^2 of three, and each sink's transfer function is fitted in the same way for its first two moments. The same moments are computed from the net's conductance and capacitance matrices, and every fitted moment must agree with them within 0.01 %.
+`knownpad reduce --net NET --deck DECK --source-ohm R1,R2` reduces the RC net held by subcircuit NET in DECK. The subcircuit's first port is the driving point and its other ports are the sinks, and it may hold only resistors and capacitors. Without `--source-ohm` the command takes the rising and falling resistances that the deck's `source_ohm` line states for the net. An AC source holds the driving point, and the sweep runs from 0.01 to 0.3 of 1/(2 pi tau) at 20 points a decade, where tau is the largest resistance of a shortest path from the driving point to a node times the net's total capacitance. No node's resistance from the drive exceeds its shortest path, so tau bounds every time constant of the net. With the sum of the resistors in place of that path, the band of the gate net pd_h3 lay so low that the real part of Y was under 1e-4 of its imaginary part, and the fitted y2 missed the exact moments by 0.11 %. The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ... is fitted by least squares, with Im(Y)/w as a series in w^2 of four terms and Re(Y)/w^2 of three, and each sink's transfer function is fitted in the same way for its first two moments. The same moments are computed from the net's conductance and capacitance matrices, and every fitted moment must agree with them within 0.01 %.
 
 | Figure | Formula |
 |---|---|
@@ -84,6 +85,34 @@ A pi model is realisable when 0 < C_far <= y1 and R_pi > 0, and any other model 
 OpenSTA treats a capacitor between two nodes of the same net as two grounded capacitors, one at each end, and reduces a net as a tree, so a resistor that closes a loop is not in its pi model. The exact moments hold both.
 
 The method is checked on the uniform ladders of knownpad/ladder.py, n T sections of 2 kohm and 0.25 pF in all for n = 1, 2, 5, 20 and 200, driven from one end or from both ends (tests/cases/ladder_*.spice, written by `python -m knownpad.ladder tests/cases`). Their closed forms are y1 = C, R_eff = Rg/3 (1 + 1/2n^2) from one end and Rg/12 (1 + 2/n^2) from both ends, and y3 = Rg^2 C^3 (8n^4 + 5n^2 + 2)/60n^4 and Rg^2 C^3 (2n^4 + 5n^2 + 8)/240n^4, so R_eff tends to the distributed gate's Rg/3 and Rg/12 with Rg = R_sheet x W/(N x L) (Implementation Technology, Sections 6.2.2.5 and 6.2.3.2). tests/test_reduce_ladders.py checks every ladder's fitted R_eff against its closed form, its moments and pi elements against the exact ones, its pi elements against OpenSTA's, and every sink's delay through 0.1, 1 and 4 times the ladder's own resistance. `make ladders` writes reports/ladders.md. Through a tenth of the ladder's resistance the sinks near a driven end miss on every ladder of two sections or more driven from one end and of five or more driven from both, and OpenSTA's R_pi of every ladder driven from both ends misses. Each of these stands in signoff/pending with its error, and the test fails on any other miss or on a row under which nothing misses.
+
+## Predriver-to-gate nets
+
+`knownpad gatenet` writes build/gatenet/gpio_ext.spice, the four gate nets of the strong output driver as RC nets, each from its predriver pin in sky130_fd_io__gpiov2_octl_dat to the gates of its fingers.
+
+| Net | Predriver pin | Fingers | Driver |
+|---|---|---|---|
+| pd_h3 | PD_H[3] | 38 | sky130_fd_pr__nfet_g5v0d10v5, W = 5 um, L = 0.6 um |
+| pd_h2 | PD_H[2] | 8 | the same |
+| pu_h_n3 | PU_H_N[3] | 26 | sky130_fd_pr__pfet_g5v0d10v5, W = 5 um, L = 0.6 um |
+| pu_h_n2 | PU_H_N[2] | 20, and three gates of the predriver | the same |
+
+The sign-off command's GDS of the pad (build/extracted) is flattened with KLayout, its metal tie markers (datatypes 13 and 15 of layers 67 to 72) and labels are taken out, and each net is labelled at its pin of sky130_fd_io__gpio_odrvr_subv2. Magic extracts the flat cell and runs `extresist` on the four labelled nets only. With the tie markers in place `extresist` stops on signal 11 while it reads the metal resistor devices that they make, which is why the sign-off command's extraction with `parasitics = "rc"` fails. ext2spice writes each coupling capacitor twice, once on the labelled node and once spread over the resistor nodes, and the deck keeps the spread copy and grounds it. Each net is driven at its resistor node nearest the predriver pin. Every gate is a sink, named f01 and up for the driver's fingers in the order of their place and g01 and up for other gates, and carries its gate capacitance, each device's charge over the swing from AC runs at tt:25. The deck's `source_ohm` line for each net gives the predriver's output resistance, rising and falling: its average voltage over its average current from the start of the net's edge to its 50 % crossing, in one transient of the whole characterised copy in which each net's predriver drains are moved to a separate port.
+
+tests/test_gate_net.py reduces every net of the committed deck and checks:
+
+| Check | Bound |
+|---|---|
+| every fitted moment against the exact moments | 0.01 % |
+| pi elements against those of the exact moments, and against OpenSTA's reduction of the SPEF | 1 % |
+| every sink of the reduced model against the full net, through the predriver's rising and falling resistance and through the net's R_eff | 5 % or 2 ps |
+| fingers of each net against the kit's schematic of the driver | equal |
+| the deck's wiring capacitance against the sign-off command's extraction without resistance | 1 % |
+| one finger's gate capacitance against the charge of a slow ramp of its gate | 1 % |
+| the deck's load (wiring and gates) against the charge that the predriver gives the net in the whole pad, over the voltage it moves | 25 % |
+| the deck that `make test` rebuilds against the committed one: sinks, sources and resistor values equal, every moment and Elmore delay | 0.01 % |
+
+The load bound is wide because the gates' capacitance moves with their bias and with PAD during the edge. The rebuilt deck is compared as a network and not through the sign-off command's `[[rebuilt]]`, because Magic's extresist numbers the terminal nodes and rounds the last digit of some capacitances differently from run to run, so no rebuilt deck equals the committed one line for line (signoff/pending). Through the predriver's resistance (1 to 17 kohm against an R_eff of 83 to 131 ohm) every sink's delay is mostly the predriver's time constant, so the check through the net's R_eff is the one that tests the sink models. OpenSTA's pi model misses on every gate net, because Magic's resistor network of each net holds loops and OpenSTA reduces a net as a tree; each miss stands in signoff/pending. reports/gate-net.md gives the nets' figures, the histogram of sink errors and R_eff against Rg.
 
 ## Load index for STA
 
@@ -132,7 +161,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 
 | Path | Contents |
 |---|---|
-| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `cv`, `reduce`, `copycheck`) |
+| knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `cv`, `reduce`, `gatenet`, `copycheck`) |
 | knownpad/flow.py | command flows and grids |
 | knownpad/kit.py | kit paths, corners, the kit header and its tables |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
@@ -155,8 +184,10 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/ladder.py | uniform RC ladders and their closed forms |
 | knownpad/reduction.py | `knownpad reduce`: AC and transient runs, checks, reports, and the ladder list |
 | knownpad/spef.py | SPEF of a net, its stand-in design, and OpenSTA's reduction of it |
+| knownpad/gatenet.py | `knownpad gatenet`: the layout cut, Magic's extraction with resistance, gate loads, predriver resistance, the deck, and its reduction report |
+| knownpad/templates/gate_rc.tcl.j2 | Magic script of the extraction with resistance |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
