@@ -64,7 +64,7 @@ TRAN_OUT_SLEW_NS = 0.1
 TRAN_LOAD_PF = 5.0
 TRAN_STEP_NS = 0.01
 TRAN_EDGE_NS = 1.0
-TRAN_WIDTH_NS = 20.0
+TRAN_WIDTH_NS = 14.0
 # a net is still where it was when OUT moved while it stays within this share of the swing of that level
 TRAN_REST_SHARE = 0.02
 # the least predriver current that counts as driving the net
@@ -1100,13 +1100,14 @@ def report_text(records, deck, ends, sheet_ohm, run):
         "gates of pd_h2 on the labelled node itself, with no resistance between them and the predriver |",
         "| the whole pad's GDS with each label at the driver cell's pin (used) | completes in about 25 s |",
         "", "## Nets", "",
-        "| Net | Sinks | Fingers | Resistors | Total R | Wiring C | Gate C | Predriver rising | "
-        "Predriver falling |", "|---|---|---|---|---|---|---|---|---|"]
+        "| Net | Sinks | Fingers | Resistors | Total R | Wiring C | Gate C | Total C | Predriver rising | "
+        "Predriver falling |", "|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         net = record["net"]
         lines.append(f"| {record['name']} | {len(net.sinks)} | {record['fingers']} | {len(net.resistors)} | "
                      f"{net.total_resistance:.5g} ohm | {record['wiring_f'] * 1e15:.4g} fF | "
-                     f"{record['gate_f'] * 1e15:.4g} fF | {record['sources']['rise']:.4g} ohm | "
+                     f"{record['gate_f'] * 1e15:.4g} fF | {(record['wiring_f'] + record['gate_f']) * 1e15:.4g} fF | "
+                     f"{record['sources']['rise']:.4g} ohm | "
                      f"{record['sources']['fall']:.4g} ohm |")
     lines += [
         "", "Total R is the sum of the net's resistors, as a SPEF gives it. Gate C is the sum of the sinks' gate "
@@ -1251,7 +1252,7 @@ if __name__ == "__main__":
     args = parser.parse_args()
     layout = args.out / "extracted" / f"{kit.PAD}.gds"
     text, records, _ = gate_report(args.deck, args.out / "runs" / "gatenet", layout, args.workers,
-                                   f"make gatenet (python -m knownpad.gatenet {args.report})")
+                                   f"make gatenet-report (python -m knownpad.gatenet {args.report})")
     args.report.write_text(text)
     plot_errors(records, args.report.with_suffix(".png"))
     print(f"wrote {args.report} and {args.report.with_suffix('.png')}")

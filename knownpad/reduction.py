@@ -353,8 +353,9 @@ def summary_lines(result):
 SOURCE_SHARES = (0.1, 1.0, 4.0)
 
 
-def ladder_results(folder, workers):
-    """Every ladder of the fixed list reduced and checked; a ladder that misses is kept with its errors."""
+def ladder_fits(folder, workers):
+    """Every ladder of the fixed list fitted and reduced, with no transient or OpenSTA run; returns each ladder's
+    record and the reductions of the ladders whose model is realisable."""
     folder = Path(folder)
     cases = []
     for item in ladder.fixed_list():
@@ -384,6 +385,13 @@ def ladder_results(folder, workers):
             continue
         reductions.append((record, item, deck, Reduction(net, fit, exact, pi, sinks, frequency, admittance,
                                                          record["worst_moment"], record["worst_pi"])))
+    return records, reductions
+
+
+def ladder_results(folder, workers):
+    """Every ladder of the fixed list reduced and checked; a ladder that misses is kept with its errors."""
+    folder = Path(folder)
+    records, reductions = ladder_fits(folder, workers)
 
     # every transient of the list in one pool
     planned = []

@@ -15,6 +15,13 @@ def records(tmp_path_factory):
     return {record["name"]: record for record in found}
 
 
+# the AC fits alone, for the tests that the reduce faults run, so that a fault does not wait for the transients
+@pytest.fixture(scope="module")
+def fits(tmp_path_factory):
+    found, _ = reduction.ladder_fits(tmp_path_factory.mktemp("fits"), os.cpu_count() or 1)
+    return {record["name"]: record for record in found}
+
+
 def listed_rows():
     rows = {}
     for line in PENDING.read_text().splitlines():
@@ -29,8 +36,8 @@ def test_every_ladder_of_the_list_ran(records):
 
 
 @pytest.mark.parametrize("name", [item.name for item in ladder.fixed_list()])
-def test_effective_resistance_against_discrete_closed_form(records, name):
-    record = records[name]
+def test_effective_resistance_against_discrete_closed_form(fits, name):
+    record = fits[name]
     error = record["r_eff_fit"] / record["r_eff_closed"] - 1
     assert abs(error) <= moments.MOMENT_TOLERANCE, (
         f"R_eff of {name} from the AC fit is {record['r_eff_fit']:.6g} ohm against its discrete closed form "
@@ -38,16 +45,16 @@ def test_effective_resistance_against_discrete_closed_form(records, name):
 
 
 @pytest.mark.parametrize("name", [item.name for item in ladder.fixed_list()])
-def test_moments_against_exact(records, name):
-    moment, value, expected, error = records[name]["worst_moment"]
+def test_moments_against_exact(fits, name):
+    moment, value, expected, error = fits[name]["worst_moment"]
     assert abs(error) <= moments.MOMENT_TOLERANCE, (
         f"{name}: {moment} of the AC fit is {value:.6g} against {expected:.6g} from the exact moments, "
         f"{100 * error:+.3g} %")
 
 
 @pytest.mark.parametrize("name", [item.name for item in ladder.fixed_list()])
-def test_pi_elements_against_exact(records, name):
-    element, value, expected, error = records[name]["worst_pi"]
+def test_pi_elements_against_exact(fits, name):
+    element, value, expected, error = fits[name]["worst_pi"]
     assert abs(error) <= reduction.PI_TOLERANCE, (
         f"{name}: {element} from the AC fit is {value:.6g} against {expected:.6g} from the exact moments, "
         f"{100 * error:+.3g} %")

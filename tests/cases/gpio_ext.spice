@@ -7,7 +7,7 @@
 *
 * net pd_h3: predriver pin PD_H[3] of sky130_fd_io__gpiov2_octl_dat to 38 finger gates of sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6 and 0 other gates
 * net pd_h3: 425 wiring resistors and 0 poly resistors, 10854.5 ohm in all; wiring 191.955 fF, gates 353.713 fF; driven at the node 0.16 um from the predriver pin
-* source_ohm pd_h3 rise=16610 fall=1024
+* source_ohm pd_h3 rise=16600 fall=1024
 * pd_h3 f01: X510 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 * pd_h3 f02: X1332 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 * pd_h3 f03: X1147 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
@@ -109,16 +109,16 @@ R59 n69 n68 91.8747
 R60 n90 n89 91.8747
 R61 n173 t10 63.6672
 R62 n173 t9 63.6672
-R63 n175 t7 63.6672
-R64 n175 t6 63.6672
+R63 n175 t8 63.6672
+R64 n175 t0 63.6672
 R65 lab n105 60.4091
 R66 lab n250 43.1401
 R67 n199 t1 38.3936
 R68 n199 n198 33.0789
 R69 n206 n205 32.806
 R70 n204 n203 32.802
-R71 n174 t0 17.8272
-R72 n174 t8 17.8272
+R71 n174 t6 17.8272
+R72 n174 t7 17.8272
 R73 n31 n12 10.6417
 R74 n208 n206 10.116
 R75 n33 n31 7.83318
@@ -514,15 +514,15 @@ C39 n23 0 2.68436e-15
 C40 f14 0 7.2334e-16
 C41 f13 0 1.84031e-15
 C42 n24 0 2.57869e-15
-C43 n25 0 1.42564e-15
+C43 n25 0 1.42563e-15
 C44 f12 0 7.2334e-16
 C45 f11 0 1.84031e-15
 C46 n26 0 2.57869e-15
 C47 n27 0 1.21137e-15
 C48 n28 0 4.2e-17
 C49 n29 0 5.583e-17
-C50 n30 0 5.89686e-15
-C51 n31 0 3.87599e-15
+C50 n30 0 5.89685e-15
+C51 n31 0 3.87598e-15
 C52 f20 0 7.2334e-16
 C53 f19 0 1.84031e-15
 C54 n32 0 2.80371e-15
@@ -542,7 +542,7 @@ C67 n43 0 1.47221e-15
 C68 f24 0 7.2334e-16
 C69 f23 0 1.84031e-15
 C70 n44 0 2.57869e-15
-C71 n45 0 9.3224e-16
+C71 n45 0 9.3223e-16
 C72 n46 0 4.945e-17
 C73 n47 0 1.3244e-16
 C74 n48 0 1.34833e-15
@@ -674,11 +674,11 @@ C199 n172 0 1.36e-18
 C200 t10 0 9.62e-18
 C201 t9 0 9.62e-18
 C202 n173 0 2.202e-17
-C203 t0 0 3.435e-17
-C204 t8 0 3.435e-17
+C203 t6 0 3.435e-17
+C204 t7 0 3.435e-17
 C205 n174 0 1.5963e-16
-C206 t7 0 9.62e-18
-C207 t6 0 9.62e-18
+C206 t8 0 9.62e-18
+C207 t0 0 9.62e-18
 C208 n175 0 2.053e-17
 C209 n176 0 6.3042e-16
 C210 n177 0 6.9247e-16
@@ -711,7 +711,7 @@ C236 n202 0 4.105e-17
 C237 t5 0 6.871e-17
 C238 t4 0 6.871e-17
 C239 n203 0 2.8283e-16
-C240 n204 0 4.1612e-16
+C240 n204 0 4.1611e-16
 C241 t12 0 6.871e-17
 C242 t11 0 6.871e-17
 C243 n205 0 2.8287e-16
@@ -798,7 +798,7 @@ CG_f38 f38 0 9.308e-15
 *
 * net pd_h2: predriver pin PD_H[2] of sky130_fd_io__gpiov2_octl_dat to 8 finger gates of sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6 and 0 other gates
 * net pd_h2: 92 wiring resistors and 0 poly resistors, 3263.36 ohm in all; wiring 105.171 fF, gates 74.466 fF; driven at the node 0.75 um from the predriver pin
-* source_ohm pd_h2 rise=9278 fall=1844
+* source_ohm pd_h2 rise=9272 fall=1844
 * pd_h2 f01: X1815 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 * pd_h2 f02: X842 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 * pd_h2 f03: X896 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
@@ -808,7 +808,7 @@ CG_f38 f38 0 9.308e-15
 * pd_h2 f07: X1565 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 * pd_h2 f08: X567 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
 .subckt pd_h2 pin f01 f02 f03 f04 f05 f06 f07 f08
-R1 n38 t2 672.947
+R1 n38 t5 672.947
 R2 n33 f03 240.97
 R3 n18 f05 240.97
 R4 n16 f07 240.97
@@ -817,8 +817,8 @@ R6 n2 f02 116.748
 R7 n33 f04 116.748
 R8 n18 f06 116.748
 R9 n16 f08 116.748
-R10 n50 t5 112.007
-R11 n45 t1 111.431
+R10 n50 t6 112.007
+R11 n45 t2 111.431
 R12 n3 n2 95.3356
 R13 n17 n16 92.242
 R14 n34 n33 91.8747
@@ -831,11 +831,11 @@ R20 lab n54 56.4109
 R21 n51 n50 23.6064
 R22 n52 n51 22.1005
 R23 n36 n10 13.4838
-R24 n49 t0 8.91383
-R25 n49 t6 8.91383
+R24 n49 t1 8.91383
+R25 n49 t7 8.91383
 R26 n42 pin 6.94921
 R27 n40 t3 5.3205
-R28 n40 t7 5.3205
+R28 n40 t0 5.3205
 R29 n39 t8 5.3205
 R30 n39 t4 5.3205
 R31 n7 n6 5.063
@@ -945,15 +945,15 @@ C42 n33 0 4.32982e-15
 C43 n34 0 1.65158e-15
 C44 n35 0 7.18194e-15
 C45 n36 0 1.67202e-14
-C46 t1 0 4.7864e-16
+C46 t2 0 4.7864e-16
 C47 n37 0 1.669e-17
-C48 t2 0 5.837e-17
+C48 t5 0 5.837e-17
 C49 n38 0 2.2475e-16
 C50 t8 0 1.1537e-16
 C51 t4 0 1.1537e-16
 C52 n39 0 4.2286e-16
 C53 t3 0 1.1537e-16
-C54 t7 0 1.1537e-16
+C54 t0 0 1.1537e-16
 C55 n40 0 4.195e-16
 C56 pin 0 1.01964e-15
 C57 n42 0 8.2176e-16
@@ -963,10 +963,10 @@ C60 n45 0 4.276e-16
 C61 n46 0 7.827e-17
 C62 n47 0 2.564e-17
 C63 n48 0 2.555e-17
-C64 t0 0 1.1537e-16
-C65 t6 0 1.1537e-16
+C64 t1 0 1.1537e-16
+C65 t7 0 1.1537e-16
 C66 n49 0 2.7997e-16
-C67 t5 0 4.8071e-16
+C67 t6 0 4.8071e-16
 C68 n50 0 4.8481e-16
 C69 n51 0 2.1811e-16
 C70 n52 0 1.994e-17
@@ -984,7 +984,7 @@ CG_f08 f08 0 9.308e-15
 *
 * net pu_h_n3: predriver pin PU_H_N[3] of sky130_fd_io__gpiov2_octl_dat to 26 finger gates of sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6 and 0 other gates
 * net pu_h_n3: 140 wiring resistors and 2 poly resistors, 10082.5 ohm in all; wiring 117.002 fF, gates 202.481 fF; driven at the node 0.8 um from the predriver pin
-* source_ohm pu_h_n3 rise=1441 fall=7338
+* source_ohm pu_h_n3 rise=1436 fall=7338
 * pu_h_n3 f01: X1558 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
 * pu_h_n3 f02: X3 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
 * pu_h_n3 f03: X1185 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
@@ -1025,12 +1025,12 @@ R10 n11 f12 240.837
 R11 n13 f14 240.837
 R12 n15 f16 240.837
 R13 n1 f18 240.837
-R14 n65 t2 233.488
+R14 n65 t5 233.488
 R15 n61 n60 209.496
-R16 n60 t10 201.312
+R16 n60 t0 201.312
 R17 n57 t4 149.47
-R18 n58 t5 147.577
-R19 n56 t0 119.112
+R18 n58 t7 147.577
+R19 n56 t10 119.112
 R20 n33 f25 116.787
 R21 n23 f19 116.787
 R22 n24 f21 116.787
@@ -1057,11 +1057,11 @@ R42 n10 n9 88.8925
 R43 n12 n11 88.8925
 R44 n14 n13 88.8925
 R45 n16 n15 88.8925
-R46 n53 t1 83.7303
-R47 n52 t8 83.1487
+R46 n53 t9 83.7303
+R47 n52 t3 83.1487
 R48 n52 n51 80.8668
-R49 n57 t9 58.3646
-R50 n58 t3 58.2573
+R49 n57 t8 58.3646
+R50 n58 t6 58.2573
 R51 n73 n72 44.7036
 R52 n66 n65 36.5819
 R53 n32 n17 11.7462
@@ -1071,8 +1071,8 @@ R56 n74 n73 9.00769
 R57 n59 n57 7.52627
 R58 n34 n32 6.36993
 R59 n59 n58 5.54439
-R60 n51 t7 5.3485
-R61 n51 t6 5.3485
+R60 n51 t2 5.3485
+R61 n51 t1 5.3485
 R62 n64 n39 4.65435
 R63 n28 n26 4.5005
 R64 n31 n30 4.5005
@@ -1152,21 +1152,21 @@ R137 n28 n18 0.0120774
 R138 n31 n18 0.0120774
 R139 n46 n39 0.0110336
 R140 n75 n0 0.00785931
-RP1 t0 m1 702.4
-RP2 t10 m1 1932
-C1 m1 0 1.246e-17
-C2 m1 0 1.49e-18
-C3 m1 0 2.8e-18
-C4 m1 0 2.921e-16
-C5 m1 0 9.14e-18
-C6 m1 0 1.088e-17
-C7 lab m1 2.118e-17
-C8 m1 0 3.04e-18
-C9 m1 0 1.41e-18
-C10 m1 0 6.63e-18
-C11 m1 0 7.087e-17
-C12 m1 0 1.74e-18
-C13 m1 0 4.243e-17
+RP1 t10 m1 702.4
+RP2 t0 m1 1932
+C1 m1 0 1.088e-17
+C2 m1 0 9.14e-18
+C3 lab m1 2.118e-17
+C4 m1 0 6.63e-18
+C5 m1 0 7.087e-17
+C6 m1 0 1.74e-18
+C7 m1 0 1.41e-18
+C8 m1 0 1.246e-17
+C9 m1 0 3.04e-18
+C10 m1 0 4.243e-17
+C11 m1 0 1.49e-18
+C12 m1 0 2.8e-18
+C13 m1 0 2.921e-16
 C14 lab 0 1.24839e-14
 C15 m1 0 2.321e-17
 C16 n0 0 3.448e-17
@@ -1236,7 +1236,7 @@ C79 n38 0 6.5e-18
 C80 n39 0 2.169e-17
 C81 n40 0 6.47e-18
 C82 pin 0 3.857e-17
-C83 t0 0 9.002e-17
+C83 t10 0 9.002e-17
 C84 n42 0 3.96e-18
 C85 n43 0 1.92e-18
 C86 n45 0 2.006e-17
@@ -1244,22 +1244,22 @@ C87 n46 0 3.06e-18
 C88 n47 0 1.04e-18
 C89 n48 0 1.25e-18
 C90 n50 0 1.28e-18
-C91 t8 0 4.8044e-16
-C92 t7 0 1.0391e-16
-C93 t6 0 1.0391e-16
+C91 t3 0 4.8044e-16
+C92 t2 0 1.0391e-16
+C93 t1 0 1.0391e-16
 C94 n51 0 3.2431e-16
 C95 n52 0 5.5278e-16
-C96 t1 0 4.7997e-16
+C96 t9 0 4.7997e-16
 C97 n53 0 2.476e-16
 C98 n54 0 2.504e-17
 C99 n55 0 7.34e-18
 C100 n56 0 1.2366e-16
-C101 t10 0 1.7782e-16
+C101 t0 0 1.7782e-16
 C102 t4 0 2.3151e-16
-C103 t9 0 1.1433e-16
+C103 t8 0 1.1433e-16
 C104 n57 0 4.4669e-16
-C105 t5 0 2.4421e-16
-C106 t3 0 1.1437e-16
+C105 t7 0 2.4421e-16
+C106 t6 0 1.1437e-16
 C107 n58 0 4.361e-16
 C108 n59 0 3.4657e-16
 C109 n60 0 6.6092e-16
@@ -1267,7 +1267,7 @@ C110 n61 0 2.4448e-16
 C111 n62 0 7.01e-18
 C112 n63 0 6.49e-18
 C113 n64 0 3.3536e-16
-C114 t2 0 3.054e-17
+C114 t5 0 3.054e-17
 C115 n65 0 2.21538e-15
 C116 n66 0 1.02979e-15
 C117 n67 0 3.9e-18
@@ -1306,7 +1306,7 @@ CG_f26 f26 0 7.788e-15
 *
 * net pu_h_n2: predriver pin PU_H_N[2] of sky130_fd_io__gpiov2_octl_dat to 20 finger gates of sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6 and 3 other gates
 * net pu_h_n2: 318 wiring resistors and 2 poly resistors, 11755.1 ohm in all; wiring 125.412 fF, gates 169.669 fF; driven at the node 0.62 um from the predriver pin
-* source_ohm pu_h_n2 rise=1586 fall=3919
+* source_ohm pu_h_n2 rise=1575 fall=3919
 * pu_h_n2 f01: X1803 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
 * pu_h_n2 f02: X269 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
 * pu_h_n2 f03: X225 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
@@ -1343,13 +1343,13 @@ R9 n105 f06 240.837
 R10 n107 f08 240.837
 R11 n109 f10 240.837
 R12 n101 f12 240.837
-R13 n63 t3 236.619
+R13 n63 t7 236.619
 R14 n58 n12 209.478
 R15 n12 t10 201.316
 R16 n45 n17 172.904
 R17 n27 g01 166.216
-R18 n9 t8 154.69
-R19 n10 t2 152.012
+R18 n9 t0 154.69
+R19 n10 t6 152.012
 R20 n25 n24 152
 R21 n34 n33 152
 R22 n36 n35 152
@@ -1358,7 +1358,7 @@ R24 n40 n19 152
 R25 n42 n41 152
 R26 n44 n43 152
 R27 n26 t12 141.744
-R28 n59 t9 119.112
+R28 n59 t8 119.112
 R29 n182 f19 116.787
 R30 n160 f13 116.787
 R31 n162 f15 116.787
@@ -1381,11 +1381,11 @@ R47 n108 n107 88.8925
 R48 n110 n109 88.8925
 R49 n28 g02 86.1311
 R50 lab n68 63.7652
-R51 n47 t4 63.6316
-R52 n50 t0 63.2476
+R51 n47 t1 63.6316
+R52 n50 t9 63.2476
 R53 n29 n28 60.7192
-R54 n9 t1 59.6761
-R55 n10 t7 59.3856
+R54 n9 t5 59.6761
+R55 n10 t4 59.3856
 R56 n49 n48 58.2839
 R57 n28 n24 54.4201
 R58 n43 n17 32.1338
@@ -1412,8 +1412,8 @@ R78 n99 n96 7.3755
 R79 n132 n131 6.86401
 R80 n173 n155 6.42196
 R81 n192 n173 5.91155
-R82 n48 t6 5.3485
-R83 n48 t5 5.3485
+R82 n48 t3 5.3485
+R83 n48 t2 5.3485
 R84 n47 n46 4.89672
 R85 n64 n5 4.66077
 R86 n62 n6 4.65435
@@ -1650,19 +1650,19 @@ R316 n130 n129 0.00744444
 R317 n147 n72 0.00675
 R318 n68 n67 0.00515523
 RP1 t10 m1 1932
-RP2 t9 m1 702.4
-C1 m1 0 1.343e-17
-C2 m1 0 1.81e-18
-C3 m1 0 2.14e-18
-C4 m1 0 2.9225e-16
-C5 lab m1 2.191e-17
-C6 m1 0 1.289e-17
-C7 m1 0 2.88e-18
-C8 m1 0 1.41e-18
-C9 m1 0 6.01e-18
-C10 m1 0 7.063e-17
-C11 m1 0 1.035e-17
-C12 m1 0 4.243e-17
+RP2 t8 m1 702.4
+C1 m1 0 1.41e-18
+C2 m1 0 1.343e-17
+C3 m1 0 2.88e-18
+C4 m1 0 1.81e-18
+C5 m1 0 2.14e-18
+C6 m1 0 2.9225e-16
+C7 m1 0 1.289e-17
+C8 lab m1 2.191e-17
+C9 m1 0 4.243e-17
+C10 m1 0 6.01e-18
+C11 m1 0 7.063e-17
+C12 m1 0 1.035e-17
 C13 lab 0 1.84204e-14
 C14 m1 0 2.397e-17
 C15 n0 0 3.82e-18
@@ -1674,13 +1674,13 @@ C20 n5 0 1.788e-17
 C21 n6 0 2.516e-17
 C22 n7 0 9.02e-18
 C23 n8 0 3.15e-18
-C24 t9 0 1.0404e-16
+C24 t8 0 1.0404e-16
 C25 t10 0 2.0552e-16
-C26 t8 0 2.7159e-16
-C27 t1 0 1.3158e-16
+C26 t0 0 2.7159e-16
+C27 t5 0 1.3158e-16
 C28 n9 0 3.3285e-16
-C29 t2 0 2.8604e-16
-C30 t7 0 1.3171e-16
+C29 t6 0 2.8604e-16
+C30 t4 0 1.3171e-16
 C31 n10 0 3.3208e-16
 C32 n11 0 4.0548e-16
 C33 n12 0 7.6073e-16
@@ -1721,13 +1721,13 @@ C67 n43 0 5.95e-17
 C68 n44 0 1.0036e-16
 C69 n45 0 4.51e-17
 C70 n46 0 3.6983e-16
-C71 t4 0 6.5011e-16
+C71 t1 0 6.5011e-16
 C72 n47 0 1.08739e-15
-C73 t6 0 1.2009e-16
-C74 t5 0 1.2009e-16
+C73 t3 0 1.2009e-16
+C74 t2 0 1.2009e-16
 C75 n48 0 4.8412e-16
 C76 n49 0 7.4376e-16
-C77 t0 0 6.5419e-16
+C77 t9 0 6.5419e-16
 C78 n50 0 7.8918e-16
 C79 n51 0 2.745e-17
 C80 n52 0 4.22e-18
@@ -1739,7 +1739,7 @@ C85 n59 0 1.4292e-16
 C86 n60 0 8.32e-18
 C87 n61 0 7.5e-18
 C88 n62 0 3.6024e-16
-C89 t3 0 3.543e-17
+C89 t7 0 3.543e-17
 C90 n63 0 1.1739e-15
 C91 n64 0 7.9003e-16
 C92 n65 0 1.93e-17

@@ -112,7 +112,7 @@ tests/test_gate_net.py reduces every net of the committed deck and checks:
 | the deck's load (wiring and gates) against the charge that the predriver gives the net in the whole pad, over the voltage it moves | 25 % |
 | the deck that `make test` rebuilds against the committed one: sinks, sources and resistor values equal, every moment and Elmore delay | 0.01 % |
 
-The load bound is wide because the gates' capacitance moves with their bias and with PAD during the edge. The rebuilt deck is compared as a network and not through the sign-off command's `[[rebuilt]]`, because Magic's extresist numbers the terminal nodes and rounds the last digit of some capacitances differently from run to run, so no rebuilt deck equals the committed one line for line (signoff/pending). Through the predriver's resistance (1 to 17 kohm against an R_eff of 83 to 131 ohm) every sink's delay is mostly the predriver's time constant, so the check through the net's R_eff is the one that tests the sink models. OpenSTA's pi model misses on every gate net, because Magic's resistor network of each net holds loops and OpenSTA reduces a net as a tree; each miss stands in signoff/pending. reports/gate-net.md gives the nets' figures, the histogram of sink errors and R_eff against Rg.
+The load bound is wide because the gates' capacitance moves with their bias and with PAD during the edge. The rebuilt deck is compared as a network and not through the sign-off command's `[[rebuilt]]`, because Magic's extresist numbers the terminal nodes and rounds the last digit of some capacitances differently from run to run, so no rebuilt deck equals the committed one line for line (signoff/pending). Through the predriver's resistance (1 to 17 kohm against an R_eff of 83 to 131 ohm in reports/gate-net.md) every sink's delay is mostly the predriver's time constant, so the check through the net's R_eff is the one that tests the sink models. OpenSTA's pi model misses on every gate net, because Magic's resistor network of each net holds loops and OpenSTA reduces a net as a tree; each miss stands in signoff/pending. reports/gate-net.md gives the nets' figures, the histogram of sink errors and R_eff against Rg.
 
 ## Load index for STA
 

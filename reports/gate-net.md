@@ -2,7 +2,7 @@
 
 Each gate net of the strong output driver of sky130_fd_io__top_gpiov2 runs from a pin of the predriver in sky130_fd_io__gpiov2_octl_dat through sky130_fd_io__gpiov2_opath and the driver subcell to the gates of its fingers. The four nets come from one extraction with resistance of the whole pad, written to `tests/cases/gpio_ext.spice` by `knownpad gatenet` with every gate as a named sink loaded by its gate capacitance, and with the predriver's output resistance, rising and falling, stated for each net.
 
-Made by `make gatenet (python -m knownpad.gatenet reports/gate-net.md)`.
+Made by `make gatenet-report (python -m knownpad.gatenet reports/gate-net.md)`.
 
 ## Extraction
 
@@ -20,12 +20,12 @@ Routes that were tried and failed:
 
 ## Nets
 
-| Net | Sinks | Fingers | Resistors | Total R | Wiring C | Gate C | Predriver rising | Predriver falling |
-|---|---|---|---|---|---|---|---|---|
-| pd_h3 | 38 | 38 | 425 | 10855 ohm | 192 fF | 353.7 fF | 1.661e+04 ohm | 1024 ohm |
-| pd_h2 | 8 | 8 | 92 | 3263.4 ohm | 105.2 fF | 74.46 fF | 9278 ohm | 1844 ohm |
-| pu_h_n3 | 26 | 26 | 142 | 10083 ohm | 117 fF | 202.5 fF | 1441 ohm | 7338 ohm |
-| pu_h_n2 | 23 | 20 | 320 | 11755 ohm | 125.4 fF | 169.7 fF | 1586 ohm | 3919 ohm |
+| Net | Sinks | Fingers | Resistors | Total R | Wiring C | Gate C | Total C | Predriver rising | Predriver falling |
+|---|---|---|---|---|---|---|---|---|---|
+| pd_h3 | 38 | 38 | 425 | 10855 ohm | 192 fF | 353.7 fF | 545.7 fF | 1.66e+04 ohm | 1024 ohm |
+| pd_h2 | 8 | 8 | 92 | 3263.4 ohm | 105.2 fF | 74.46 fF | 179.6 fF | 9272 ohm | 1844 ohm |
+| pu_h_n3 | 26 | 26 | 142 | 10083 ohm | 117 fF | 202.5 fF | 319.5 fF | 1436 ohm | 7338 ohm |
+| pu_h_n2 | 23 | 20 | 320 | 11755 ohm | 125.4 fF | 169.7 fF | 295.1 fF | 1575 ohm | 3919 ohm |
 
 Total R is the sum of the net's resistors, as a SPEF gives it. Gate C is the sum of the sinks' gate capacitance, each device's charge over the swing from an AC sweep of its gate. The predriver resistance is its average voltage over its average current from the start of the net's edge to its 50 % crossing, in one transient of the whole pad with OUT edges of 0.1 ns and 5 pF on PAD.
 
@@ -35,10 +35,10 @@ Each net is reduced by `knownpad reduce` as the ladders are. The reduced model (
 
 | Net | R_eff (AC fit) | R_eff (exact) | C_near | R_pi | C_far | pi against exact | pi against OpenSTA | worst sink rising | worst sink falling | worst sink through R_eff |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pd_h3 | 123.82 ohm | 123.82 ohm | 13.41 fF | 130.1 ohm | 532.2 fF | -0.012 % (c_near) | +38 % (r_pi) | f37, 6329 ps, -7.5e-07 % (0.00) | f37, 433.9 ps, -0.00057 % (0.00) | f38, 91.57 ps, +0.2 % (0.04) |
+| pd_h3 | 123.82 ohm | 123.82 ohm | 13.41 fF | 130.1 ohm | 532.2 fF | -0.012 % (c_near) | +38 % (r_pi) | f35, 6325 ps, -9.3e-07 % (0.00) | f37, 433.9 ps, -0.00057 % (0.00) | f38, 91.57 ps, +0.2 % (0.04) |
 | pd_h2 | 131.09 ohm | 131.09 ohm | 16.24 fF | 158.4 ohm | 163.4 fF | +0.00051 % (c_near) | +5.71 % (r_pi) | f02, 1175 ps, +1.4e-06 % (0.00) | f02, 249.8 ps, +0.00014 % (0.00) | f04, 35.8 ps, +0.1 % (0.02) |
-| pu_h_n3 | 101.56 ohm | 101.56 ohm | 11 fF | 108.9 ohm | 308.5 fF | -0.0005 % (c_near) | +2.93e+03 % (r_pi) | f26, 340.9 ps, -0.00049 % (0.00) | f26, 1647 ps, -4.2e-06 % (0.00) | f25, 42.55 ps, +0.6 % (0.12) |
-| pu_h_n2 | 83.077 ohm | 83.077 ohm | 35.66 fF | 107.5 ohm | 259.4 fF | +0.0047 % (c_near) | -48.1 % (c_near) | f01, 346.5 ps, +0.00028 % (0.00) | f01, 823.7 ps, +2.2e-05 % (0.00) | f20, 35.17 ps, +1 % (0.18) |
+| pu_h_n3 | 101.56 ohm | 101.56 ohm | 11 fF | 108.9 ohm | 308.5 fF | -0.0005 % (c_near) | +2.93e+03 % (r_pi) | f26, 339.8 ps, -0.00049 % (0.00) | f26, 1647 ps, -4.2e-06 % (0.00) | f25, 42.55 ps, +0.6 % (0.12) |
+| pu_h_n2 | 83.077 ohm | 83.077 ohm | 35.66 fF | 107.5 ohm | 259.4 fF | +0.0047 % (c_near) | -48.1 % (c_near) | f01, 344.2 ps, +0.00028 % (0.00) | f01, 823.7 ps, +2.2e-05 % (0.00) | f20, 35.17 ps, +1 % (0.18) |
 
 A sink column gives the worst sink, its delay in the full net, the reduced model's error and, in parentheses, the error's share of 5 % or 2 ps; above 1 is a miss. The histogram holds every sink of every net through each source, and the dashed line is the bound.
 
