@@ -1110,7 +1110,7 @@ def report_text(records, deck, ends, sheet_ohm, run):
                      f"{record['sources']['rise']:.4g} ohm | "
                      f"{record['sources']['fall']:.4g} ohm |")
     lines += [
-        "", "Total R is the sum of the net's resistors, as a SPEF gives it. Gate C is the sum of the sinks' gate "
+        "", "Total R is the sum of the net's resistors, with the two poly resistors of each pull-up net. Gate C is the sum of the sinks' gate "
         "capacitance, each device's charge over the swing from an AC sweep of its gate. The predriver resistance is "
         "its average voltage over its average current from the start of the net's edge to its 50 % crossing, in one "
         f"transient of the whole pad with OUT edges of {TRAN_OUT_SLEW_NS:g} ns and {TRAN_LOAD_PF:g} pF on PAD.", "",

@@ -27,7 +27,7 @@ Routes that were tried and failed:
 | pu_h_n3 | 26 | 26 | 142 | 10083 ohm | 117 fF | 202.5 fF | 319.5 fF | 1436 ohm | 7338 ohm |
 | pu_h_n2 | 23 | 20 | 320 | 11755 ohm | 125.4 fF | 169.7 fF | 295.1 fF | 1575 ohm | 3919 ohm |
 
-Total R is the sum of the net's resistors, as a SPEF gives it. Gate C is the sum of the sinks' gate capacitance, each device's charge over the swing from an AC sweep of its gate. The predriver resistance is its average voltage over its average current from the start of the net's edge to its 50 % crossing, in one transient of the whole pad with OUT edges of 0.1 ns and 5 pF on PAD.
+Total R is the sum of the net's resistors, with the two poly resistors of each pull-up net. Gate C is the sum of the sinks' gate capacitance, each device's charge over the swing from an AC sweep of its gate. The predriver resistance is its average voltage over its average current from the start of the net's edge to its 50 % crossing, in one transient of the whole pad with OUT edges of 0.1 ns and 5 pF on PAD.
 
 ## Reduction
 
