@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy
 
-from knownpad import bench, kit, ngspice, raw
+from knownpad import bench, kit, measure, ngspice, pincap, raw
 from knownpad.characterised import spice_number
 from knownpad.netlist import NetlistError
 
@@ -550,17 +550,6 @@ def nearest_node(nodes, places, label, label_um, pin_um, net):
     return best, distance
 
 
-def environment():
-    return bench.environment()
-
-
-def bias_points(swing, max_step=MAX_STEP_V):
-    count = int(numpy.ceil(swing / max_step - 1e-9))
-    if count < 1:
-        raise GateNetError(f"swing {swing} V is too small to sweep")
-    return [float(value) for value in numpy.linspace(0.0, swing, count + 1)]
-
-
 @dataclass(frozen=True)
 class GateKind:
     model: str
@@ -579,25 +568,27 @@ class PolyKind:
 
 
 def load_job(gates, resistors, corner, swing, folder):
-    text = environment().get_template("gate_ac.spice.j2").render(
+    bias = pincap.bias_points(0.0, swing, MAX_STEP_V)
+    text = bench.environment().get_template("gate_ac.spice.j2").render(
         corner=f"{corner.process}:{corner.temp:g}", models=kit.models(), process=corner.process, temp=corner.temp,
         gates=[{"model": g.model, "w": g.w, "l": g.l, "rest": g.rest(swing)} for g in gates],
         resistors=[{"model": r.model, "w": r.w, "l": r.l} for r in resistors],
-        bias=bias_points(swing), frequency_low=FREQUENCY_LOW_HZ, frequency_high=FREQUENCY_HIGH_HZ, raw_prefix="gate")
-    raws = [f"gate_{k}.raw" for k in range(len(bias_points(swing)))]
+        bias=[float(volts) for volts in bias], frequency_low=FREQUENCY_LOW_HZ, frequency_high=FREQUENCY_HIGH_HZ,
+        raw_prefix="gate")
+    raws = [f"gate_{k}.raw" for k in range(len(bias))]
     return ngspice.Job("gate_loads", Path(folder), text, raws)
 
 
 def capacitance(frequency, current, where):
-    """Capacitance from a source's AC current at the two frequencies, which must agree."""
+    """Capacitance from a source's AC current at the two frequencies, which must agree; the source's branch
+    current flows into its positive node, so the gate draws -i."""
     if len(frequency) != 2:
         raise GateNetError(f"{where}: {len(frequency)} frequencies, not two")
-    values = numpy.abs(numpy.imag(current)) / (2 * numpy.pi * numpy.asarray(frequency))
-    if not numpy.all(numpy.isfinite(values)) or not numpy.all(values > 0):
-        raise GateNetError(f"{where}: capacitance {values} is not above zero")
-    if abs(values[1] - values[0]) > FREQUENCY_AGREEMENT * values[0]:
-        raise GateNetError(f"{where}: {values[0]:.6g} F at {frequency[0]:g} Hz and {values[1]:.6g} F at "
-                           f"{frequency[1]:g} Hz differ by more than {100 * FREQUENCY_AGREEMENT:g} %")
+    try:
+        values = measure.capacitance(frequency, -numpy.asarray(current, complex))
+        measure.check_frequency(values[0], values[1], FREQUENCY_AGREEMENT)
+    except measure.MeasureError as error:
+        raise GateNetError(f"{where}: {error}") from error
     return float(values[0])
 
 
@@ -608,19 +599,11 @@ def resistance(current, where):
     return 1.0 / abs(current.real)
 
 
-def swing_average(bias, values):
-    """The average over the swing, which for a capacitance is the charge over the swing."""
-    bias, values = numpy.asarray(bias, float), numpy.asarray(values, float)
-    if len(bias) < 2 or bias[-1] <= bias[0]:
-        raise GateNetError(f"a swing average needs a rising bias, not {bias}")
-    return float(numpy.trapezoid(values, bias) / (bias[-1] - bias[0]))
-
-
 def gate_loads(gates, resistors, corner, swing, folder, workers=1):
     """Each gate kind's capacitance over the swing and each poly resistor's value, from one ngspice run."""
     job = load_job(gates, resistors, corner, swing, folder)
     ngspice.run_all([job], workers)
-    bias = bias_points(swing)
+    bias = pincap.bias_points(0.0, swing, MAX_STEP_V)
     curves = {gate: [] for gate in gates}
     ohms = {}
     for k, volts in enumerate(bias):
@@ -631,7 +614,7 @@ def gate_loads(gates, resistors, corner, swing, folder, workers=1):
         if k == 0:
             for n, resistor in enumerate(resistors, 1):
                 ohms[resistor] = resistance(waves[f"i(vp{n})"][0], f"{resistor}")
-    return {gate: swing_average(bias, curve) for gate, curve in curves.items()}, ohms
+    return {gate: pincap.swing_average(bias, curve) for gate, curve in curves.items()}, ohms
 
 
 def drains_node(net):
@@ -696,10 +679,14 @@ def equivalent_resistance(volts, amps, swing, sense):
         raise GateNetError(f"{sense}: {len(volts)} samples over the half swing, at least 3")
     if numpy.any(numpy.diff(order) < 0):
         raise GateNetError(f"{sense}: the net does not move one way over the half swing")
-    current = swing_average(order, amps)
+    # the net's voltage may stand still for a sample, so the averages take a bias that only must not fall
+    span = order[-1] - order[0]
+    if not span > 0:
+        raise GateNetError(f"{sense}: the net does not move over the half swing")
+    current = float(numpy.trapezoid(amps, order)) / span
     if not current > MINIMUM_DRIVE_A:
         raise GateNetError(f"{sense}: the predriver gives {current:.3g} A on average, under {MINIMUM_DRIVE_A:g} A")
-    return swing_average(order, across) / current
+    return float(numpy.trapezoid(across, order)) / current / span
 
 
 def half_swing(time, volts, amps, swing, sense, start):
@@ -1266,7 +1253,7 @@ CHARGE_POINTS = 2000
 def gate_charge(kind, corner, swing, folder):
     """A second simulation of one gate's capacitance: the charge that a slow ramp across the swing draws, over
     the swing."""
-    text = environment().get_template("gate_tran.spice.j2").render(
+    text = bench.environment().get_template("gate_tran.spice.j2").render(
         corner=f"{corner.process}:{corner.temp:g}", models=kit.models(), process=corner.process, temp=corner.temp,
         model=kind.model, w=kind.w, l=kind.l, rest=kind.rest(swing), swing=swing, ramp=CHARGE_RAMP_S,
         step=CHARGE_RAMP_S / CHARGE_POINTS, raw="charge.raw")

@@ -489,12 +489,12 @@ def test_capacitance_within_agreement(share):
 
 @pytest.mark.parametrize("share", [1 + 1.01 * gatenet.FREQUENCY_AGREEMENT, 1 - 1.01 * gatenet.FREQUENCY_AGREEMENT])
 def test_capacitance_past_agreement(share):
-    with pytest.raises(GateNetError, match="differ"):
+    with pytest.raises(GateNetError, match="over a decade"):
         gatenet.capacitance(FREQUENCY, currents(FARADS, share * FARADS), "g")
 
 
 def test_capacitance_rejects_zero():
-    with pytest.raises(GateNetError, match="not above zero"):
+    with pytest.raises(GateNetError, match="not positive"):
         gatenet.capacitance(FREQUENCY, [1e-3 + 0j, 1e-3 + 0j], "g")
 
 
@@ -517,34 +517,6 @@ def test_resistance_past_phase_limit():
 
     with pytest.raises(GateNetError, match="not that of a resistor"):
         gatenet.resistance(current, "p")
-
-
-# swing_average and bias_points
-
-
-def test_swing_average_of_line():
-    bias = [0.0, 0.5, 1.5, 3.3]
-
-    assert gatenet.swing_average(bias, [2.0 + 4.0 * volts for volts in bias]) == pytest.approx(2.0 + 4.0 * 1.65)
-
-
-@pytest.mark.parametrize("bias", [[3.3, 1.0, 0.0], [1.0]])
-def test_swing_average_needs_rising_bias(bias):
-    with pytest.raises(GateNetError, match="rising bias"):
-        gatenet.swing_average(bias, [1.0] * len(bias))
-
-
-@pytest.mark.parametrize("swing", [3.3, 1.8, 0.25, 5.0])
-def test_bias_points_steps(swing):
-    points = gatenet.bias_points(swing)
-
-    assert points[0] == 0.0 and points[-1] == swing
-    assert max(numpy.diff(points)) <= gatenet.MAX_STEP_V * (1 + 1e-9)
-
-
-def test_bias_points_rejects_zero_swing():
-    with pytest.raises(GateNetError, match="too small"):
-        gatenet.bias_points(0.0)
 
 
 # deck_sources
