@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from knownpad import kit, measure, ngspice, raw
+from knownpad import measure, ngspice, raw, tables
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -120,7 +120,7 @@ class Grid:
                             for slew in self.slews])
 
     def lookup(self, kind):
-        return kit.Table(self.slews, self.loads, self.table(kind))
+        return tables.Table(self.slews, self.loads, self.table(kind))
 
 
 def refinements(grid, probes, bound_pct, bound_ns):
@@ -128,7 +128,7 @@ def refinements(grid, probes, bound_pct, bound_ns):
     slews, loads = set(), set()
     for point, values in probes.items():
         for kind in KINDS:
-            estimate = kit.interpolate(grid.lookup(kind), point.slew_ns, point.load_pf)
+            estimate = tables.interpolate(grid.lookup(kind), point.slew_ns, point.load_pf)
             error = abs(estimate - values[kind])
             if error > max(0.5 * bound_pct / 100.0 * abs(values[kind]), 0.5 * bound_ns):
                 if point.slew_ns not in grid.slews:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from knownpad import kit
+from knownpad import corners, kit
 
 DECKS = Path(__file__).with_name("decks")
 
@@ -51,7 +51,7 @@ def subckt_ports(netlist_path, cell=kit.PAD):
 
 @dataclass
 class Bench:
-    corner: kit.Corner
+    corner: corners.Corner
     header: kit.KitHeader
     netlist: Path
     netlist_class: str
@@ -59,7 +59,7 @@ class Bench:
 
     @classmethod
     def load(cls, corner, netlist, netlist_class):
-        header = kit.read_header(kit.header_file(corner))
+        header = kit.read_header(corners.header_file(corner))
         bench = cls(corner, header, Path(netlist).resolve(), netlist_class)
         bench.ports = subckt_ports(bench.netlist)
         missing = sorted(set(kit.supplies(header)) - set(bench.ports))

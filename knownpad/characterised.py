@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from knownpad import bench, kit, netlist, ngspice, raw
+from knownpad.corners import parse_corners
 
 TIE_LIMIT_OHM = 0.05
 TIE_MODEL = re.compile(r"^sky130_fd_pr__res_generic_\w+$")
@@ -142,7 +143,7 @@ def tie_resistances(geometries, folder, workers, corners=TIE_CORNERS):
     geometries = sorted(set(geometries))
     entries = [{"model": model, "w": width, "l": length} for model, width, length in geometries]
     planned = []
-    for corner in kit.parse_corners(corners):
+    for corner in parse_corners(corners):
         deck = bench.environment().get_template("tie_ac.spice.j2").render(
             corner=f"{corner.process}:{corner.temp:g}", models=kit.models(), process=corner.process,
             temp=corner.temp, ties=entries)

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from knownpad import copycheck, cv, flow, gatenet, kit, reduction
+from knownpad import copycheck, corners, cv, flow, gatenet, kit, reduction
 
 
 def add_common(parser):
@@ -53,9 +53,10 @@ def main(argv=None):
 
     compare = commands.add_parser("compare", help="OUT to PAD on both netlists against the kit's tables")
     add_common(compare)
-    compare.add_argument("--corner", default="tt:25")
+    compare.add_argument("--corner", help="process:temp; tt:25 unless given, or the record's with --from-record")
     compare.add_argument("--reports", default="reports", type=Path)
     compare.add_argument("--config", default="signoff/knownpad.toml", type=Path)
+    compare.add_argument("--from-record", type=Path, help="compare the measured values of an earlier run")
 
     float_run = commands.add_parser("float", help="time constant of a three-stated PAD against a pull")
     add_common(float_run)
@@ -100,19 +101,23 @@ def main(argv=None):
         if args.command == "netlist":
             flow.build_netlists(args.out, args.config, args.workers)
         elif args.command == "liberty":
-            corners = kit.parse_corners(args.corners)
+            chosen = corners.parse_corners(args.corners)
             if args.from_record:
                 flow.render_record(args.from_record, args.lib, args.reports, args.config, args.out)
                 return 0
-            flow.write_liberty(corners, args.grid, args.out, args.lib, args.workers, args.config, args.reports)
+            flow.write_liberty(chosen, args.grid, args.out, args.lib, args.workers, args.config, args.reports)
         elif args.command == "compare":
-            corner = kit.parse_corners(args.corner)[0]
+            if args.from_record:
+                corner = corners.parse_corners(args.corner)[0] if args.corner else None
+                flow.compare_record(args.from_record, args.reports, corner=corner)
+                return 0
+            corner = corners.parse_corners(args.corner or "tt:25")[0]
             flow.compare(corner, args.out, args.reports, args.workers, args.config)
         elif args.command == "float":
-            corner = kit.parse_corners(args.corner)[0]
+            corner = corners.parse_corners(args.corner)[0]
             flow.float_constant(corner, args.pull_ohm, args.out, args.reports, args.config)
         elif args.command == "cv":
-            corner = kit.parse_corners(cv_corner(args.corner, args.temp))[0]
+            corner = corners.parse_corners(cv_corner(args.corner, args.temp))[0]
             pins = [pin.strip() for pin in args.pin.split(",") if pin.strip()]
             _, missed = flow.cv_run(corner, pins, args.out, args.config, args.workers, args.to, args.summary)
             if missed:
@@ -136,7 +141,7 @@ def main(argv=None):
             for line in gatenet.summary_lines(built):
                 print(line)
         elif args.command == "copycheck":
-            corner = kit.parse_corners(args.corner)[0]
+            corner = corners.parse_corners(args.corner)[0]
             copycheck.run(corner, args.out, args.reports, args.workers)
     except flow.FLOW_ERRORS as error:
         print(f"knownpad {args.command}: {error}", file=sys.stderr)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from knownpad import bench, junction, kit, measure, ngspice, pincap, raw
+from knownpad import bench, corners, junction, kit, measure, ngspice, pincap, raw
 
 DIODES = Path("continuous/models_diodes.spice")
 FETS = Path("continuous/models_fet.spice")
@@ -520,7 +520,7 @@ def measured_ff(case, folder):
 @dataclass
 class Result:
     case: str
-    corner: kit.Corner
+    corner: corners.Corner
     m: float
     m_error: float
     phi: float
@@ -581,7 +581,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        results = run_cases(load_cases(arguments.cases), kit.parse_corners(arguments.corners),
+        results = run_cases(load_cases(arguments.cases), corners.parse_corners(arguments.corners),
                           arguments.folder, arguments.workers)
     except (DiffusionError, kit.KitError, ngspice.SimulationError, raw.RawError, measure.MeasureError,
             pincap.PinCapError, junction.JunctionError) as error:

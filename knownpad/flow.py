@@ -5,10 +5,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from knownpad import (arcs, bench, characterised, cv, diffusion, gatenet, junction, kit, ladder, liberty,
-                      measure, moments, netlist, ngspice, pincap, raw, reference, spef)
+from knownpad import (arcs, bench, characterised, corners, cv, diffusion, gatenet, junction, kit, ladder, liberty,
+                      measure, moments, netlist, ngspice, pincap, raw, reference, spef, tables)
 
-FLOW_ERRORS = (kit.KitError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
+FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
                liberty.LibertyError, reference.ComparisonError, cv.CvError, junction.JunctionError,
                diffusion.DiffusionError, moments.ReduceError, spef.SpefError, ladder.LadderError,
@@ -203,8 +203,8 @@ def render_record(record_path, lib_dir, reports, config, out):
     """Write the Liberty (and, for a refined grid, its report) from the measured values of one run."""
     record = json.loads(Path(record_path).read_text())
     files = ensure_netlists(out, config)
-    corner = kit.parse_corners(record["corner"])[0]
-    header = kit.read_header(kit.header_file(corner))
+    corner = corners.parse_corners(record["corner"])[0]
+    header = kit.read_header(corners.header_file(corner))
     grid = arcs.Grid(record["slews"], record["loads"], points_of(record["grid_points"]))
     probes = points_of(record["probes"])
     capacitances = record["capacitance_pf"]
@@ -230,7 +230,7 @@ def probe_errors(grid, probes):
         table = grid.lookup(kind)
         errors = []
         for point, values in probes.items():
-            estimate = kit.interpolate(table, point.slew_ns, point.load_pf)
+            estimate = tables.interpolate(table, point.slew_ns, point.load_pf)
             errors.append((abs(estimate - values[kind]) / values[kind] * 100.0,
                            abs(estimate - values[kind]) * 1000.0, point))
         worst[kind] = max(errors, key=lambda item: item[0])
@@ -275,26 +275,85 @@ def liberty_report(corner, grid_name, target, grid, probes, capacitances, header
 
 
 def compare(corner, out, reports, workers, config):
+    # choose the header first, so a corner without one stops before any run
+    corners.header_file(corner)
     files = ensure_netlists(out, config)
-    header_path = kit.header_file(corner)
     records = []
     for netlist_class in ("extracted", "plain"):
         pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class)
         points = [arcs.Point(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
-        folder = Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}" / netlist_class
+        folder = compare_folder(out, corner) / netlist_class
         values = arcs.simulate(pad_bench, points, workers, folder)
         for point, measured in values.items():
             for kind, value in measured.items():
                 records.append(reference.Record(netlist_class, point.load_pf, point.slew_ns, kind, value))
-    rows = reference.compare(records, header_path, bench.MODE_WHEN)
+
+    # the measured values are kept before the kit is read, so a comparison that stops can be redone
+    record_path = compare_folder(out, corner) / "record.json"
+    write_compare_record(record_path, corner, files, records)
+    print(f"wrote {record_path}")
+    compare_record(record_path, reports, f"knownpad compare --corner {corner.process}:{corner.temp:g}")
+
+
+def compare_folder(out, corner):
+    return Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}"
+
+
+def write_compare_record(path, corner, files, records):
+    record = {
+        "corner": f"{corner.process}:{corner.temp:g}",
+        "netlists": {name: str(files[name]) for name in ("extracted", "plain")},
+        "records": [{"netlist_class": item.netlist_class, "load_pf": item.load_pf, "slew_ns": item.slew_ns,
+                     "kind": item.kind, "value_ns": item.value_ns} for item in records],
+    }
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def read_compare_record(path):
+    """The corner and the checked measured records of a compare run."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise reference.ComparisonError(f"compare record {path} not found") from None
+    except OSError as error:
+        raise reference.ComparisonError(f"cannot read compare record {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise reference.ComparisonError(f"compare record {path} is not JSON ({error})") from None
+    if not isinstance(record, dict):
+        raise reference.ComparisonError(f"compare record {path} is not a JSON object")
+    if not isinstance(record.get("corner"), str):
+        raise reference.ComparisonError(f"compare record {path} names no corner")
+    if not isinstance(record.get("records"), list):
+        raise reference.ComparisonError(f"compare record {path} has no list of records")
+    try:
+        found = corners.parse_corners(record["corner"])
+        if len(found) != 1:
+            raise reference.ComparisonError(f"corner {record['corner']!r} is not one corner")
+        return found[0], reference.checked_records(record["records"])
+    except (kit.KitError, reference.ComparisonError) as error:
+        raise reference.ComparisonError(f"compare record {path}: {error}") from None
+
+
+def compare_record(record_path, reports, run_name=None, corner=None):
+    """The kit comparison and its report from the measured values of a compare run, whose corner must be the
+    given one if any."""
+    found, records = read_compare_record(record_path)
+    if corner is not None and corner != found:
+        raise reference.ComparisonError(f"compare record {record_path} is of corner {found.process}:{found.temp:g}, "
+                                        f"not {corner.process}:{corner.temp:g}")
+    corner = found
+    rows = reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
     name = f"kit-comparison-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)
-    run_name = f"knownpad compare --corner {corner.process}:{corner.temp:g}"
+    run_name = run_name or f"knownpad compare --corner {corner.process}:{corner.temp:g} --from-record {record_path}"
     reference.write_csv(rows, Path(reports) / f"{name}.csv")
     reference.write_histogram_png(rows, Path(reports) / f"{name}.png")
     reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name)
     print(f"wrote {Path(reports) / name}.md, .csv and .png")
     reference.gate(rows)
+    return rows
 
 
 # the pull is taken out of the arcs by this resistance rather than removed, so one netlist serves both runs

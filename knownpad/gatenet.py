@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy
 
-from knownpad import bench, kit, measure, ngspice, pincap, raw
+from knownpad import bench, corners, kit, measure, ngspice, pincap, raw
 from knownpad.characterised import spice_number
 from knownpad.netlist import NetlistError
 
@@ -833,7 +833,7 @@ def build(out, corner_text="tt:25", workers=1, nets=NETS):
     """Cut, extract, measure and write the deck into out/gatenet; returns its path and the models."""
     from knownpad import flow
 
-    corner = kit.parse_corners(corner_text)[0]
+    corner = corners.parse_corners(corner_text)[0]
     folder = Path(out) / "gatenet"
     folder.mkdir(parents=True, exist_ok=True)
     files = flow.paths(out)

@@ -1,15 +1,18 @@
-"""Kit paths, corners and the header of the kit's Liberty for the pad."""
+"""Kit paths, the header of the kit's Liberty for the pad and its timing tables."""
 
 import math
 import os
 import re
 from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
+
+from knownpad.tables import Table, TableError
 
 PAD = "sky130_fd_io__top_gpiov2"
 KITS = {"sky130": "sky130A"}
@@ -23,7 +26,7 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 
 TIME_SCALE_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 LOAD_SCALE_PF = {"ff": 1e-3, "pf": 1.0}
-ROUNDING = 1e-12
+WRITTEN_DIGITS = 6
 
 
 class KitError(Exception):
@@ -51,142 +54,9 @@ def models(kit="sky130"):
     return kit_dir(kit) / "libs.tech/combined/sky130.lib.spice"
 
 
-# corners
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    temp: float
-
-
-@dataclass(frozen=True)
-class HeaderName:
-    path: Path
-    process_n: str
-    process_p: str
-    temp: float
-    vccd: float
-    vddio: float
-    nointpwr: bool
-
-
-def _name_voltage(text):
-    whole, fraction = text.split("v")
-    return float(f"{whole}.{fraction}")
-
-
-def _name_temp(text):
-    return -float(text[1:]) if text.startswith("n") else float(text)
-
-
 def liberty_dir(pad=PAD, kit="sky130"):
     library = pad.split("__")[0]
     return kit_dir(kit) / "libs.ref" / library / "lib"
-
-
-def header_names(pad=PAD, kit="sky130"):
-    folder = liberty_dir(pad, kit)
-    pattern = re.compile(
-        re.escape(pad)
-        + r"_(?P<n>[a-z]+)_(?P<p>[a-z]+)_(?P<temp>n?\d+)C"
-        + r"_(?P<vccd>\d+v\d+)_(?P<vddio>\d+v\d+)(?P<nointpwr>_nointpwr)?\.lib")
-    names = []
-    for path in sorted(folder.glob(f"{pad}_*.lib")):
-        match = pattern.fullmatch(path.name)
-        if match is None:
-            raise KitError(f"Liberty name {path.name} in {folder} does not follow "
-                           f"{pad}_<proc>_<proc>_<temp>C_<vccd>_<vddio>.lib")
-        names.append(HeaderName(
-            path=path,
-            process_n=match["n"],
-            process_p=match["p"],
-            temp=_name_temp(match["temp"]),
-            vccd=_name_voltage(match["vccd"]),
-            vddio=_name_voltage(match["vddio"]),
-            nointpwr=match["nointpwr"] is not None))
-    if not names:
-        raise KitError(f"no Liberty for pad {pad} in kit {kit} ({folder})")
-    return names
-
-
-def model_sections(kit="sky130"):
-    path = models(kit)
-    if not path.is_file():
-        raise KitError(f"model library {path} not found")
-    sections = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".lib":
-            sections.append(fields[1])
-    if not sections:
-        raise KitError(f"no .lib sections in {path}")
-    return sections
-
-
-def processes(pad=PAD, kit="sky130"):
-    headed = {name.process_n for name in header_names(pad, kit)
-              if name.process_n == name.process_p and not name.nointpwr}
-    return tuple(section for section in model_sections(kit) if section in headed)
-
-
-def parse_corners(text, pad=PAD, kit="sky130"):
-    known = processes(pad, kit)
-    items = [item.strip() for item in text.split(",")]
-    if items == [""]:
-        raise KitError("empty corner list; expected e.g. tt:25,ss:125")
-    corners = []
-    for item in items:
-        if not item:
-            raise KitError(f"empty corner in {text!r}")
-        process, colon, temp = item.partition(":")
-        process = process.strip()
-        temp = temp.strip()
-        if process not in known:
-            raise KitError(f"unknown process {process!r} in corner {item!r}; "
-                           f"known: {', '.join(known)}")
-        if not colon or not temp:
-            raise KitError(f"corner {item!r} has no temperature; expected {process}:<degC>")
-        try:
-            value = float(temp)
-        except ValueError:
-            raise KitError(f"temperature {temp!r} of corner {item!r} is not a number") from None
-        if not math.isfinite(value):
-            raise KitError(f"temperature {temp!r} of corner {item!r} is not finite")
-        corners.append(Corner(process, value))
-    return corners
-
-
-# header choice
-
-def _chosen(corner, pad, kit):
-    candidates = [name for name in header_names(pad, kit)
-                  if name.process_n == corner.process == name.process_p
-                  and not name.nointpwr]
-    if not candidates:
-        raise KitError(f"no {corner.process}_{corner.process} Liberty for pad {pad} in kit {kit}")
-
-    distance = min(abs(name.temp - corner.temp) for name in candidates)
-    candidates = [name for name in candidates if abs(name.temp - corner.temp) == distance]
-
-    vddio = max(name.vddio for name in candidates)
-    candidates = [name for name in candidates if name.vddio == vddio]
-
-    if len(candidates) > 1:
-        listed = ", ".join(name.path.name for name in candidates)
-        raise KitError(f"header for {corner.process}:{corner.temp:g} is ambiguous: {listed}")
-    return candidates[0]
-
-
-def header_file(corner, pad=PAD, kit="sky130"):
-    return _chosen(corner, pad, kit).path
-
-
-def comparable(corner, pad=PAD, kit="sky130"):
-    chosen = _chosen(corner, pad, kit)
-    if chosen.temp == corner.temp:
-        return True, None
-    return False, (f"{chosen.path.name} is characterised at {chosen.temp:g} C, "
-                   f"not at the corner's {corner.temp:g} C")
 
 
 # header contents
@@ -474,29 +344,6 @@ def supplies(header):
 
 # timing tables
 
-@dataclass(frozen=True, eq=False)
-class Table:
-    index_1: np.ndarray
-    index_2: np.ndarray
-    values: np.ndarray
-
-    def __post_init__(self):
-        for name in ("index_1", "index_2"):
-            axis = np.asarray(getattr(self, name), dtype=float)
-            if axis.ndim != 1 or axis.size < 2:
-                raise KitError(f"table {name} needs at least two points, has shape {axis.shape}")
-            if not np.all(np.isfinite(axis)) or not np.all(np.diff(axis) > 0):
-                raise KitError(f"table {name} is not strictly increasing: {axis.tolist()}")
-            object.__setattr__(self, name, axis)
-        values = np.asarray(self.values, dtype=float)
-        if values.shape != (self.index_1.size, self.index_2.size):
-            raise KitError(f"table values have shape {values.shape}, "
-                           f"indices give {(self.index_1.size, self.index_2.size)}")
-        if not np.all(np.isfinite(values)):
-            raise KitError("table values are not all finite")
-        object.__setattr__(self, "values", values)
-
-
 def normal_when(text):
     text = "".join(text.split())
     while text.startswith("(") and text.endswith(")") and _wraps(text):
@@ -516,24 +363,43 @@ def _wraps(text):
     return False
 
 
+def _fields(path, where, strings):
+    return [field.strip() for item in strings for field in _text(path, where, item).split(",")]
+
+
 def _floats(path, where, strings):
-    numbers = []
-    for item in strings:
-        for field in _text(path, where, item).split(","):
-            numbers.append(_number(path, where, field.strip()))
-    return numbers
+    return [_number(path, where, field) for field in _fields(path, where, strings)]
+
+
+def _written(path, where, field):
+    """Half a unit of the last written digit of a number, at most of its sixth significant digit."""
+    try:
+        number = Decimal(field)
+    except InvalidOperation:
+        raise KitError(f"{path}: {where} is not a number ({field!r})") from None
+    last = Decimal(5).scaleb(number.as_tuple().exponent - 1)
+
+    # a writer of six significant digits drops trailing zeros, so a short number such as 1.5 is held to
+    # its sixth digit and not to its first decimal
+    sixth = Decimal(5).scaleb(number.adjusted() - WRITTEN_DIGITS)
+    return float(min(last, sixth))
 
 
 def _axis(path, where, table, template, key):
+    """The points of one axis and the written precision of its first and last point."""
     own = table.get_attributes(key)
     if len(own) > 1:
         raise KitError(f"{path}: {where} has {len(own)} {key} attributes")
     if own:
-        return np.array(_floats(path, f"{where} {key}", own[0]))
-    if template is not None and template.get_attributes(key):
-        return np.array(_floats(path, f"{where} template {key}",
-                                _single(path, template, key, f"{where} template")))
-    raise KitError(f"{path}: {where} has no {key}")
+        where, strings = f"{where} {key}", own[0]
+    elif template is not None and template.get_attributes(key):
+        strings = _single(path, template, key, f"{where} template")
+        where = f"{where} template {key}"
+    else:
+        raise KitError(f"{path}: {where} has no {key}")
+    fields = _fields(path, where, strings)
+    points = np.array([_number(path, where, field) for field in fields])
+    return points, (_written(path, where, fields[0]), _written(path, where, fields[-1]))
 
 
 def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
@@ -588,8 +454,8 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
     time_scale = _time_scale_ns(path, header.time_unit)
     load_scale = header.capacitive_load_unit
 
-    index_1 = _axis(path, where, table, template, "index_1") * time_scale
-    index_2 = _axis(path, where, table, template, "index_2") * load_scale
+    index_1, written_1 = _axis(path, where, table, template, "index_1")
+    index_2, written_2 = _axis(path, where, table, template, "index_2")
     rows = _single(path, table, "values", where)
     if not isinstance(rows, list):
         rows = [rows]
@@ -597,33 +463,8 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
     if len({len(row) for row in values}) != 1:
         raise KitError(f"{path}: {where} values rows differ in length")
     try:
-        return Table(index_1, index_2, np.array(values) * time_scale)
-    except KitError as error:
+        return Table(index_1 * time_scale, index_2 * load_scale, np.array(values) * time_scale,
+                     precision_1=tuple(end * time_scale for end in written_1),
+                     precision_2=tuple(end * load_scale for end in written_2))
+    except TableError as error:
         raise KitError(f"{path}: {where}: {error}") from None
-
-
-def _bracket(axis, point, name):
-    # a point that misses an end by float rounding alone, as a load plus a printed capacitance can, is on it
-    slack = ROUNDING * max(abs(axis[0]), abs(axis[-1]))
-    if axis[0] - slack <= point < axis[0]:
-        point = axis[0]
-    elif axis[-1] < point <= axis[-1] + slack:
-        point = axis[-1]
-    if not (axis[0] <= point <= axis[-1]):
-        raise KitError(f"{name} {point!r} is outside the table ({axis[0]:g} to {axis[-1]:g})")
-    lower = int(np.searchsorted(axis, point, side="right")) - 1
-    lower = min(lower, axis.size - 2)
-    fraction = (point - axis[lower]) / (axis[lower + 1] - axis[lower])
-    return lower, fraction
-
-
-def interpolate(table, slew, load):
-    try:
-        slew, load = float(slew), float(load)
-    except (TypeError, ValueError):
-        raise KitError(f"slew {slew!r} and load {load!r} must be numbers") from None
-    i, t = _bracket(table.index_1, slew, "slew")
-    j, u = _bracket(table.index_2, load, "load")
-    v = table.values
-    return float((1 - t) * (1 - u) * v[i, j] + (1 - t) * u * v[i, j + 1]
-                 + t * (1 - u) * v[i + 1, j] + t * u * v[i + 1, j + 1])

@@ -11,7 +11,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from .kit import KINDS, KitError, interpolate, kit_table, read_header
+from .kit import KINDS, KitError, kit_table, read_header
+from .tables import TableError, interpolate
 
 PAD_PIN = "PAD"
 RELATED_PIN = "OUT"
@@ -79,10 +80,22 @@ def _record(item):
         value_ns=_finite("value_ns", values["value_ns"]))
 
 
-def compare(records, header_path, when):
-    records = [_record(item) for item in records]
+def _looked_up(path, kind, table, slew_ns, load_pf):
+    try:
+        return interpolate(table, slew_ns, load_pf)
+    except TableError as error:
+        raise TableError(f"{path}: {kind}: {error}") from None
+
+
+def checked_records(items):
+    records = [_record(item) for item in items]
     if not records:
         raise ComparisonError("no measured records to compare with the kit")
+    return records
+
+
+def compare(records, header_path, when):
+    records = checked_records(records)
 
     header_path = Path(header_path)
     header = read_header(header_path)
@@ -97,7 +110,8 @@ def compare(records, header_path, when):
             tables[record.kind] = kit_table(header_path, PAD_PIN, RELATED_PIN, when, record.kind)
 
         # the kit indexes total net capacitance, so the pad's own capacitance is added
-        kit = interpolate(tables[record.kind], record.slew_ns, record.load_pf + pad.capacitance)
+        kit = _looked_up(header_path, record.kind, tables[record.kind], record.slew_ns,
+                         record.load_pf + pad.capacitance)
         if kit <= 0:
             raise ComparisonError(f"kit {record.kind} at slew {record.slew_ns:g} ns and load "
                                  f"{record.load_pf:g} pF is {kit:g} ns, not positive")
@@ -125,7 +139,7 @@ def liberty_records(lib_path, slew_ns, loads_pf, netlist_class="extracted"):
     for kind in KINDS:
         table = kit_table(lib_path, PAD_PIN, RELATED_PIN, "", kind)
         for load in loads_pf:
-            value = interpolate(table, slew_ns, load + pad.capacitance)
+            value = _looked_up(lib_path, kind, table, slew_ns, load + pad.capacitance)
             records.append(Record(netlist_class, load, slew_ns, kind, value))
     return records
 
@@ -180,7 +194,12 @@ def write_histogram_png(rows, path):
     for position, name in enumerate(classes, start=1):
         errors = [row.error_pct for row in rows if row.netlist_class == name]
         axes = figure.add_subplot(1, len(classes), position)
-        axes.hist(errors, bins="auto", color="tab:blue", edgecolor="black")
+        # numpy cannot split a range of a few ulps, so errors that differ by rounding alone share a 1 % bin
+        low, high = min(errors), max(errors)
+        if high - low < 1e-6:
+            low, high = low - 0.5, high + 0.5
+        axes.hist(errors, bins=math.ceil(math.sqrt(len(errors))), range=(low, high), color="tab:blue",
+                  edgecolor="black")
         for bound in (-BOUNDS_PCT[name], BOUNDS_PCT[name]):
             axes.axvline(bound, color="tab:red", linestyle="--", linewidth=1.0)
         axes.set_title(f"{name} ({len(errors)} rows)")

@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from knownpad import arcs, kit, ngspice
+from knownpad import arcs, ngspice, tables
 from knownpad.arcs import ArcError, Grid, Point
 
 HEADER = SimpleNamespace(
@@ -128,23 +128,23 @@ def corners_differ():
 def test_interpolate_in_last_interval(corners_differ):
     # slew 1.7 is 0.7 of the way from 1 to 2 ns, load 14 is 0.6 of the way from 5 to 20 pF:
     # 0.3 * 0.4 * 2.1 + 0.3 * 0.6 * 2.9 + 0.7 * 0.4 * 3.3 + 0.7 * 0.6 * 4.7 = 3.672
-    assert kit.interpolate(corners_differ, 1.7, 14.0) == pytest.approx(3.672, rel=1e-12)
+    assert tables.interpolate(corners_differ, 1.7, 14.0) == pytest.approx(3.672, rel=1e-12)
 
 
 def test_interpolate_in_first_interval(corners_differ):
     # 0.5 of the way from 0.1 to 1 ns, 0.25 of the way from 1 to 5 pF:
     # 0.5 * 0.75 * 0.8 + 0.5 * 0.25 * 1.3 + 0.5 * 0.75 * 1.1 + 0.5 * 0.25 * 2.1 = 1.1375
-    assert kit.interpolate(corners_differ, 0.55, 2.0) == pytest.approx(1.1375, rel=1e-12)
+    assert tables.interpolate(corners_differ, 0.55, 2.0) == pytest.approx(1.1375, rel=1e-12)
 
 
 def test_interpolate_at_far_corner(corners_differ):
-    assert kit.interpolate(corners_differ, 2.0, 20.0) == pytest.approx(4.7, rel=1e-12)
+    assert tables.interpolate(corners_differ, 2.0, 20.0) == pytest.approx(4.7, rel=1e-12)
 
 
 @pytest.mark.parametrize("slew, load", [(2.01, 5.0), (0.05, 5.0), (1.0, 20.5), (1.0, 0.5)])
 def test_interpolate_outside_fails(corners_differ, slew, load):
-    with pytest.raises(kit.KitError, match="outside the table"):
-        kit.interpolate(corners_differ, slew, load)
+    with pytest.raises(tables.TableError, match="outside the table"):
+        tables.interpolate(corners_differ, slew, load)
 
 
 # timing of a point

@@ -1,9 +1,11 @@
+import csv
 import json
 from pathlib import Path
 
 import pytest
 
-from knownpad import cli
+from knownpad import cli, flow
+from test_compare_record import FF, kit_records
 
 
 def test_unknown_pad_fails_and_writes_nothing(tmp_path, capsys):
@@ -25,6 +27,45 @@ def test_corner_without_temperature_fails(tmp_path, capsys):
     status = cli.main(["compare", "--corner", "tt", "--out", str(tmp_path / "build"), "--reports", str(tmp_path)])
     assert status == 1
     assert not any(tmp_path.iterdir())
+
+
+def test_compare_from_record_writes_the_rows(tmp_path, capsys, no_simulation):
+    record = tmp_path / "record.json"
+    flow.write_compare_record(record, FF, {"extracted": "e", "plain": "p"},
+                              kit_records(FF, {"extracted": -3.0, "plain": 15.0}))
+    status = cli.main(["compare", "--from-record", str(record), "--reports", str(tmp_path / "reports")])
+    assert status == 0, capsys.readouterr().err
+    with open(tmp_path / "reports" / "kit-comparison-ff.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 2 * 4 * len(flow.COMPARE_LOADS_PF)
+    first = rows[0]
+    assert (first["netlist_class"], first["kind"], float(first["load_pf"])) == ("extracted", "cell_rise", 0.01)
+    assert float(first["error_pct"]) == pytest.approx(-3.0, rel=1e-9)
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [
+        "kit-comparison-ff.csv", "kit-comparison-ff.md", "kit-comparison-ff.png"]
+
+
+@pytest.mark.parametrize("text, reason", [(None, "not found"), ("{corner: ff}", "is not JSON")])
+def test_compare_from_a_bad_record_fails_with_one_line(tmp_path, capsys, no_simulation, text, reason):
+    record = tmp_path / "record.json"
+    if text is not None:
+        record.write_text(text)
+    status = cli.main(["compare", "--from-record", str(record), "--reports", str(tmp_path / "reports")])
+    assert status == 1
+    error = capsys.readouterr().err.strip()
+    assert error.startswith(f"knownpad compare: compare record {record}") and reason in error
+    assert len(error.splitlines()) == 1
+    assert not (tmp_path / "reports").exists()
+
+
+def test_compare_from_record_of_another_corner_fails(tmp_path, capsys, no_simulation):
+    record = tmp_path / "record.json"
+    flow.write_compare_record(record, FF, {"extracted": "e", "plain": "p"}, kit_records(FF, {"extracted": 0.0}))
+    status = cli.main(["compare", "--corner", "tt:25", "--from-record", str(record),
+                       "--reports", str(tmp_path / "reports")])
+    assert status == 1
+    assert "of corner ff:-40, not tt:25" in capsys.readouterr().err
+    assert not (tmp_path / "reports").exists()
 
 
 def test_cv_corner_and_temperature(tmp_path, capsys):

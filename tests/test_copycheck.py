@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import copycheck, kit
+from knownpad import copycheck, corners
 from knownpad.copycheck import CopyCheckError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,7 +61,7 @@ def test_not_a_number_fails():
 
 @pytest.fixture(scope="module")
 def real_copies(tmp_path_factory):
-    corner = kit.parse_corners("tt:25")[0]
+    corner = corners.parse_corners("tt:25")[0]
     values, _ = copycheck.simulate(corner, ROOT / "build", os.cpu_count() or 1, tmp_path_factory.mktemp("copycheck"))
     return values
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import kit
+from knownpad import corners, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
@@ -27,8 +27,8 @@ def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated):
 
 
 def test_tie_outputs_hold_their_rails(floated):
-    corner = kit.parse_corners("tt:25")[0]
-    header = kit.read_header(kit.header_file(corner))
+    corner = corners.parse_corners("tt:25")[0]
+    header = kit.read_header(corners.header_file(corner))
     supplies = kit.supplies(header)
     for pin, level in (("TIE_HI_ESD", 1), ("TIE_LO_ESD", 0)):
         entry = header.pins[pin]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import bench, flow, gatenet, kit, moments, raw, reduction
+from knownpad import bench, corners, flow, gatenet, kit, moments, raw, reduction
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / gatenet.DECK_NAME
@@ -104,7 +104,7 @@ def test_misses_are_the_listed_rows(records):
 
 
 def test_finger_gate_against_charge_of_a_slow_ramp(tmp_path):
-    corner = kit.parse_corners("tt:25")[0]
+    corner = corners.parse_corners("tt:25")[0]
     kind = gatenet.GateKind(gatenet.NFET, gatenet.FINGER_W_UM, gatenet.FINGER_L_UM)
     loads, _ = gatenet.gate_loads([kind], [], corner, 3.3, tmp_path / "ac")
     charge = gatenet.gate_charge(kind, corner, 3.3, tmp_path / "tran")

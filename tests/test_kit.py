@@ -1,13 +1,12 @@
-import math
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from knownpad.kit import (
-    KINDS, PAD, SUPPLIES, Corner, KitError, Table, comparable, header_file, interpolate,
-    kit_table, parse_corners, read_header, supplies)
+from knownpad.corners import Corner, header_file
+from knownpad.kit import KINDS, SUPPLIES, KitError, kit_table, read_header, supplies
+from knownpad.tables import TableError, interpolate
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "tiny_gpiov2.lib"
@@ -22,70 +21,6 @@ def tt_header():
 @pytest.fixture(scope="module")
 def tt_rise(tt_header):
     return kit_table(tt_header, "PAD", "OUT", WHEN, "cell_rise")
-
-
-# corners
-
-def test_parse_corners():
-    assert parse_corners("tt:25,ss:125,ff:-40") == [
-        Corner("tt", 25.0), Corner("ss", 125.0), Corner("ff", -40.0)]
-    assert parse_corners(" tt : 25 , ff:-40.5 ") == [Corner("tt", 25.0), Corner("ff", -40.5)]
-
-
-@pytest.mark.parametrize("text, word", [
-    ("", "empty"),
-    ("tt:25,", "empty"),
-    ("sf:25", "unknown process"),
-    ("hh:25", "unknown process"),
-    ("tt", "no temperature"),
-    ("tt:", "no temperature"),
-    ("tt:warm", "not a number"),
-    ("ss:nan", "not finite"),
-])
-def test_parse_corners_rejects(text, word):
-    with pytest.raises(KitError) as error:
-        parse_corners(text)
-    assert word in str(error.value)
-    assert "\n" not in str(error.value)
-
-
-# header choice
-
-@pytest.mark.parametrize("corner, stem", [
-    ("tt:25", "tt_tt_025C_1v80_3v30"),
-    ("ss:125", "ss_ss_100C_1v60_3v00"),
-    ("ff:-40", "ff_ff_n40C_1v95_5v50"),
-])
-def test_header_file(corner, stem):
-    [parsed] = parse_corners(corner)
-    assert header_file(parsed).name == f"{PAD}_{stem}.lib"
-
-
-def test_header_file_ambiguous():
-    # the three ss_ss -40 C headers share one VDDIO, so the rule cannot pick one
-    with pytest.raises(KitError, match="ambiguous"):
-        header_file(Corner("ss", -40.0))
-
-
-def test_header_file_unknown_pad():
-    with pytest.raises(KitError, match="no Liberty"):
-        header_file(Corner("tt", 25.0), pad="sky130_fd_io__top_nopad")
-
-
-def test_header_file_unknown_kit():
-    with pytest.raises(KitError, match="unknown kit nokit"):
-        header_file(Corner("tt", 25.0), kit="nokit")
-
-
-@pytest.mark.parametrize("corner, expected", [("tt:25", True), ("ff:-40", True), ("ss:125", False)])
-def test_comparable(corner, expected):
-    [parsed] = parse_corners(corner)
-    ok, reason = comparable(parsed)
-    assert ok is expected
-    if expected:
-        assert reason is None
-    else:
-        assert "100 C" in reason and "125 C" in reason
 
 
 # header contents
@@ -217,69 +152,6 @@ def test_kit_table_case():
         kit_table(TINY, "PAD", "OUT", "!OE_N & !SLOW", "cell_fall")
 
 
-# interpolation
-
-def test_interpolate_on_grid(tt_rise):
-    for i, slew in enumerate(tt_rise.index_1):
-        for j, load in enumerate(tt_rise.index_2):
-            assert interpolate(tt_rise, slew, load) == pytest.approx(tt_rise.values[i, j], rel=1e-12)
-
-
-def test_interpolate_last_interval(tt_rise):
-    s0, s1 = tt_rise.index_1[-2:]
-    c0, c1 = tt_rise.index_2[-2:]
-    v = tt_rise.values[-2:, -2:]
-    slew = s0 + 0.3 * (s1 - s0)
-    load = c0 + 0.6 * (c1 - c0)
-    expected = (0.7 * 0.4 * v[0, 0] + 0.7 * 0.6 * v[0, 1]
-                + 0.3 * 0.4 * v[1, 0] + 0.3 * 0.6 * v[1, 1])
-    assert interpolate(tt_rise, slew, load) == pytest.approx(expected, rel=1e-12)
-
-
-@pytest.mark.parametrize("slew_step, load_step", [(-1, -1), (1, 1), (-1, 1), (1, -1), (0, 1), (1, 0)])
-def test_interpolate_off_grid(tt_rise, slew_step, load_step):
-    slew = {-1: tt_rise.index_1[0] - 1e-3, 0: tt_rise.index_1[3], 1: tt_rise.index_1[-1] + 1e-3}
-    load = {-1: tt_rise.index_2[0] - 1e-3, 0: tt_rise.index_2[3], 1: tt_rise.index_2[-1] + 1e-3}
-    with pytest.raises(KitError, match="outside the table"):
-        interpolate(tt_rise, slew[slew_step], load[load_step])
-
-
-def test_interpolate_hand_table():
-    table = Table(np.array([0.1, 0.5]), np.array([1.0, 3.0]), np.array([[1.0, 2.0], [4.0, 7.0]]))
-
-    # t = 0.25 along slew and u = 0.25 along load
-    assert interpolate(table, 0.2, 1.5) == pytest.approx(
-        0.75 * 0.75 * 1.0 + 0.75 * 0.25 * 2.0 + 0.25 * 0.75 * 4.0 + 0.25 * 0.25 * 7.0)
-    assert interpolate(table, 0.2, 1.5) == pytest.approx(2.125)
-    assert interpolate(table, 0.4, 2.5) == pytest.approx(5.125)
-    assert [interpolate(table, s, c) for s in (0.1, 0.5) for c in (1.0, 3.0)] == [1.0, 2.0, 4.0, 7.0]
-
-    for slew, load in ((0.5 + 1e-9, 2.0), (0.1 - 1e-9, 2.0), (0.3, 3.0 + 1e-9),
-                       (0.3, 1.0 - 1e-9), (math.nan, 2.0)):
-        with pytest.raises(KitError):
-            interpolate(table, slew, load)
-
-
-def test_interpolate_takes_a_rounding_miss_as_the_end():
-    table = Table(np.array([0.1, 0.5]), np.array([1.0, 3.0]), np.array([[1.0, 2.0], [4.0, 7.0]]))
-
-    # 1e-12 of the largest end is the slack; 2e-12 is past it
-    assert interpolate(table, 0.5, 3.0 + 2e-12) == 7.0
-    assert interpolate(table, 0.1 - 4e-13, 1.0 - 2e-12) == 1.0
-    for slew, load in ((0.5, 3.0 + 4e-12), (0.1 - 1e-12, 1.0)):
-        with pytest.raises(KitError, match="outside the table"):
-            interpolate(table, slew, load)
-
-
-def test_table_rejects_bad_grid():
-    with pytest.raises(KitError, match="increasing"):
-        Table(np.array([0.5, 0.1]), np.array([1.0, 3.0]), np.ones((2, 2)))
-    with pytest.raises(KitError, match="shape"):
-        Table(np.array([0.1, 0.5]), np.array([1.0, 3.0]), np.ones((2, 3)))
-    with pytest.raises(KitError, match="two points"):
-        Table(np.array([0.1]), np.array([1.0, 3.0]), np.ones((1, 2)))
-
-
 def test_kit_table_never_takes_a_group_that_only_contains_the_when(tt_header, tt_rise):
     # the DM = 010 group's text holds the configured condition, less its first '!'
     other = kit_table(tt_header, "PAD", "OUT", "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise")
@@ -289,3 +161,70 @@ def test_kit_table_never_takes_a_group_that_only_contains_the_when(tt_header, tt
 def test_kit_table_refuses_enable_and_disable_under_one_when(tt_header):
     with pytest.raises(KitError, match="2 groups"):
         kit_table(tt_header, "PAD", "OE_N", "DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise")
+
+
+# written precision of the axis ends
+
+def precise_case(tmp_path, index_1, index_2, picoseconds_femtofarads=False):
+    text = TINY.read_text()
+    for old, new in (('index_1("0.1, 0.5");', f'index_1("{index_1}");'),
+                     ('index_2("1.0, 3.0");', f'index_2("{index_2}");')):
+        assert text.count(old) == 2
+        text = text.replace(old, new)
+    if picoseconds_femtofarads:
+        text = text.replace('time_unit : "1ns";', 'time_unit : "1ps";')
+        text = text.replace('capacitive_load_unit(1.000000, "pf");', 'capacitive_load_unit(1.000000, "ff");')
+    path = tmp_path / "precise.lib"
+    path.write_text(text)
+    return kit_table(path, "PAD", "OUT", "!OE_N & !SLOW", "cell_rise")
+
+
+@pytest.mark.parametrize("slew, load, axis, direction, precision", [
+    (0.0123457, 2.0, "slew", -1, 5e-8), (1.23457, 2.0, "slew", 1, 5e-6),
+    (0.5, 1.05777, "load", -1, 5e-6), (0.5, 551.048, "load", 1, 5e-4),
+])
+def test_kit_table_reads_within_written_precision(tmp_path, slew, load, axis, direction, precision):
+    table = precise_case(tmp_path, "0.0123457, 1.23457", "1.05777, 551.048")
+    assert table.precision_1 == pytest.approx((5e-8, 5e-6), rel=1e-12)
+    assert table.precision_2 == pytest.approx((5e-6, 5e-4), rel=1e-12)
+
+    def at(step):
+        return (slew + step, load) if axis == "slew" else (slew, load + step)
+
+    assert interpolate(table, *at(0.9 * direction * precision)) == interpolate(table, slew, load)
+    with pytest.raises(TableError, match=f"{axis} .* is outside the table"):
+        interpolate(table, *at(1.1 * direction * precision))
+
+
+def test_kit_table_precision_in_the_file_units(tmp_path):
+    # 12.3457 ps is 0.0123457 ns, and 1057.77 fF is 1.05777 pF
+    table = precise_case(tmp_path, "12.3457, 1234.57", "1057.77, 551048", picoseconds_femtofarads=True)
+    assert table.index_1.tolist() == pytest.approx([0.0123457, 1.23457], rel=1e-12)
+    assert table.precision_1 == pytest.approx((5e-8, 5e-6), rel=1e-12)
+    assert table.precision_2 == pytest.approx((5e-6, 5e-4), rel=1e-12)
+
+
+def test_kit_table_short_numbers_hold_six_digits():
+    # 0.1 is read as 0.100000, since a six-digit writer drops trailing zeros, and not as 0.1 plus or minus 0.05
+    table = kit_table(TINY, "PAD", "OUT", "!OE_N & !SLOW", "cell_rise")
+    assert table.precision_1 == pytest.approx((5e-7, 5e-7), rel=1e-12)
+    assert table.precision_2 == pytest.approx((5e-6, 5e-6), rel=1e-12)
+
+
+def test_kit_table_refuses_a_bad_axis(tmp_path):
+    with pytest.raises(KitError, match="precise.lib: .*cell_rise: table index_1 is not strictly increasing"):
+        precise_case(tmp_path, "0.5, 0.1", "1.0, 3.0")
+    with pytest.raises(KitError, match=r"precise.lib: .*index_2 is not a number \('3.0x'\)"):
+        precise_case(tmp_path, "0.1, 0.5", "1.0, 3.0x")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ff_first_load_reads_as_the_first_column(kind):
+    # the kit writes the first load 1.05777 for its 0.01 pF plus a PAD of 1.047768 pF
+    header = header_file(Corner("ff", -40.0))
+    pad = read_header(header).pins["PAD"].capacitance
+    assert pad == 1.047768
+    table = kit_table(header, "PAD", "OUT", WHEN, kind)
+    assert table.index_2[0] == 1.05777 > 0.01 + pad
+    for i, slew in enumerate(table.index_1):
+        assert interpolate(table, slew, 0.01 + pad) == table.values[i, 0]

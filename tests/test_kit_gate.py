@@ -2,16 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import bench, flow, kit, reference
+from knownpad import bench, corners, flow, kit, reference
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
 
 
 def committed_rows():
-    corner = kit.parse_corners("tt:25")[0]
+    corner = corners.parse_corners("tt:25")[0]
     records = reference.liberty_records(COMMITTED, flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF)
-    return reference.compare(records, kit.header_file(corner), bench.MODE_WHEN)
+    return reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
 
 
 def test_committed_tt_liberty_within_kit_bound():

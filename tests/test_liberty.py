@@ -6,7 +6,7 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from knownpad import arcs, kit, liberty, spef
+from knownpad import arcs, corners, kit, liberty, spef, tables
 from knownpad.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -42,12 +42,12 @@ def numbers(value):
 
 @pytest.fixture(scope="module")
 def corner():
-    return kit.parse_corners("tt:25")[0]
+    return corners.parse_corners("tt:25")[0]
 
 
 @pytest.fixture(scope="module")
 def header(corner):
-    return kit.read_header(kit.header_file(corner))
+    return kit.read_header(corners.header_file(corner))
 
 
 @pytest.fixture(scope="module")
@@ -174,14 +174,18 @@ def test_outside_loads_come_back_from_the_file(ff_lib):
 
     # first and last point of each axis, looked up as a reader does, at the load plus the capacitance
     assert table.index_1[-1] == SLEWS[-1]
-    assert kit.interpolate(table, SLEWS[0], FF_LOADS[0] + pad) == pytest.approx(TABLES["cell_rise"][0][0])
-    assert kit.interpolate(table, SLEWS[-1], FF_LOADS[-1] + pad) == pytest.approx(TABLES["cell_rise"][-1][-1])
+    assert tables.interpolate(table, SLEWS[0], FF_LOADS[0] + pad) == pytest.approx(TABLES["cell_rise"][0][0])
+    assert tables.interpolate(table, SLEWS[-1], FF_LOADS[-1] + pad) == pytest.approx(TABLES["cell_rise"][-1][-1])
 
 
 def test_load_past_the_last_is_refused(ff_lib):
+    # the last index is written 11.90543, so a load up to 5e-6 pF past it is read as the last point
     _, table, pad = ff_lib
-    with pytest.raises(kit.KitError, match="outside the table"):
-        kit.interpolate(table, SLEWS[-1], FF_LOADS[-1] + 1e-6 + pad)
+    assert table.precision_2[1] == pytest.approx(5e-6)
+    last = TABLES["cell_rise"][-1][-1]
+    assert tables.interpolate(table, SLEWS[-1], FF_LOADS[-1] + 4e-6 + pad) == pytest.approx(last)
+    with pytest.raises(tables.TableError, match="outside the table"):
+        tables.interpolate(table, SLEWS[-1], FF_LOADS[-1] + 6e-6 + pad)
 
 
 def test_every_signal_pin_is_present(cell, directions):

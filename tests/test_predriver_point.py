@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import kit
+from knownpad import kit, tables
 from test_resimulate import within
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,7 @@ def test_committed_point_agrees_with_ngspice(own_runs, kind):
     slew, outside = POINT
     table = kit.kit_table(COMMITTED, "PAD", "OUT", "", kind)
     pad = kit.read_header(COMMITTED).pins["PAD"].capacitance
-    value = kit.interpolate(table, slew, outside + pad)
+    value = tables.interpolate(table, slew, outside + pad)
     simulated = own_runs["points"][POINT][kind]
     assert within(value, simulated), (f"OUT to PAD {kind} at {slew} ns and {outside} pF outside, table {value:.5f} ns "
                                       f"and ngspice {simulated:.5f} ns: misses ngspice by more than 5 % or 2 ps")

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from knownpad.kit import Corner, KitError, header_file, read_header
+from knownpad.corners import Corner, header_file
+from knownpad.kit import KitError, read_header
 from knownpad.reference import (
     BOUNDS_PCT, Record, ComparisonError, Row, compare, gate, median_error, write_csv,
     write_histogram_png, write_report_md)
+from knownpad.tables import TableError
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "tiny_gpiov2.lib"
@@ -131,7 +133,7 @@ def test_compare_missing_group(tt_header):
 
 def test_compare_outside_grid(tt_header):
     # with no outside load the net is below the first kit load point
-    with pytest.raises(KitError, match="outside the table"):
+    with pytest.raises(TableError, match=f"{tt_header.name}: cell_rise: load .* is outside the table"):
         compare([record("extracted", 0.0, 0.26, "cell_rise", 3.3)], tt_header, WHEN)
 
 
@@ -176,6 +178,12 @@ def test_outputs(tmp_path):
     for r in rows:
         assert f"| {r.error_pct:+.2f} |" in report
     assert report.count("| extracted | cell_rise |") == 2
+
+
+def test_histogram_of_errors_that_differ_by_rounding(tmp_path):
+    rows = [row("extracted", error) for error in (3.0, 3.0 + 4e-16, 3.0, 3.0)]
+    write_histogram_png(rows, tmp_path / "narrow.png")
+    assert (tmp_path / "narrow.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_outputs_refuse_empty(tmp_path):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import arcs, kit
+from knownpad import arcs, kit, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
@@ -28,7 +28,7 @@ def resimulated(own_runs):
 def test_table_agrees_with_ngspice_at_outside_load(resimulated, kind, slew, outside):
     table = kit.kit_table(COMMITTED, "PAD", "OUT", "", kind)
     index = outside + kit.read_header(COMMITTED).pins["PAD"].capacitance
-    value = kit.interpolate(table, slew, index)
+    value = tables.interpolate(table, slew, index)
     simulated = resimulated[(slew, outside)][kind]
     assert within(value, simulated), f"{kind} at {slew} ns, index {index:.5f} pF: table {value}, ngspice {simulated}"
 

@@ -3,12 +3,12 @@ from pathlib import Path
 import numpy
 import pytest
 
-from knownpad import diffusion, junction, kit
+from knownpad import corners, diffusion, junction
 from knownpad.diffusion import DiffusionError
 
 CASES_FILE = Path(__file__).parent / "cases" / "single_junctions.toml"
 CASES = diffusion.load_cases(CASES_FILE)
-CORNERS = kit.parse_corners("tt:25,ss:125,ff:-40")
+CORNERS = corners.parse_corners("tt:25,ss:125,ff:-40")
 
 # The model's reverse-bias law of the area part is exactly the fitted law, so only the side wall and
 # the gate edge move a single-part fit. Their computed sum shifts m by at most 0.0012 and phi by at
@@ -60,7 +60,7 @@ def test_single_part_fit_meets_model(fitted, case, corner):
 def test_diode_capacitance_law_refers_to_27_c(fitted):
     # cta moves the zero-bias capacitance by 0.24 % between 27 C and the model's tref of 30 C
     case = next(case for case in CASES if case.kind == "diode")
-    corner = kit.Corner("tt", 25.0)
+    corner = corners.Corner("tt", 25.0)
     item = fitted[(case.name, corner_id(corner))]
     model = diffusion.model_junction(case)
     measured = item.values_ff[0]

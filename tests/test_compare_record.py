@@ -1,0 +1,110 @@
+import json
+
+import pytest
+
+from knownpad import arcs, bench, corners, flow, kit, reference, tables
+
+FF = corners.Corner("ff", -40.0)
+
+
+def kit_records(corner, errors_pct):
+    """Records at the comparison's points, each off the kit's value by the error of its netlist class plus
+    0.1 % for each load step, so that no histogram has a single value."""
+    header = corners.header_file(corner)
+    pad = kit.read_header(header).pins["PAD"].capacitance
+    records = []
+    for netlist_class, error in errors_pct.items():
+        for kind in kit.KINDS:
+            table = kit.kit_table(header, "PAD", "OUT", bench.MODE_WHEN, kind)
+            for step, load in enumerate(flow.COMPARE_LOADS_PF):
+                value = tables.interpolate(table, flow.COMPARE_SLEW_NS, load + pad)
+                factor = 1 + (error + 0.1 * step) / 100
+                records.append(reference.Record(netlist_class, load, flow.COMPARE_SLEW_NS, kind, factor * value))
+    return records
+
+
+def test_record_round_trip(tmp_path):
+    records = kit_records(FF, {"extracted": 0.0, "plain": 10.0})
+    path = tmp_path / "record.json"
+    files = {"extracted": tmp_path / "pad.extracted.spice", "plain": tmp_path / "pad.plain.spice"}
+    flow.write_compare_record(path, FF, files, records)
+
+    written = json.loads(path.read_text())
+    assert written["corner"] == "ff:-40"
+    assert written["netlists"]["plain"] == str(files["plain"])
+    assert written["records"][0] == {"netlist_class": "extracted", "load_pf": 0.01, "slew_ns": 0.1,
+                                     "kind": "cell_rise", "value_ns": records[0].value_ns}
+    assert flow.read_compare_record(path) == (FF, records)
+
+
+def test_compare_from_record(tmp_path, no_simulation):
+    path = tmp_path / "record.json"
+    flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"},
+                              kit_records(FF, {"extracted": 2.0, "plain": 20.0}))
+    rows = flow.compare_record(path, tmp_path / "reports")
+    assert len(rows) == 2 * len(kit.KINDS) * len(flow.COMPARE_LOADS_PF)
+    for row in rows:
+        step = flow.COMPARE_LOADS_PF.index(row.load_pf)
+        error = 2.0 if row.netlist_class == "extracted" else 20.0
+        assert row.error_pct == pytest.approx(error + 0.1 * step, rel=1e-9)
+        assert row.header == "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib"
+    assert reference.median_error(rows, "extracted") == pytest.approx(2.3, rel=1e-9)
+    report = (tmp_path / "reports" / "kit-comparison-ff.md").read_text()
+    assert f"--corner ff:-40 --from-record {path}" in report
+
+
+def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, capsys):
+    # the stub measures past the kit's last load of 551.048 pF, so the comparison stops after the runs
+    files = {"extracted": tmp_path / "pad.extracted.spice", "plain": tmp_path / "pad.plain.spice"}
+    monkeypatch.setattr(flow, "ensure_netlists", lambda out, config: files)
+    monkeypatch.setattr(bench.Bench, "load", lambda corner, path, netlist_class: netlist_class)
+    measured = {arcs.Point(0.1, 1.0): dict.fromkeys(kit.KINDS, 2.0),
+                arcs.Point(0.1, 600.0): dict.fromkeys(kit.KINDS, 30.0)}
+    monkeypatch.setattr(arcs, "simulate", lambda pad_bench, points, workers, folder: measured)
+
+    with pytest.raises(tables.TableError, match="load 601.047768 is outside the table"):
+        flow.compare(FF, tmp_path / "build", tmp_path / "reports", 1, "none.toml")
+
+    path = tmp_path / "build" / "runs" / "compare_ff_-40" / "record.json"
+    assert f"wrote {path}" in capsys.readouterr().out
+    corner, records = flow.read_compare_record(path)
+    assert corner == FF
+    assert len(records) == 2 * 2 * len(kit.KINDS)
+    assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records} == {
+        (name, load, value) for name in files for load, value in ((1.0, 2.0), (600.0, 30.0))}
+    assert not (tmp_path / "reports").exists()
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "not found"),
+    ('{"corner": "ff:-40", "records": [', "is not JSON"),
+    ("[]", "is not a JSON object"),
+    ('{"records": []}', "names no corner"),
+    ('{"corner": "ff:-40"}', "has no list of records"),
+    ('{"corner": "ff:-40", "records": []}', "no measured records"),
+    ('{"corner": "xx:25", "records": []}', "unknown process 'xx'"),
+    ('{"corner": "ff:-40,tt:25", "records": []}', "is not one corner"),
+    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": 1.0, "slew_ns": 0.1, '
+     '"kind": "cell_rise"}]}', "lacks value_ns"),
+    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": "heavy", "slew_ns": 0.1, '
+     '"kind": "cell_rise", "value_ns": 2.0}]}', "load_pf is not a number"),
+    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": 1.0, "slew_ns": 0.1, '
+     '"kind": "cell_rise", "value_ns": NaN}]}', "value_ns is not finite"),
+])
+def test_bad_record_fails_with_one_line(tmp_path, no_simulation, text, reason):
+    path = tmp_path / "record.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(reference.ComparisonError) as error:
+        flow.compare_record(path, tmp_path / "reports")
+    message = str(error.value)
+    assert str(path) in message and reason in message
+    assert "\n" not in message
+    assert not (tmp_path / "reports").exists()
+
+
+def test_record_of_another_corner(tmp_path, no_simulation):
+    path = tmp_path / "record.json"
+    flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"}, kit_records(FF, {"extracted": 0.0}))
+    with pytest.raises(reference.ComparisonError, match="of corner ff:-40, not tt:25"):
+        flow.compare_record(path, tmp_path / "reports", corner=corners.Corner("tt", 25.0))

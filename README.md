@@ -46,7 +46,9 @@ knownpad writes two copies of the extraction. The unreduced copy, build/netlist/
 
 Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
-The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %.
+The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
+
+A table is read at the measured input slew and at the outside load plus the PAD capacitance of the same header. A point past an axis end by no more than the end's written precision is read at that end, and any point further out is refused. The written precision is half a unit of the last written digit, but at most half a unit of the sixth significant digit, because the kit writes six significant digits and drops trailing zeros (0.01 is read as 0.0100000). At ff:-40, for example, the first load index is written 1.05777 pF, while 0.01 pF plus the header's PAD capacitance of 1.047768 pF is 1.057768 pF.
 
 The full grid, the default of `knownpad liberty`, starts from input slews of 0.02, 0.4 and 1.5 ns and outside loads of 0.01, 1, 5, 20 and 50 pF. In up to three rounds it simulates the midpoints between axis points and adds an axis point wherever interpolation misses by more than half of 5 % or 2 ps, whichever is larger. The CI sample grid is 0.1 and 1 ns by 1 and 10 pF, without refinement. Every measured value is also written to a record of the run, such as build/runs/knownpad__top_gpiov2_tt_25_full/record.json.
 
@@ -163,7 +165,9 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 |---|---|
 | knownpad/cli.py | command line (`netlist`, `liberty`, `compare`, `float`, `cv`, `reduce`, `gatenet`, `copycheck`) |
 | knownpad/flow.py | command flows and grids |
-| knownpad/kit.py | kit paths, corners, the kit header and its tables |
+| knownpad/corners.py | corners and the choice of the kit header for each |
+| knownpad/kit.py | kit paths, the kit header and its timing tables |
+| knownpad/tables.py | two-axis tables and their bilinear lookup, for the kit's tables and the project's own |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
 | knownpad/characterised.py | characterised copy: metal ties shorted, parallel devices merged |
 | knownpad/copycheck.py | the characterised copy against the unreduced one |
