@@ -1,11 +1,13 @@
 """The characterised copy against the unreduced extraction at one corner."""
 
+import hashlib
+import itertools
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from knownpad import arcs, bench, flow, ngspice, pincap, reference
+from knownpad import arcs, bench, corners, flow, kit, ngspice, pincap, reference
 from knownpad.bench import node
 
 BOUND_PCT = 0.5
@@ -21,6 +23,15 @@ BIAS_SHARES = (0.25, 0.75)
 REPORT = "netlist-reduction.md"
 TIES = re.compile(r"ties under (?P<limit>\S+) ohm .*?shorted: (?P<shorted>\d+) of (?P<ties>\d+)")
 MERGED = re.compile(r"MOS instances merged: (?P<before>\d+) to (?P<after>\d+)")
+
+# the report as the tests read it back
+TITLE = re.compile(r"# Reduced netlist at (?P<label>\S+)")
+MADE_BY = re.compile(r"Made by `(?P<command>knownpad copycheck [^`]+)`\.")
+FIGURES_HEADING = "| Figure | Unreduced | Reduced | Difference | Within bound |"
+FIGURE_ROW = re.compile(r"\| (?P<figure>[^|]+?) \| (?P<unreduced>\S+) (?P<unreduced_unit>\S+) "
+                        r"\| (?P<reduced>\S+) (?P<reduced_unit>\S+) \| [-+]?\d+\.\d+ % \| (?:yes|no) \|")
+DIGESTS_HEADING = "| Input | File | SHA-256 |"
+DIGEST_ROW = re.compile(r"\| (?P<input>[^|]+?) \| (?P<file>[^|]+?) \| (?P<digest>[0-9a-f]{64}) \|")
 
 
 # a comparison error, so the command line reports it with the flow's other errors
@@ -98,9 +109,13 @@ def session_seconds(folder):
     return max(path.stat().st_mtime for path in folder.iterdir()) - start
 
 
-def simulate(corner, out, workers, folder):
-    """Figures and session wall times of both copies, every session in its own ngspice process."""
-    files = flow.paths(out)
+def run_folder(corner, out):
+    return Path(out) / "runs" / f"copycheck_{corner.process}_{corner.temp:g}"
+
+
+def plan(corner, out):
+    """Bench, transient job, capacitance probe and capacitance job of each copy, rendered and not run."""
+    files, folder = flow.paths(out), run_folder(corner, out)
     missing = [str(files[copy]) for copy in COPIES if not files[copy].is_file()]
     if missing:
         raise CopyCheckError(f"{', '.join(missing)} not found; `knownpad netlist` writes both copies")
@@ -111,7 +126,16 @@ def simulate(corner, out, workers, folder):
         [(_, transient)] = arcs.jobs(pad_bench, [POINT], 1, folder, step_ns=STEP_NS)
         probe, capacitance = capacitance_job(pad_bench, folder, flow.rest_levels(pad_bench))
         planned[copy] = (pad_bench, transient, probe, capacitance)
+    return planned
 
+
+def figure_names(planned):
+    _, _, probe, _ = planned["unreduced"]
+    return list(arcs.KINDS) + [capacitance_figure(bias) for bias in probe.bias]
+
+
+def simulate(planned, workers):
+    """Figures and session wall times of both copies, every session in its own ngspice process."""
     # the long transients go first, so the short AC sessions fill in behind them
     order = [planned[copy][1] for copy in COPIES] + [planned[copy][3] for copy in COPIES]
     results = ngspice.run_all(order, workers)
@@ -125,6 +149,43 @@ def simulate(corner, out, workers, folder):
         seconds[copy] = {"OUT to PAD point": session_seconds(transient.folder),
                          "PAD capacitance at both biases": session_seconds(capacitance.folder)}
     return values, seconds
+
+
+# input digests
+
+def file_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise CopyCheckError(f"cannot read {path}: {error.strerror}") from None
+
+
+def deck_digest(job, pad_bench):
+    # the deck names the netlist and the models by absolute path, which differs between clones, so each
+    # path is reduced to its file name before the digest
+    text = job.deck
+    for path in (pad_bench.netlist, kit.models()):
+        quoted = f'"{path}"'
+        if quoted not in text:
+            raise CopyCheckError(f"deck {job.name} does not name {path}")
+        text = text.replace(quoted, f'"{path.name}"')
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def digests(corner, out, planned):
+    """Each input of the check by name, with its file and SHA-256 digest."""
+    files = flow.paths(out)
+    result = {
+        "unreduced copy": (files["unreduced"].name, file_digest(files["unreduced"])),
+        "characterised copy": (files["extracted"].name, file_digest(files["extracted"])),
+    }
+    for copy in COPIES:
+        pad_bench, transient, _, capacitance = planned[copy]
+        for job in (transient, capacitance):
+            result[f"deck {job.name}"] = (f"{job.name}/{ngspice.DECK}", deck_digest(job, pad_bench))
+    for name, path in (("model library", kit.models()), ("kit header", corners.header_file(corner))):
+        result[name] = (path.name, file_digest(path))
+    return result
 
 
 # report
@@ -144,7 +205,7 @@ def reduction_counts(path):
     return {**ties.groupdict(), **merged.groupdict()}
 
 
-def report(label, files, table, seconds, workers, command):
+def report(label, files, table, seconds, inputs, workers, command):
     counts = reduction_counts(files["extracted"])
     lines = [
         f"# Reduced netlist at {label}",
@@ -161,7 +222,7 @@ def report(label, files, table, seconds, workers, command):
         "with the driver off (OE_N = 1) and every other pin at rest, at each bias alone, from the lowest "
         "decade that the next decade confirms within 1 %.",
         "",
-        "| Figure | Unreduced | Reduced | Difference | Within bound |",
+        FIGURES_HEADING,
         "|---|---|---|---|---|",
     ]
     for row in table:
@@ -181,6 +242,23 @@ def report(label, files, table, seconds, workers, command):
     ]
     for session in seconds["unreduced"]:
         lines.append(f"| {session} | {seconds['unreduced'][session]:.0f} | {seconds['extracted'][session]:.0f} |")
+    lines += [
+        "",
+        "## Inputs",
+        "",
+        "The tests simulate neither copy. They read the figures above back and hold them to the bound, "
+        "and they recompute the SHA-256 digest of every input below from the build, with the four decks "
+        "rendered again but not run. A change to either copy, to a deck, to the model library or to the kit "
+        "header fails the tests until this check is run again. A deck names the netlist and the model library "
+        "by absolute path, which differs between clones, so each deck is digested with both paths reduced to "
+        "the file name. The model library is digested as the one file that the decks name, without the files "
+        "that it includes.",
+        "",
+        DIGESTS_HEADING,
+        "|---|---|---|",
+    ]
+    for name, (file_name, digest) in inputs.items():
+        lines.append(f"| {name} | {file_name} | {digest} |")
     lines += ["", f"Made by `{command}`."]
     return "\n".join(lines) + "\n"
 
@@ -194,14 +272,116 @@ def run(corner, out, reports, workers):
         command += f" --reports {reports}"
     command += f" --workers {workers}"
 
-    folder = Path(out) / "runs" / f"copycheck_{corner.process}_{corner.temp:g}"
-    values, seconds = simulate(corner, out, workers, folder)
+    planned = plan(corner, out)
+    inputs = digests(corner, out, planned)
+    values, seconds = simulate(planned, workers)
     table = rows(values["unreduced"], values["extracted"])
     path = Path(reports) / REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(label, flow.paths(out), table, seconds, workers, command))
+    path.write_text(report(label, flow.paths(out), table, seconds, inputs, workers, command))
     print(f"wrote {path}")
 
     # the report stands even when a figure misses, so the miss can be read there
     gate(table)
     return table
+
+
+# the report read back, with no session run
+
+@dataclass
+class Record:
+    path: Path
+    label: str
+    command: str
+    unreduced: dict
+    reduced: dict
+    digests: dict
+
+
+def _table(path, lines, heading, pattern, what):
+    """The rows under a table heading, each matched by pattern and named by its first cell."""
+    if heading not in lines:
+        raise CopyCheckError(f"{path} has no {what} table")
+    start = lines.index(heading) + 1
+    body = list(itertools.takewhile(lambda line: line.startswith("|"), lines[start:]))
+    if not body or not re.fullmatch(r"\|(?:---\|)+", body[0]):
+        raise CopyCheckError(f"{path}: the {what} table has no separator line under its heading")
+    found = {}
+    for line in body[1:]:
+        match = pattern.fullmatch(line)
+        if match is None:
+            raise CopyCheckError(f"{path}: {what} row {line!r} is garbled")
+        key = match.group(1)
+        if key in found:
+            raise CopyCheckError(f"{path}: the {what} table holds {key} twice")
+        found[key] = match
+    if not found:
+        raise CopyCheckError(f"{path}: the {what} table is empty")
+    return found
+
+
+def _value(path, match, copy):
+    figure, text, given = match["figure"], match[copy], match[f"{copy}_unit"]
+    if given != unit(figure):
+        raise CopyCheckError(f"{path}: {figure} is given in {given}, not {unit(figure)}")
+    try:
+        return float(text)
+    except ValueError:
+        raise CopyCheckError(f"{path}: {figure} on the {copy} copy is {text!r}, not a number") from None
+
+
+def read_report(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CopyCheckError(f"cannot read {path}: {error.strerror}") from None
+
+    title = TITLE.fullmatch(lines[0]) if lines else None
+    if title is None:
+        raise CopyCheckError(f"{path} does not begin with the title '# Reduced netlist at <corner>'")
+    made = [match for match in map(MADE_BY.fullmatch, lines) if match]
+    if len(made) != 1:
+        raise CopyCheckError(f"{path} names the command that made it {len(made)} times, not once")
+
+    figures = _table(path, lines, FIGURES_HEADING, FIGURE_ROW, "figures")
+    inputs = _table(path, lines, DIGESTS_HEADING, DIGEST_ROW, "input digest")
+    return Record(path, title["label"], made[0]["command"],
+                  {figure: _value(path, match, "unreduced") for figure, match in figures.items()},
+                  {figure: _value(path, match, "reduced") for figure, match in figures.items()},
+                  {name: (match["file"], match["digest"]) for name, match in inputs.items()})
+
+
+def check_digests(record, out):
+    """The report's input digests against the build in out; returns the planned sessions."""
+    corner = corners.parse_corners(record.label)[0]
+    planned = plan(corner, out)
+    current = digests(corner, out, planned)
+    changed = []
+    for name, (file_name, digest) in current.items():
+        if name not in record.digests:
+            changed.append(f"{name} has no digest")
+            continue
+        recorded_name, recorded = record.digests[name]
+        if (recorded_name, recorded) != (file_name, digest):
+            changed.append(f"{name} is {recorded_name} {recorded[:12]} in the report and "
+                           f"{file_name} {digest[:12]} in {out}")
+    changed += [f"{name} is no input of the check" for name in record.digests if name not in current]
+    if changed:
+        raise CopyCheckError(f"{record.path}: {'; '.join(changed)}; run `{record.command}` again")
+    return planned
+
+
+def check_figures(record, expected):
+    """The report's figures, which must be exactly the expected ones, held to the bound."""
+    missing = [figure for figure in expected if figure not in record.unreduced]
+    extra = [figure for figure in record.unreduced if figure not in expected]
+    if missing:
+        raise CopyCheckError(f"{record.path}: the figures table lacks {', '.join(missing)}")
+    if extra:
+        raise CopyCheckError(f"{record.path}: the figures table holds {', '.join(extra)}, "
+                             "which the check does not measure")
+    try:
+        return compare(record.unreduced, record.reduced)
+    except CopyCheckError as error:
+        raise CopyCheckError(f"{record.path}: {error}") from None

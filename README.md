@@ -44,7 +44,7 @@ knownpad writes two copies of the extraction. The unreduced copy, build/netlist/
 | metal ties | A `sky130_fd_pr__res_generic_*` tie becomes a merge of its two nets when its resistance is under 0.05 ohm at tt:25, ss:125 and ff:-40, read from ngspice with the combined models. Two nets that each hold a port are never joined. A resistor or capacitor left with both ends on one net is removed |
 | parallel devices | MOS instances with the same model, gate, bulk, unordered drain and source pair, W and L become one instance with `m` set to their count. AD, AS, PD and PS are averaged with drain and source oriented alike, so the total junction area and perimeter stay |
 
-Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
+Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` (`make copycheck`) runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. It is a developer run, and its report carries the SHA-256 digests of its inputs: both copies, the four rendered decks, the combined model library (without the files it includes) and the kit header. tests/test_copycheck.py simulates neither copy. It recomputes every digest from the build, with the decks rendered again but not run, and holds the report's figures to the bound, so a change to either copy or to the extraction fails CI until the report is made again and committed. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
 The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
 
@@ -170,7 +170,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/tables.py | two-axis tables and their bilinear lookup, for the kit's tables and the project's own |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
 | knownpad/characterised.py | characterised copy: metal ties shorted, parallel devices merged |
-| knownpad/copycheck.py | the characterised copy against the unreduced one |
+| knownpad/copycheck.py | the characterised copy against the unreduced one, and the digests of its report |
 | knownpad/drawn_sizes.csv | metal tokens, metal shorts and the two local ESD clamps of the input buffer, drawn at other sizes than the kit gives |
 | knownpad/bench.py | operating mode, supplies and options of every deck |
 | knownpad/decks/ | ngspice deck templates |

@@ -19,7 +19,22 @@ Each session is one ngspice process, and 4 ran at once. Its wall time runs from 
 
 | Session | Unreduced (s) | Reduced (s) |
 |---|---|---|
-| OUT to PAD point | 349 | 212 |
-| PAD capacitance at both biases | 156 | 66 |
+| OUT to PAD point | 300 | 159 |
+| PAD capacitance at both biases | 124 | 63 |
+
+## Inputs
+
+The tests simulate neither copy. They read the figures above back and hold them to the bound, and they recompute the SHA-256 digest of every input below from the build, with the four decks rendered again but not run. A change to either copy, to a deck, to the model library or to the kit header fails the tests until this check is run again. A deck names the netlist and the model library by absolute path, which differs between clones, so each deck is digested with both paths reduced to the file name. The model library is digested as the one file that the decks name, without the files that it includes.
+
+| Input | File | SHA-256 |
+|---|---|---|
+| unreduced copy | sky130_fd_io__top_gpiov2.unreduced.spice | bdeb9bbb22cc6579cb628a9dfa94eb9860cd62a6fbc568c5e8dd48031424bab8 |
+| characterised copy | sky130_fd_io__top_gpiov2.extracted.spice | c8c3e42cefb67735abce6c9fb8341dcfe89409e6ffc97730076bfd67818506de |
+| deck OUT_PAD_unreduced_0 | OUT_PAD_unreduced_0/deck.spice | d21357a6d041cd3117fbe69dafd05fff825412e393db2d89773860557dd59b39 |
+| deck pincap_PAD_unreduced | pincap_PAD_unreduced/deck.spice | 902547ec95b06a95ea1911b37af15532d7c7a97f53e49c7ba30a76d867977371 |
+| deck OUT_PAD_extracted_0 | OUT_PAD_extracted_0/deck.spice | 57794df40bde8d7bc14d90eef074113e6359bf0e7dc9aba45655c646ff81cb5e |
+| deck pincap_PAD_extracted | pincap_PAD_extracted/deck.spice | ce1a61362b75df26028938f1dcb3015c5e3785c6550f871960a7d19582b55d87 |
+| model library | sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
+| kit header | sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib | 1e08ef30d2b94db7648fe33c4c2cfa65a151307a01a3d1dcfd61a0021b452694 |
 
 Made by `knownpad copycheck --corner tt:25 --workers 4`.
