@@ -8,7 +8,7 @@ WORKERS ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
-.PHONY: models test netlists sample compare copycheck cv ladders gatenet gatenet-report
+.PHONY: models test netlists sample compare compare-ff offset copycheck cv ladders gatenet gatenet-report
 
 $(BIN)/knownpad: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,11 +19,19 @@ $(BIN)/knownpad: pyproject.toml
 netlists: $(BIN)/knownpad
 	time $(BIN)/knownpad netlist --workers $(WORKERS)
 
+# the corners of the library; ff:-40 misses the kit's median and is left out (signoff/pending)
 models: netlists
-	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --workers $(WORKERS)
+	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25,ss:125 --workers $(WORKERS)
 
 compare: netlists
 	time $(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --workers $(WORKERS)
+
+# ff:-40 against the kit, which exits 1 while its median misses, and where the delay goes at tt and ff
+compare-ff: netlists
+	time $(BIN)/knownpad compare --pad $(PAD) --corner ff:-40 --workers $(WORKERS)
+
+offset: netlists
+	time $(BIN)/python -m knownpad.offset reports/kit-offset-ff.md --workers $(WORKERS)
 
 # every signal pin at the three corners, and the PAD report at ss:125
 cv: netlists
@@ -50,5 +58,7 @@ copycheck: netlists
 sample: netlists
 	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
 
-test: sample gatenet
+# the sample's sessions and the gate nets' one transient share the cores
+test: netlists
+	$(MAKE) -j 2 sample gatenet
 	time $(BIN)/pytest -q --durations=12 tests

@@ -21,7 +21,7 @@ This table is the project's record of the findings R1 to R7 of the design review
      - high
      - The kit's plain SPICE gives no AD, AS, PD or PS on any MOS line, so a simulation of it has no junction or wiring capacitance. The plain OUT to PAD arc at tt was 15 to 44 % off the kit's tables, with a median of 29.5 %.
      - The extraction of the kit's layout is characterised and judged against the 10 % bound. The plain netlist is kept for comparison.
-     - reports/kit-comparison-tt.md, written by ``knownpad compare``, and the CI test tests/test_kit_gate.py, which reads the committed Liberty against the kit's tables.
+     - reports/kit-comparison-tt.md and reports/kit-comparison-ff.md, written by ``knownpad compare``, and the CI test tests/test_kit_gate.py, which reads the committed Liberty of every comparable corner against the kit's tables. At ff:-40 the extracted netlist misses with a median of 15.18 %, so that corner is left out of the library and listed in signoff/pending, with the runs that locate the offset in reports/kit-offset-ff.md.
    * - R3
      - high
      - The junction fit of PAD's capacitance still meets its bound of 5 % or 10 fF with the grading coefficient m held at 1, so the bound cannot tell a wrong law. PAD's curve also contains the step of the receiver's gate capacitance.
@@ -71,11 +71,11 @@ This table is the project's record of the findings R1 to R7 of the design review
      - high
      - The sign-off arcs check places the whole index_2 outside PAD, so it simulates PAD's own capacitance twice at every PAD table point, at every corner.
      - index_2 stays the net total that OpenSTA and the kit look up. Each item that misses only through the double count is a 'tool:' row in signoff/pending.
-     - tests/test_resimulate.py simulates every such item of the tt run with the table's outside load, within 5 % or 2 ps, as a CI gate. The other corners are not built yet.
+     - tests/test_resimulate.py simulates every such item of the sign-off run at each corner of the library (two at tt:25, four at ss:125) with the table's outside load, within 5 % or 2 ps, as a CI gate, in the corner's own ngspice session. ff:-40 is left out of the library (its kit median misses), so none of its items is judged.
    * - R9
      - high
      - Three corners do not fit the CI budget on 2 cores when the pad is simulated from the unreduced extraction (about 63 minutes).
-     - The characterised copy shorts metal ties under 0.05 ohm and merges parallel MOS instances (knownpad/characterised.py). The own re-simulations at tt share one ngspice session.
+     - The characterised copy shorts metal ties under 0.05 ohm and merges parallel MOS instances (knownpad/characterised.py). The own re-simulations of each corner share one ngspice session, and the sessions of all corners run side by side. The copy check is a developer run whose report CI holds by its digests.
      - ``knownpad copycheck`` compares one OUT to PAD point and PAD's capacitance at two biases on the reduced and the unreduced copy within 0.5 % (reports/netlist-reduction.md). tests/test_copycheck.py recomputes the SHA-256 digests that the report records (both copies, the four decks, the model library and the kit header) and holds its figures within 0.5 %, without simulating. reports/ci-budget.md gives each part in core seconds from a clean run and the sum projected for 2 cores.
    * - R10
      - medium

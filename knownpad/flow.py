@@ -152,11 +152,12 @@ def cv_run(corner, pins, out, config, workers, to, summary=None):
     return results, missed
 
 
-def write_liberty(corners, grid_name, out, lib_dir, workers, config, reports="reports"):
+def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="reports"):
     files = ensure_netlists(out, config)
     directions = liberty.pininfo(files["schematic"])
     grid_settings = GRIDS[grid_name]
-    for corner in corners:
+    left_out = []
+    for corner in chosen:
         label = liberty.library_name(corner)
         runs = Path(out) / "runs" / f"{label}_{grid_name}"
         pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
@@ -191,7 +192,15 @@ def write_liberty(corners, grid_name, out, lib_dir, workers, config, reports="re
         }
         (runs / "record.json").write_text(json.dumps(record, indent=1))
         print(f"wrote {runs / 'record.json'}")
-        render_record(runs / "record.json", lib_dir, reports, config, out)
+
+        # a corner that misses the kit is left out, and the corners after it are still characterised
+        try:
+            render_record(runs / "record.json", lib_dir, reports, config, out)
+        except reference.ComparisonError as error:
+            print(f"{label}: {error}")
+            left_out.append(str(error))
+    if left_out:
+        raise reference.ComparisonError("; ".join(left_out))
 
 
 def points_of(entries):
@@ -199,7 +208,7 @@ def points_of(entries):
             for entry in entries}
 
 
-def render_record(record_path, lib_dir, reports, config, out):
+def render_record(record_path, lib_dir, reports, config, out, left_out=None):
     """Write the Liberty (and, for a refined grid, its report) from the measured values of one run."""
     record = json.loads(Path(record_path).read_text())
     files = ensure_netlists(out, config)
@@ -212,15 +221,43 @@ def render_record(record_path, lib_dir, reports, config, out):
                           liberty.pininfo(files["schematic"]),
                           {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
                           grid, liberty.lef_area())
-    target = Path(lib_dir) / liberty.file_name(corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    # a comparable corner is judged against the kit before it joins the library
+    staged = Path(left_out or Path(out) / "left_out") / liberty.file_name(corner)
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(text)
+    judged = kit_judgement(corner, staged)
+    target = Path(lib_dir) / liberty.file_name(corner) if judged["within"] else staged
+    if judged["within"]:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        staged.replace(target)
     print(f"wrote {target}")
     if probes:
         report = Path(reports) / f"liberty-{corner.process}.md"
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(liberty_report(corner, record["grid"], target, grid, probes, capacitances, header))
+        report.write_text(liberty_report(corner, record["grid"], target, grid, probes, capacitances, header, judged))
         print(f"wrote {report}")
+    if not judged["within"]:
+        raise reference.ComparisonError(
+            f"{corner.process}:{corner.temp:g}: median error against the kit is {judged['median_pct']:.3g} %, above "
+            f"{judged['bound_pct']:g} %, so its Liberty is left out of {lib_dir} and written to {staged}")
+    return target
+
+
+def kit_judgement(corner, lib_path):
+    """The median error of a written Liberty against the kit's tables, where the kit has the corner."""
+    comparable, reason = corners.comparable(corner)
+    if not comparable:
+        return {"within": True, "compared": False, "reason": reason}
+    rows = reference.compare(reference.liberty_records(lib_path, COMPARE_SLEW_NS, COMPARE_LOADS_PF),
+                             corners.header_file(corner), bench.MODE_WHEN)
+    bound = reference.BOUNDS_PCT["extracted"]
+    try:
+        reference.gate(rows, bound)
+        within = True
+    except reference.ComparisonError:
+        within = False
+    return {"within": within, "compared": True, "median_pct": reference.median_error(rows, "extracted"),
+            "bound_pct": bound, "header": corners.header_file(corner).name}
 
 
 def probe_errors(grid, probes):
@@ -237,7 +274,7 @@ def probe_errors(grid, probes):
     return worst
 
 
-def liberty_report(corner, grid_name, target, grid, probes, capacitances, header):
+def liberty_report(corner, grid_name, target, grid, probes, capacitances, header, judged):
     label = f"{corner.process}:{corner.temp:g}"
     lines = [
         f"# Liberty at {label}",
@@ -245,6 +282,8 @@ def liberty_report(corner, grid_name, target, grid, probes, capacitances, header
         f"Made by `knownpad liberty --pad {kit.PAD} --corners {label}` ({grid_name} grid) on the extracted "
         f"netlist, written to {target}. The load index below is the outside load; the file's index_2 adds "
         f"the PAD capacitance of {capacitances['PAD']['capacitance_pf']:.4g} pF.",
+        "",
+        kit_sentence(judged, target),
         "",
         "| Axis | Points |",
         "|---|---|",
@@ -272,6 +311,18 @@ def liberty_report(corner, grid_name, target, grid, probes, capacitances, header
               f"the average differs from the charge over the swing by {checks['swing']['error_ff']:+.3g} fF "
               f"({checks['swing']['allowed_ff']:.3g} fF allowed)."]
     return "\n".join(lines) + "\n"
+
+
+def kit_sentence(judged, target):
+    if not judged["compared"]:
+        return f"The tables are not compared with the kit's, because {judged['reason']}."
+    bound = f"the {judged['bound_pct']:g} % bound"
+    verdict = (f"within {bound}" if judged["within"]
+               else f"above {bound}, so this file is left out of the library and was written to {target} alone")
+    return (f"Read at a {COMPARE_SLEW_NS:g} ns slew and the outside loads "
+            f"{', '.join(f'{load:g}' for load in COMPARE_LOADS_PF)} pF, each plus the PAD capacitance of its own file, "
+            f"the tables differ from the kit's ({judged['header']}) by a median of {judged['median_pct']:.2f} %, "
+            f"{verdict}.")
 
 
 def compare(corner, out, reports, workers, config):
@@ -344,6 +395,9 @@ def compare_record(record_path, reports, run_name=None, corner=None):
         raise reference.ComparisonError(f"compare record {record_path} is of corner {found.process}:{found.temp:g}, "
                                         f"not {corner.process}:{corner.temp:g}")
     corner = found
+    classes = list(reference.BOUNDS_PCT)
+    records = sorted(records, key=lambda item: (classes.index(item.netlist_class), item.slew_ns, item.load_pf,
+                                                arcs.KINDS.index(item.kind)))
     rows = reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
     name = f"kit-comparison-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)
@@ -384,10 +438,11 @@ def float_values(path, back_ns, low, high):
     return result
 
 
-def own_session(corner, points, pull_ohm, out, config, folder=None):
-    """The float run (none if pull_ohm is None) and the OUT to PAD points of one corner in one ngspice session.
+def own_job(corner, points, pull_ohm, out, config, folder=None):
+    """The float run (none if pull_ohm is None) and the OUT to PAD points of one corner as one ngspice session.
 
-    Returns the float values, or None, and the measured values of each point.
+    Returns the job and a reader that takes the job's raw files to the float values, or None, and the
+    measured values of each point; the job is None when there is nothing to run.
     """
     files = ensure_netlists(out, config)
     pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
@@ -396,17 +451,37 @@ def own_session(corner, points, pull_ohm, out, config, folder=None):
     entries = [arcs.entry(point, pad_bench.header) for point in points]
     expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries]
     if not expect:
-        return None, {}
+        return None, lambda found: (None, {})
 
     deck = pad_bench.render("own_tran.spice.j2", mode=pad_bench.mode(), low=f"{low:g}", high=f"{high:g}",
                             oe_n_low=f"{pad_bench.rail('OE_N', 0):g}", oe_n_high=f"{pad_bench.rail('OE_N', 1):g}",
                             off_ohm=f"{PULL_OFF_OHM:g}", swing_in=f"{pad_bench.swing('OUT'):g}",
                             pull=pull, points=entries)
     folder = Path(folder) if folder else Path(out) / "runs" / f"own_{corner.process}_{corner.temp:g}"
-    found = ngspice.run(ngspice.Job("own", folder, deck, expect))
-    floated = float_values(found.pop(0), pull["back"], low, high) if pull else None
-    measured = {point: arcs.measure_point(path, point, pad_bench) for point, path in zip(points, found)}
-    return floated, measured
+    name = f"own_{corner.process}_{corner.temp:g}"
+
+    def read(found):
+        found = list(found)
+        floated = float_values(found.pop(0), pull["back"], low, high) if pull else None
+        return floated, {point: arcs.measure_point(path, point, pad_bench) for point, path in zip(points, found)}
+
+    return ngspice.Job(name, folder, deck, expect), read
+
+
+def own_session(corner, points, pull_ohm, out, config, folder=None):
+    """The float run and the OUT to PAD points of one corner in one ngspice session; see own_job."""
+    job, read = own_job(corner, points, pull_ohm, out, config, folder)
+    return read(ngspice.run(job) if job else [])
+
+
+def own_sessions(requests, out, config, workers, folder):
+    """Each corner's own session, side by side: requests maps a corner to its points and pull."""
+    planned = {}
+    for corner, (points, pull_ohm) in requests.items():
+        planned[corner] = own_job(corner, points, pull_ohm, out, config,
+                                  Path(folder) / f"own_{corner.process}_{corner.temp:g}")
+    found = ngspice.run_all([job for job, _ in planned.values() if job], workers)
+    return {corner: read(found[job.name] if job else []) for corner, (job, read) in planned.items()}
 
 
 def float_constant(corner, pull_ohm, out, reports, config):

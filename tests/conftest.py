@@ -1,11 +1,13 @@
+import os
 from pathlib import Path
 
 import pytest
 
 from knownpad import arcs, bench, corners, flow, netlist
 from test_float import PULL_OHM
-from test_predriver_point import POINT
-from test_resimulate import POINTS
+from test_library import LIBRARY
+from test_predriver_point import CORNER as PREDRIVER_CORNER, POINT
+from test_resimulate import RESIMULATED
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,16 +20,27 @@ def schematic_file(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def own_runs(tmp_path_factory):
-    """The float run and the re-simulated points at tt:25, from one ngspice session.
+def own_runs(request, tmp_path_factory):
+    """Each library corner's own session: the float run and the re-simulated OUT to PAD points.
 
-    Points are given and returned as (table slew, outside load).
+    Only what the collected tests read is simulated, so a run of one test file pays for its points
+    alone. Returned by corner text, with points given and returned as (table slew, outside load).
     """
-    corner = corners.parse_corners("tt:25")[0]
-    points = [arcs.Point(slew, outside) for slew, outside in sorted(set(POINTS) | {POINT})]
-    floated, measured = flow.own_session(corner, points, PULL_OHM, ROOT / "build",
-                                         ROOT / "signoff" / "knownpad.toml", tmp_path_factory.mktemp("own"))
-    return {"float": floated, "points": {(point.slew_ns, point.load_pf): values for point, values in measured.items()}}
+    modules = {item.module.__name__ for item in request.session.items}
+    requests = {}
+    for text in LIBRARY:
+        points = set(RESIMULATED[text]) if "test_resimulate" in modules else set()
+        if "test_predriver_point" in modules and text == PREDRIVER_CORNER:
+            points.add(POINT)
+        pull = PULL_OHM if "test_float" in modules else None
+        if points or pull:
+            requests[corners.parse_corners(text)[0]] = ([arcs.Point(*point) for point in sorted(points)], pull)
+    results = flow.own_sessions(requests, ROOT / "build", ROOT / "signoff" / "knownpad.toml", os.cpu_count() or 1,
+                                tmp_path_factory.mktemp("own"))
+    return {f"{corner.process}:{corner.temp:g}": {
+                "float": floated,
+                "points": {(point.slew_ns, point.load_pf): values for point, values in measured.items()}}
+            for corner, (floated, measured) in results.items()}
 
 
 @pytest.fixture

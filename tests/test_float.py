@@ -3,15 +3,19 @@ from pathlib import Path
 import pytest
 
 from knownpad import corners, kit
+from test_library import LIBRARY, committed
 
-ROOT = Path(__file__).resolve().parents[1]
-COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
 PULL_OHM = 10e3
 
 
+@pytest.fixture(scope="module", params=LIBRARY)
+def corner(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def floated(own_runs):
-    return own_runs["float"]
+def floated(own_runs, corner):
+    return own_runs[corner]["float"]
 
 
 def test_three_stated_pad_follows_a_pull_to_each_rail(floated):
@@ -19,16 +23,15 @@ def test_three_stated_pad_follows_a_pull_to_each_rail(floated):
         assert 0 < floated[edge]["tau_ns"] < floated[edge]["within_10pct_ns"]
 
 
-def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated):
-    pad = kit.read_header(COMMITTED).pins["PAD"].capacitance
+def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated, corner):
+    pad = kit.read_header(committed(corner)).pins["PAD"].capacitance
     for edge in ("rise", "fall"):
         pad_from_float = floated[edge]["tau_ns"] * 1e-9 / PULL_OHM * 1e12
         assert pad_from_float == pytest.approx(pad, rel=0.10)
 
 
-def test_tie_outputs_hold_their_rails(floated):
-    corner = corners.parse_corners("tt:25")[0]
-    header = kit.read_header(corners.header_file(corner))
+def test_tie_outputs_hold_their_rails(floated, corner):
+    header = kit.read_header(corners.header_file(corners.parse_corners(corner)[0]))
     supplies = kit.supplies(header)
     for pin, level in (("TIE_HI_ESD", 1), ("TIE_LO_ESD", 0)):
         entry = header.pins[pin]

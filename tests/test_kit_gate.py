@@ -1,21 +1,21 @@
-from pathlib import Path
-
 import pytest
 
 from knownpad import bench, corners, flow, kit, reference
+from test_library import LIBRARY, committed
 
-ROOT = Path(__file__).resolve().parents[1]
-COMMITTED = ROOT / "lib" / "knownpad__top_gpiov2_tt_25.lib"
-
-
-def committed_rows():
-    corner = corners.parse_corners("tt:25")[0]
-    records = reference.liberty_records(COMMITTED, flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF)
-    return reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
+COMMITTED = committed("tt:25")
 
 
-def test_committed_tt_liberty_within_kit_bound():
-    rows = committed_rows()
+@pytest.mark.parametrize("text", LIBRARY)
+def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text):
+    corner = corners.parse_corners(text)[0]
+    comparable, reason = corners.comparable(corner)
+    if not comparable:
+        # ss:125 has no kit table at its temperature, which its Liberty report states
+        assert corner.process == "ss" and "125 C" in reason
+        return
+    records = reference.liberty_records(committed(text), flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF)
+    rows = reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
     assert len(rows) == 4 * len(flow.COMPARE_LOADS_PF)
     median = reference.gate(rows, reference.BOUNDS_PCT["extracted"])
     assert 0 < median <= reference.BOUNDS_PCT["extracted"]

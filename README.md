@@ -1,6 +1,6 @@
 # knownpad
 
-knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The view written now is the tt Liberty at 25 C, lib/knownpad__top_gpiov2_tt_25.lib, which contains the OUT to PAD arc and the capacitance of PAD and of every input pin. SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib, each of which contains the OUT to PAD arc and the capacitance of PAD and of every input pin. The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools the project needs
 
@@ -22,16 +22,30 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | Command | Action |
 |---|---|
-| `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25`, which writes lib/knownpad__top_gpiov2_tt_25.lib |
-| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and the deck of the predriver-to-gate nets (`knownpad gatenet`), and runs pytest |
+| `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/ |
+| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), and runs pytest |
 
-`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
 CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load. The float run and every re-simulated OUT to PAD point of tt share one ngspice session, which tests/conftest.py starts once for the test files that use it.
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load. At each corner of the library, the float run and every re-simulated OUT to PAD point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
 
 The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
+
+## Corners
+
+A corner is named process:temperature. The model section of the combined models is the process, and the supplies and thresholds come from the kit header that the corner rule picks (the same process for both device types, then the nearest temperature, then the highest VDDIO).
+
+| Corner | Kit header | VCCD, VCCHIB (V) | VDDIO (V) | Kit tables compared | In the library |
+|---|---|---|---|---|---|
+| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, median 7.47 % (reports/kit-comparison-tt.md) | yes |
+| ss:125 | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | no, the kit has no table at 125 C | yes |
+| ff:-40 | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | yes, median 15.18 % (reports/kit-comparison-ff.md) | no |
+
+`knownpad liberty` judges the tables of every corner whose kit header has the corner's own temperature before the file joins the library. The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. A median error above 10 % leaves the file out of lib/ (it is written to build/left_out/), and the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written either way and says whether the corner was compared. tests/test_kit_gate.py applies the same median to the committed file of every comparable corner in CI.
+
+At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. The other candidates account for little of the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
 
 ## Data flow
 
