@@ -58,7 +58,7 @@ copycheck: netlists
 sample: netlists
 	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
 
-# the sample's sessions and the gate nets' one transient share the cores
-test: netlists
+# the sample's sessions and the gate nets' one transient share the cores; the sub-make builds the netlists once
+test: $(BIN)/knownpad
 	$(MAKE) -j 2 sample gatenet
 	time $(BIN)/pytest -q --durations=12 tests

@@ -7,17 +7,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy
-
-from knownpad import arcs, bench, corners, flow, kit, measure, ngspice, raw, reference, tables
+from knownpad import arcs, bench, corners, flow, kit, measure, ngspice, raw, tables
 
 SLEW_NS = 0.1
 LOADS_PF = (0.01, 5.0, 50.0)
 
 # the predriver chain ends where the first finger group of the output driver starts to turn on, as its gate
-# net leaves its rail by a tenth of VDDIO. PAD rises when a pull-up gate falls and falls when a pull-down gate
-# rises. The group behind strong_slow_pad (pu_h_n[1], pd_h[1]) moved first at tt, and the PAD fingers'
-# gates (pu_h_n[2], pu_h_n[3]) crossed half of VDDIO only after PAD had crossed its own half
+# net leaves its rail by a tenth of VDDIO. the group behind strong_slow_pad (pu_h_n[1], pd_h[1]) moved first
+# at tt, and the gates of the fingers on PAD crossed half of VDDIO only after PAD had crossed its own half
 GATES = {
     "rise": (("xopath_q0_pu_h_n[1]", "xopath_q0_pu_h_n[2]", "xopath_q0_pu_h_n[3]"), "fall"),
     "fall": (("xopath_q0_pd_h[1]", "xopath_q0_pd_h[2]", "xopath_q0_pd_h[3]", "xopath_q0_pd_h[4]"), "rise"),

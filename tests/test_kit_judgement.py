@@ -28,9 +28,12 @@ def record_from(library, corner, scale=1.0):
             "grid_points": points, "probes": []}
 
 
-def render(tmp_path, corner, scale):
+def render(tmp_path, corner, scale, earlier=False, grid="full"):
     path = tmp_path / "record.json"
-    path.write_text(json.dumps(record_from(committed("tt:25"), corner, scale)))
+    if earlier:
+        (tmp_path / "lib").mkdir()
+        (tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib").write_text("an earlier file\n")
+    path.write_text(json.dumps({**record_from(committed("tt:25"), corner, scale), "grid": grid}))
     lib, left_out = tmp_path / "lib", tmp_path / "left_out"
     written = flow.render_record(path, lib, tmp_path / "reports", ROOT / "signoff" / "knownpad.toml", ROOT / "build",
                                  left_out)
@@ -43,12 +46,17 @@ def test_tables_within_the_kit_median_join_the_library(tmp_path):
     assert written.is_file() and not any(left_out.iterdir())
 
 
-@pytest.mark.parametrize("scale", [1.25, 0.8])
-def test_tables_past_the_kit_median_are_left_out(tmp_path, scale):
+@pytest.mark.parametrize("scale, earlier", [(1.25, False), (0.8, True)])
+def test_tables_past_the_kit_median_are_left_out(tmp_path, scale, earlier):
     with pytest.raises(reference.ComparisonError, match=r"tt:25: median error against the kit is .* above 10 %"):
-        render(tmp_path, "tt:25", scale)
+        render(tmp_path, "tt:25", scale, earlier)
     assert not (tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib").exists()
     assert (tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib").is_file()
+
+
+def test_sample_grid_is_written_unjudged(tmp_path):
+    written, lib, _ = render(tmp_path, "tt:25", 1.25, grid="sample")
+    assert written == lib / "knownpad__top_gpiov2_tt_25.lib"
 
 
 def test_corner_without_kit_table_is_written_uncompared(tmp_path):
