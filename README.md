@@ -43,9 +43,9 @@ A corner is named process:temperature. The model section of the combined models 
 | ss:125 | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | no, the kit has no table at 125 C | yes |
 | ff:-40 | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | yes, median 15.18 % (reports/kit-comparison-ff.md) | no |
 
-`knownpad liberty` judges the tables of every corner whose kit header has the corner's own temperature before the file joins the library. The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. A median error above 10 % leaves the file out of lib/ (it is written to build/left_out/), and the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written either way and says whether the corner was compared. tests/test_kit_gate.py applies the same median to the committed file of every comparable corner in CI.
+`knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. A median error above 10 % leaves the file out of lib/ (it is written to build/left_out/), and the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written either way and says whether the corner was compared. tests/test_kit_gate.py applies the same median to the committed file of every comparable corner in CI.
 
-At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. The other candidates account for little of the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
+At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. None of the other candidates accounts for the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
 
 ## Data flow
 
