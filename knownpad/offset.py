@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from knownpad import arcs, bench, corners, flow, kit, measure, ngspice, raw, tables
+from knownpad import arcs, bench, corners, flow, kit, measure, ngspice, raw, reference
 
 SLEW_NS = 0.1
 LOADS_PF = (0.01, 5.0, 50.0)
@@ -121,14 +121,12 @@ def split(path, point, pad_bench):
 
 def kit_values(corner_text, load_pf):
     """The kit's OUT to PAD delay and transition of each edge at the outside load plus its PAD capacitance."""
-    corner = corners.parse_corners(corner_text)[0]
-    header_path = corners.header_file(corner)
-    pad = kit.read_header(header_path).pins["PAD"].capacitance
+    header_path = corners.header_file(corners.parse_corners(corner_text)[0])
+    pad, read = reference.kit_reader(header_path, bench.MODE_WHEN)
     values = {}
     for edge in ("rise", "fall"):
         for kind, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "transition_ns")):
-            table = kit.kit_table(header_path, "PAD", "OUT", bench.MODE_WHEN, kind)
-            values.setdefault(edge, {})[key] = tables.interpolate(table, SLEW_NS, load_pf + pad)
+            values.setdefault(edge, {})[key] = read(kind, SLEW_NS, load_pf)
     return values, pad
 
 

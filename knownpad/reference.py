@@ -94,28 +94,35 @@ def checked_records(items):
     return records
 
 
-def compare(records, header_path, when):
-    records = checked_records(records)
-
+def kit_reader(header_path, when):
+    """The kit's PAD capacitance and a reader of its OUT to PAD tables at (kind, slew, outside load)."""
     header_path = Path(header_path)
-    header = read_header(header_path)
-    pad = header.pins.get(PAD_PIN)
+    pad = read_header(header_path).pins.get(PAD_PIN)
     if pad is None or pad.capacitance is None:
         raise KitError(f"{header_path}: pin {PAD_PIN} has no capacitance")
-
     tables = {}
-    rows = []
-    for record in records:
-        if record.kind not in tables:
-            tables[record.kind] = kit_table(header_path, PAD_PIN, RELATED_PIN, when, record.kind)
+
+    def read(kind, slew_ns, load_pf):
+        if kind not in tables:
+            tables[kind] = kit_table(header_path, PAD_PIN, RELATED_PIN, when, kind)
 
         # the kit indexes total net capacitance, so the pad's own capacitance is added
-        kit = _looked_up(header_path, record.kind, tables[record.kind], record.slew_ns,
-                         record.load_pf + pad.capacitance)
+        kit = _looked_up(header_path, kind, tables[kind], slew_ns, load_pf + pad.capacitance)
         if kit <= 0:
-            raise ComparisonError(f"kit {record.kind} at slew {record.slew_ns:g} ns and load "
-                                 f"{record.load_pf:g} pF is {kit:g} ns, not positive")
+            raise ComparisonError(f"kit {kind} at slew {slew_ns:g} ns and load {load_pf:g} pF is {kit:g} ns, "
+                                  "not positive")
+        return kit
 
+    return pad.capacitance, read
+
+
+def compare(records, header_path, when):
+    records = checked_records(records)
+    header_path = Path(header_path)
+    _, read = kit_reader(header_path, when)
+    rows = []
+    for record in records:
+        kit = read(record.kind, record.slew_ns, record.load_pf)
         rows.append(Row(
             netlist_class=record.netlist_class,
             kind=record.kind,
