@@ -120,15 +120,23 @@ class Grid:
                             for slew in self.slews])
 
     def lookup(self, kind):
+        # a grid of one load is a table of slew alone
+        if len(self.loads) == 1:
+            return tables.Curve(self.slews, self.table(kind)[:, 0])
         return tables.Table(self.slews, self.loads, self.table(kind))
 
+    def estimate(self, kind, point):
+        if len(self.loads) == 1:
+            return tables.interpolate_curve(self.lookup(kind), point.slew_ns)
+        return tables.interpolate(self.lookup(kind), point.slew_ns, point.load_pf)
 
-def refinements(grid, probes, bound_pct, bound_ns):
+
+def refinements(grid, probes, bound_pct, bound_ns, kinds=KINDS):
     """Axis points to add where a simulated midpoint misses the interpolated value by more than half the bound."""
     slews, loads = set(), set()
     for point, values in probes.items():
-        for kind in KINDS:
-            estimate = tables.interpolate(grid.lookup(kind), point.slew_ns, point.load_pf)
+        for kind in kinds:
+            estimate = grid.estimate(kind, point)
             error = abs(estimate - values[kind])
             if error > max(0.5 * bound_pct / 100.0 * abs(values[kind]), 0.5 * bound_ns):
                 if point.slew_ns not in grid.slews:
@@ -142,10 +150,15 @@ def midpoints(axis):
     return [0.5 * (axis[index] + axis[index + 1]) for index in range(len(axis) - 1)]
 
 
-def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bound_ns=0.002, progress=print):
-    """Seed grid, then add axis points where the value between two points is poorly interpolated."""
+def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bound_ns=0.002, progress=print,
+                 measure_points=None, kinds=KINDS):
+    """Seed grid, then add axis points where the value between two points is poorly interpolated.
+
+    measure_points(bench, points, workers, folder) gives the arc's kinds at each point; OUT to PAD by default.
+    """
+    simulate_points = measure_points or simulate
     slews, loads = sorted(slews), sorted(loads)
-    values = simulate(bench, [Point(s, c) for s in slews for c in loads], workers, Path(folder) / "seed")
+    values = simulate_points(bench, [Point(s, c) for s in slews for c in loads], workers, Path(folder) / "seed")
     if rounds == 0:
         return Grid(slews, loads, values), {}
     for round_number in range(rounds):
@@ -154,8 +167,8 @@ def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bo
         probes += [Point(s, c) for s in slews for c in midpoints(loads)]
         fresh = [point for point in probes if point not in values]
         probed = {point: values[point] for point in probes if point in values}
-        probed.update(simulate(bench, fresh, workers, Path(folder) / f"probe{round_number}"))
-        new_slews, new_loads = refinements(grid, probed, bound_pct, bound_ns)
+        probed.update(simulate_points(bench, fresh, workers, Path(folder) / f"probe{round_number}"))
+        new_slews, new_loads = refinements(grid, probed, bound_pct, bound_ns, kinds)
         progress(f"round {round_number}: {len(probes)} probes, adding slews {new_slews} and loads {new_loads}")
         values.update(probed)
         if not new_slews and not new_loads:
@@ -163,5 +176,5 @@ def characterise(bench, slews, loads, workers, folder, rounds, bound_pct=5.0, bo
         slews = sorted(slews + new_slews)
         loads = sorted(loads + new_loads)
         missing = [Point(s, c) for s in slews for c in loads if Point(s, c) not in values]
-        values.update(simulate(bench, missing, workers, Path(folder) / f"fill{round_number}"))
+        values.update(simulate_points(bench, missing, workers, Path(folder) / f"fill{round_number}"))
     raise ArcError(f"the grid still misses between points after {rounds} rounds")

@@ -18,7 +18,9 @@ MODE = {
     "ENABLE_VDDIO": 1,
     "HLD_OVR": 0, "INP_DIS": 0, "IB_MODE_SEL": 0, "ANALOG_EN": 0, "ANALOG_POL": 0, "ANALOG_SEL": 0,
 }
-MODE_WHEN = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+# the kit's conditions of the configured mode: OUT to PAD holds OE_N low, the OE_N arcs name the mode alone
+OE_N_WHEN = "DM[2] & DM[1] & !DM[0] & !SLOW"
+MODE_WHEN = "!OE_N & " + OE_N_WHEN
 
 # the combined models need rshunt to reach an operating point: the isolated p-wells of the
 # deep n-well devices (nets w_*) have no tie in the extraction

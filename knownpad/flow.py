@@ -3,10 +3,11 @@
 import json
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from knownpad import (arcs, bench, characterised, corners, cv, diffusion, gatenet, junction, kit, ladder, liberty,
-                      measure, moments, netlist, ngspice, pincap, raw, reference, spef, tables)
+                      measure, moments, netlist, ngspice, oe_n, pincap, raw, reference, spef, tables)
 
 FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
@@ -17,8 +18,9 @@ FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.Benc
 # seed grids; "full" gains points between seeds until interpolation holds. "sample" is the CI sample,
 # whose pin capacitances are read at the two rails only to keep CI within its budget
 GRIDS = {
-    "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3, "bias_step": 0.1},
-    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 5.0},
+    "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3, "bias_step": 0.1,
+             "oe_n": True},
+    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 5.0, "oe_n": False},
 }
 COMPARE_SLEW_NS = 0.1
 COMPARE_LOADS_PF = [0.01, 0.1, 0.5, 1.0, 5.0, 20.0, 50.0]
@@ -164,6 +166,12 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
         supplies = kit.supplies(pad_bench.header)
         pins = [pin for pin in capacitance_pins(directions) if pin not in supplies]
 
+        # the disable first, because it is short and its checks can stop the run
+        if grid_settings["oe_n"]:
+            print(f"{label}: OE_N to PAD disable on the {grid_name} grid")
+            disable = oe_n.characterise_disable(pad_bench, grid_settings["slews"], workers, runs / "disable",
+                                                grid_settings["rounds"])
+
         inputs = [pin for pin in pins if pin != "PAD"]
         print(f"{label}: pin capacitance of {len(inputs)} inputs")
         capacitances = pincap.simulate(pad_bench, inputs, workers, runs / "pincap", rest_levels(pad_bench),
@@ -186,10 +194,16 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
 
         record = {
             "corner": f"{corner.process}:{corner.temp:g}", "grid": grid_name, "netlist": str(files["extracted"]),
-            "slews": grid.slews, "loads": grid.loads, "capacitance_pf": capacitances,
-            "grid_points": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in grid.values.items()],
-            "probes": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in probes.items()],
+            "capacitance_pf": capacitances, **grid_record(grid, probes),
         }
+
+        # the enable on the seed of OUT to PAD, the disable on its slews alone
+        if grid_settings["oe_n"]:
+            print(f"{label}: OE_N to PAD enable on the {grid_name} grid")
+            enable = oe_n.characterise_enable(pad_bench, grid_settings["slews"], grid_settings["loads"], workers,
+                                              runs / "enable", grid_settings["rounds"])
+            record["enable"] = grid_record(*enable)
+            record["disable"] = grid_record(*disable)
         (runs / "record.json").write_text(json.dumps(record, indent=1))
         print(f"wrote {runs / 'record.json'}")
 
@@ -203,110 +217,155 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
         raise reference.ComparisonError("; ".join(left_out))
 
 
-def points_of(entries):
-    return {arcs.Point(entry["slew_ns"], entry["load_pf"]): {kind: entry[kind] for kind in arcs.KINDS}
+def grid_record(grid, probes):
+    return {"slews": grid.slews, "loads": grid.loads,
+            "grid_points": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in grid.values.items()],
+            "probes": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in probes.items()]}
+
+
+def points_of(entries, kinds=arcs.KINDS):
+    return {arcs.Point(entry["slew_ns"], entry["load_pf"]): {kind: entry[kind] for kind in kinds}
             for entry in entries}
 
 
+def grid_of(section, kinds=arcs.KINDS):
+    return arcs.Grid(section["slews"], section["loads"], points_of(section["grid_points"], kinds)), \
+        points_of(section["probes"], kinds)
+
+
+def record_arcs(record):
+    """The measured grids and final probes of each arc type in a run record."""
+    found = {"OUT-PAD": grid_of(record)}
+    if "enable" in record:
+        found["enable"] = grid_of(record["enable"], oe_n.ENABLE_KINDS)
+    if "disable" in record:
+        found["disable"] = grid_of(record["disable"], oe_n.DISABLE_KINDS)
+    return found
+
+
+def render_arcs(corner, header, record, files, grids):
+    capacitances = record["capacitance_pf"]
+    return liberty.render(corner, header, Path(record["netlist"]), "extracted", liberty.pininfo(files["schematic"]),
+                          {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
+                          grids["OUT-PAD"][0], liberty.lef_area(),
+                          enable=grids["enable"][0] if "enable" in grids else None,
+                          disable=grids["disable"][0] if "disable" in grids else None)
+
+
 def render_record(record_path, lib_dir, reports, config, out, left_out=None):
-    """Write the Liberty (and, for a refined grid, its report) from the measured values of one run."""
+    """Write the Liberty (and, for a refined grid, its report) from the measured values of one run.
+
+    A comparable corner of the full grid is judged against the kit for each arc type before it joins the
+    library. A corner whose OUT to PAD tables miss is left out whole; an OE_N arc type that misses is left
+    out of the corner's file, which is written again without it. Both stop the command after writing.
+    """
     record = json.loads(Path(record_path).read_text())
     files = ensure_netlists(out, config)
     corner = corners.parse_corners(record["corner"])[0]
+    label = f"{corner.process}:{corner.temp:g}"
     header = kit.read_header(corners.header_file(corner))
-    grid = arcs.Grid(record["slews"], record["loads"], points_of(record["grid_points"]))
-    probes = points_of(record["probes"])
-    capacitances = record["capacitance_pf"]
-    text = liberty.render(corner, header, Path(record["netlist"]), "extracted",
-                          liberty.pininfo(files["schematic"]),
-                          {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
-                          grid, liberty.lef_area())
-    # a comparable corner of the full grid is judged against the kit before it joins the library. the CI
-    # sample's grid does not reach the comparison's loads and is no part of the library
+    grids = record_arcs(record)
     staged = Path(left_out or Path(out) / "left_out") / liberty.file_name(corner)
     staged.parent.mkdir(parents=True, exist_ok=True)
-    staged.write_text(text)
+    staged.write_text(render_arcs(corner, header, record, files, grids))
+
+    # the CI sample's grid does not reach the comparison's loads and is no part of the library
     if record["grid"] == "full":
-        judged = kit_judgement(corner, staged)
+        judged = kit_judgement(corner, staged, list(grids))
     else:
-        judged = {"within": True, "compared": False, "reason": f"the {record['grid']} grid is no part of the library"}
+        judged = {"compared": False, "reason": f"the {record['grid']} grid is no part of the library", "arcs": {}}
+    missed = [arc for arc, verdict in judged["arcs"].items() if not verdict["within"]]
     library_file = Path(lib_dir) / liberty.file_name(corner)
-    target = library_file if judged["within"] else staged
-    if judged["within"]:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        staged.replace(target)
-    else:
+    if "OUT-PAD" in missed:
         # an earlier file of the corner would stand in the library for the one that missed
         library_file.unlink(missing_ok=True)
+        target = staged
+    else:
+        library_file.parent.mkdir(parents=True, exist_ok=True)
+        kept = {arc: grid for arc, grid in grids.items() if arc not in missed}
+        library_file.write_text(render_arcs(corner, header, record, files, kept))
+        if not missed:
+            staged.unlink()
+        target = library_file
     print(f"wrote {target}")
-    if probes:
+
+    if grids["OUT-PAD"][1]:
         report = Path(reports) / f"liberty-{corner.process}.md"
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(liberty_report(corner, record["grid"], target, grid, probes, capacitances, header, judged))
+        report.write_text(liberty_report(corner, record["grid"], target, grids, record["capacitance_pf"], header,
+                                         judged, staged))
         print(f"wrote {report}")
-    if not judged["within"]:
+    if missed:
+        errors = ", ".join(f"{arc} {judged['arcs'][arc]['median_pct']:.3g} %" for arc in missed)
+        where = (f"its Liberty is left out of {lib_dir} and written to {staged}" if "OUT-PAD" in missed
+                 else f"these arcs are left out of {library_file}; the whole file is in {staged}")
         raise reference.ComparisonError(
-            f"{corner.process}:{corner.temp:g}: median error against the kit is {judged['median_pct']:.3g} %, above "
-            f"{judged['bound_pct']:g} %, so its Liberty is left out of {lib_dir} and written to {staged}")
+            f"{label}: median error against the kit is above {judged['bound_pct']:g} % for {errors}, so {where}")
     return target
 
 
-def kit_judgement(corner, lib_path):
-    """The median error of a written Liberty against the kit's tables, where the kit has the corner."""
+def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",)):
+    """The median error of each arc type of a written Liberty against the kit's tables, where the kit has
+    the corner."""
     comparable, reason = corners.comparable(corner)
     if not comparable:
-        return {"within": True, "compared": False, "reason": reason}
-    rows = reference.compare(reference.liberty_records(lib_path, COMPARE_SLEW_NS, COMPARE_LOADS_PF),
-                             corners.header_file(corner), bench.MODE_WHEN)
+        return {"compared": False, "reason": reason, "arcs": {}}
+    records = []
+    for arc in arc_types:
+        records += reference.liberty_records(lib_path, COMPARE_SLEW_NS, COMPARE_LOADS_PF, arc=arc)
+    rows = reference.compare(records, corners.header_file(corner))
     bound = reference.BOUNDS_PCT["extracted"]
-    try:
-        reference.gate(rows, bound)
-        within = True
-    except reference.ComparisonError:
-        within = False
-    return {"within": within, "compared": True, "median_pct": reference.median_error(rows, "extracted"),
-            "bound_pct": bound, "header": corners.header_file(corner).name}
+    verdicts = {arc: {"median_pct": median, "within": median <= bound}
+                for arc, median in reference.medians(rows).items()}
+    return {"compared": True, "arcs": verdicts, "bound_pct": bound, "header": corners.header_file(corner).name}
 
 
-def probe_errors(grid, probes):
+def probe_errors(grid, probes, kinds=arcs.KINDS):
     """Worst interpolation error of the final probes, per table, in percent and in ps."""
     worst = {}
-    for kind in arcs.KINDS:
-        table = grid.lookup(kind)
+    for kind in kinds:
         errors = []
         for point, values in probes.items():
-            estimate = tables.interpolate(table, point.slew_ns, point.load_pf)
+            estimate = grid.estimate(kind, point)
             errors.append((abs(estimate - values[kind]) / values[kind] * 100.0,
                            abs(estimate - values[kind]) * 1000.0, point))
         worst[kind] = max(errors, key=lambda item: item[0])
     return worst
 
 
-def liberty_report(corner, grid_name, target, grid, probes, capacitances, header, judged):
+ARC_NAMES = {"OUT-PAD": "OUT to PAD", "enable": "OE_N to PAD, three_state_enable",
+             "disable": "OE_N to PAD, three_state_disable"}
+ARC_KINDS = {"OUT-PAD": arcs.KINDS, "enable": oe_n.ENABLE_KINDS, "disable": oe_n.DISABLE_KINDS}
+
+
+def liberty_report(corner, grid_name, target, grids, capacitances, header, judged, staged=None):
     label = f"{corner.process}:{corner.temp:g}"
     lines = [
         f"# Liberty at {label}",
         "",
         f"Made by `knownpad liberty --pad {kit.PAD} --corners {label}` ({grid_name} grid) on the extracted "
         f"netlist, written to {target}. The load index below is the outside load; the file's index_2 adds "
-        f"the PAD capacitance of {capacitances['PAD']['capacitance_pf']:.4g} pF.",
+        f"the PAD capacitance of {capacitances['PAD']['capacitance_pf']:.4g} pF."
+        + (" The disable has no load axis." if "disable" in grids else ""),
         "",
-        kit_sentence(judged, target),
+        kit_sentence(judged, target, staged),
         "",
-        "| Axis | Points |",
-        "|---|---|",
-        f"| input slew (ns) | {', '.join(f'{value:g}' for value in grid.slews)} |",
-        f"| outside load (pF) | {', '.join(f'{value:g}' for value in grid.loads)} |",
-        "",
-        f"The last round simulated {len(probes)} points between grid points, none of which the grid "
-        "interpolates worse than half of 5 % or 2 ps. The worst of them per table:",
-        "",
-        "| Table | Error | Slew (ns) | Outside load (pF) |",
-        "|---|---|---|---|",
+        "| Arc | Input slew (ns) | Outside load (pF) |",
+        "|---|---|---|",
     ]
-    for kind, (percent, picoseconds, point) in probe_errors(grid, probes).items():
-        lines.append(f"| {kind} | {percent:.2f} % ({picoseconds:.1f} ps) | {point.slew_ns:g} | {point.load_pf:g} |")
-    lines += ["", "Pin capacitance, the average over the pin's swing, with the kit header's value for reference:",
+    for arc, (grid, _) in grids.items():
+        loads = ", ".join(f"{value:g}" for value in grid.loads) if arc != "disable" else "none"
+        lines.append(f"| {ARC_NAMES[arc]} | {', '.join(f'{value:g}' for value in grid.slews)} | {loads} |")
+    for arc, (grid, probes) in grids.items():
+        lines += ["", f"## {ARC_NAMES[arc]}", "",
+                  f"The last round simulated {len(probes)} points between grid points, none of which the grid "
+                  "interpolates worse than half of 5 % or 2 ps. The worst of them per table:", "",
+                  "| Table | Error | Slew (ns) | Outside load (pF) |", "|---|---|---|---|"]
+        for kind, (percent, picoseconds, point) in probe_errors(grid, probes, ARC_KINDS[arc]).items():
+            load = f"{point.load_pf:g}" if arc != "disable" else "none"
+            lines.append(f"| {kind} | {percent:.2f} % ({picoseconds:.1f} ps) | {point.slew_ns:g} | {load} |")
+    lines += ["", "## Pin capacitance", "",
+              "The average over the pin's swing, with the kit header's value for reference:",
               "", "| Pin | Capacitance (pF) | Kit header (pF) |", "|---|---|---|"]
     for pin, values in sorted(capacitances.items()):
         entry = header.pins.get(pin)
@@ -321,35 +380,53 @@ def liberty_report(corner, grid_name, target, grid, probes, capacitances, header
     return "\n".join(lines) + "\n"
 
 
-def kit_sentence(judged, target):
+def kit_sentence(judged, target, staged=None):
+    """The kit judgement of a written file: a sentence, and a table of each arc type's median where compared."""
     if not judged["compared"]:
         return f"The tables are not compared with the kit's, because {judged['reason']}."
-    bound = f"the {judged['bound_pct']:g} % bound"
-    verdict = (f"within {bound}" if judged["within"]
-               else f"above {bound}, so this file is left out of the library and was written to {target} alone")
-    return (f"Read at a {COMPARE_SLEW_NS:g} ns slew and the outside loads "
-            f"{', '.join(f'{load:g}' for load in COMPARE_LOADS_PF)} pF, each plus the PAD capacitance of its own file, "
-            f"the tables differ from the kit's ({judged['header']}) by a median of {judged['median_pct']:.2f} %, "
-            f"{verdict}.")
+    lines = [f"Read at a {COMPARE_SLEW_NS:g} ns slew and the outside loads "
+             f"{', '.join(f'{load:g}' for load in COMPARE_LOADS_PF)} pF, each plus the PAD capacitance of its own "
+             f"file, the tables are compared with the kit's ({judged['header']}). The median error of each arc type "
+             f"is bounded by {judged['bound_pct']:g} %.", "", "| Arc | Median error | Within the bound |", "|---|---|---|"]
+    for arc, verdict in judged["arcs"].items():
+        lines.append(f"| {ARC_NAMES[arc]} | {verdict['median_pct']:.2f} % | {'yes' if verdict['within'] else 'no'} |")
+    missed = [ARC_NAMES[arc] for arc, verdict in judged["arcs"].items() if not verdict["within"]]
+    if "OUT-PAD" in judged["arcs"] and not judged["arcs"]["OUT-PAD"]["within"]:
+        lines += ["", f"The corner is left out of the library, and this file was written to {target} alone."]
+    elif missed:
+        lines += ["", f"{' and '.join(missed)} is left out of {target}, and the file with every arc is written to "
+                      f"{staged}."]
+    return "\n".join(lines)
 
 
 def compare(corner, out, reports, workers, config):
     # choose the header first, so a corner without one stops before any run
     corners.header_file(corner)
     files = ensure_netlists(out, config)
-    records = []
+    records, shares = [], {}
+    points = [arcs.Point(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
     for netlist_class in ("extracted", "plain"):
         pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class)
-        points = [arcs.Point(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
         folder = compare_folder(out, corner) / netlist_class
-        values = arcs.simulate(pad_bench, points, workers, folder)
-        for point, measured in values.items():
-            for kind, value in measured.items():
-                records.append(reference.Record(netlist_class, point.load_pf, point.slew_ns, kind, value))
+        for arc, measured in (("OUT-PAD", arcs.simulate(pad_bench, points, workers, folder / "out_pad")),
+                              ("enable", oe_n.simulate_enable(pad_bench, points, workers, folder / "enable"))):
+            for point, values in measured.items():
+                records += [reference.Record(netlist_class, point.load_pf, point.slew_ns, kind, value, arc)
+                            for kind, value in values.items()]
+
+        # the disable has no load, so its one run stands at every load that the kit is read at. the same run
+        # is read at other shares of the on current, to show where the kit's disable lies
+        point = oe_n.disable_point(COMPARE_SLEW_NS)
+        [(_, job)] = oe_n.disable_jobs(pad_bench, [point], 1, folder / "disable")
+        path = ngspice.run(job)
+        values = oe_n.measure_disable(path, point, pad_bench)
+        records += [reference.Record(netlist_class, load, COMPARE_SLEW_NS, kind, value, "disable")
+                    for load in COMPARE_LOADS_PF for kind, value in values.items()]
+        shares[netlist_class] = disable_shares(path, point, pad_bench)
 
     # the measured values are kept before the kit is read, so a comparison that stops can be redone
     record_path = compare_folder(out, corner) / "record.json"
-    write_compare_record(record_path, corner, files, records)
+    write_compare_record(record_path, corner, files, records, shares)
     print(f"wrote {record_path}")
     compare_record(record_path, reports, f"knownpad compare --corner {corner.process}:{corner.temp:g}")
 
@@ -358,12 +435,28 @@ def compare_folder(out, corner):
     return Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}"
 
 
-def write_compare_record(path, corner, files, records):
+# shares of the on current at which the compare run also reads its disable
+DISABLE_SHARES = (0.5, 0.1, 0.01, 0.001)
+
+
+def disable_shares(path, point, pad_bench):
+    """The disable delays of one run at each share of DISABLE_SHARES, or the reason a share cannot be read."""
+    found = {}
+    for share in DISABLE_SHARES:
+        try:
+            found[f"{share:g}"] = oe_n.measure_disable(path, point, pad_bench, off_share=share)
+        except arcs.ArcError as error:
+            found[f"{share:g}"] = str(error).rsplit(": ", 1)[-1]
+    return found
+
+
+def write_compare_record(path, corner, files, records, shares=None):
     record = {
+        "disable_shares": shares or {},
         "corner": f"{corner.process}:{corner.temp:g}",
         "netlists": {name: str(files[name]) for name in ("extracted", "plain")},
-        "records": [{"netlist_class": item.netlist_class, "load_pf": item.load_pf, "slew_ns": item.slew_ns,
-                     "kind": item.kind, "value_ns": item.value_ns} for item in records],
+        "records": [{"arc": item.arc, "netlist_class": item.netlist_class, "load_pf": item.load_pf,
+                     "slew_ns": item.slew_ns, "kind": item.kind, "value_ns": item.value_ns} for item in records],
     }
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(record, indent=1))
@@ -403,19 +496,44 @@ def compare_record(record_path, reports, run_name=None, corner=None):
         raise reference.ComparisonError(f"compare record {record_path} is of corner {found.process}:{found.temp:g}, "
                                         f"not {corner.process}:{corner.temp:g}")
     corner = found
-    classes = list(reference.BOUNDS_PCT)
-    records = sorted(records, key=lambda item: (classes.index(item.netlist_class), item.slew_ns, item.load_pf,
-                                                arcs.KINDS.index(item.kind)))
-    rows = reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
+    classes, arc_types = list(reference.BOUNDS_PCT), list(reference.KIT_GROUPS)
+    records = sorted(records, key=lambda item: (arc_types.index(item.arc), classes.index(item.netlist_class),
+                                                item.slew_ns, item.load_pf, arcs.KINDS.index(item.kind)))
+    rows = reference.compare(records, corners.header_file(corner))
     name = f"kit-comparison-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)
     run_name = run_name or f"knownpad compare --corner {corner.process}:{corner.temp:g} --from-record {record_path}"
     reference.write_csv(rows, Path(reports) / f"{name}.csv")
     reference.write_histogram_png(rows, Path(reports) / f"{name}.png")
     reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name)
+    shares = json.loads(Path(record_path).read_text()).get("disable_shares")
+    if shares:
+        with open(Path(reports) / f"{name}.md", "a") as report:
+            report.write("\n".join(share_lines(shares, rows)) + "\n")
     print(f"wrote {Path(reports) / name}.md, .csv and .png")
     reference.gate(rows)
     return rows
+
+
+def share_lines(shares, rows):
+    """The disable read at other shares of its on current, beside the kit's disable at the lightest load."""
+    kit_values = {}
+    for row in rows:
+        if row.arc == "disable" and row.load_pf == min(COMPARE_LOADS_PF):
+            kit_values[row.kind] = row.kit_ns
+    lines = ["", "## Disable at other shares of the on current", "",
+             f"The same disable run of each netlist, read where the current has fallen to each share of its on "
+             f"value (ns). The disable tables use {oe_n.OFF_SHARE:g}. The kit's disable at the lightest load is "
+             f"{kit_values.get('cell_rise', float('nan')):.4f} ns (cell_rise) and "
+             f"{kit_values.get('cell_fall', float('nan')):.4f} ns (cell_fall).", "",
+             "| Netlist class | Share | cell_rise (ns) | cell_fall (ns) |", "|---|---|---|---|"]
+    for netlist_class, found in shares.items():
+        for share, values in found.items():
+            if isinstance(values, dict):
+                lines.append(f"| {netlist_class} | {share} | {values['cell_rise']:.4f} | {values['cell_fall']:.4f} |")
+            else:
+                lines.append(f"| {netlist_class} | {share} | not read: {values} | |")
+    return lines
 
 
 # the pull is taken out of the arcs by this resistance rather than removed, so one netlist serves both runs
@@ -446,48 +564,75 @@ def float_values(path, back_ns, low, high):
     return result
 
 
-def own_job(corner, points, pull_ohm, out, config, folder=None):
-    """The float run (none if pull_ohm is None) and the OUT to PAD points of one corner as one ngspice session.
+@dataclass(frozen=True)
+class OwnRequest:
+    """What one corner's own session simulates: OUT to PAD points, the float run (none if pull_ohm is None),
+    enable points (slew, outside load) and disable points (slew, with no load)."""
 
-    Returns the job and a reader that takes the job's raw files to the float values, or None, and the
-    measured values of each point; the job is None when there is nothing to run.
+    points: tuple = ()
+    pull_ohm: float | None = None
+    enable: tuple = ()
+    disable: tuple = ()
+
+
+# the own session's disable hold is a source behind this resistance, which the other runs set to PULL_OFF_OHM
+HOLD_OHM = 1e-3
+
+
+def own_job(corner, request, out, config, folder=None):
+    """The float run and the points of one corner as one ngspice session.
+
+    Returns the job, none when there is nothing to run, and a reader that takes the job's raw files to the
+    float values and the measured values of each point by arc.
     """
     files = ensure_netlists(out, config)
     pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
     low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
-    pull = None if pull_ohm is None else float_timing(pull_ohm)
-    entries = [arcs.entry(point, pad_bench.header) for point in points]
-    expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries]
+    pull = None if request.pull_ohm is None else float_timing(request.pull_ohm)
+    levels = oe_n.rails(pad_bench)
+    entries = [arcs.entry(point, pad_bench.header) for point in request.points]
+    enables = [oe_n.enable_entry(point, pad_bench.header, levels) for point in request.enable]
+    disables = [oe_n.disable_entry(point, pad_bench.header, levels) for point in request.disable]
+    expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries + enables]
+    expect += [raw for entry in disables for raw in entry["raws"]]
     if not expect:
-        return None, lambda found: (None, {})
+        return None, lambda found: {"float": None, "points": {}, "enable": {}, "disable": {}}
 
     deck = pad_bench.render("own_tran.spice.j2", mode=pad_bench.mode(), low=f"{low:g}", high=f"{high:g}",
-                            oe_n_low=f"{pad_bench.rail('OE_N', 0):g}", oe_n_high=f"{pad_bench.rail('OE_N', 1):g}",
+                            oe_n_low=f"{levels['oe_n_low']:g}", oe_n_high=f"{levels['oe_n_high']:g}",
                             off_ohm=f"{PULL_OFF_OHM:g}", swing_in=f"{pad_bench.swing('OUT'):g}",
-                            pull=pull, points=entries)
+                            pull=pull, points=entries, enable_points=enables, disable_points=disables,
+                            enable_pull_ohm=f"{oe_n.PULL_OHM:g}", hold=f"{oe_n.hold_volts(pad_bench):g}",
+                            hold_ohm=f"{HOLD_OHM:g}")
     folder = Path(folder) if folder else Path(out) / "runs" / f"own_{corner.process}_{corner.temp:g}"
     name = f"own_{corner.process}_{corner.temp:g}"
 
     def read(found):
         found = list(found)
         floated = float_values(found.pop(0), pull["back"], low, high) if pull else None
-        return floated, {point: arcs.measure_point(path, point, pad_bench) for point, path in zip(points, found)}
+        result = {"float": floated, "points": {}, "enable": {}, "disable": {}}
+        for point in request.points:
+            result["points"][point] = arcs.measure_point(found.pop(0), point, pad_bench)
+        for point in request.enable:
+            result["enable"][point] = oe_n.measure_enable(found.pop(0), point, pad_bench)
+        for point in request.disable:
+            result["disable"][point] = oe_n.measure_disable([found.pop(0) for _ in oe_n.DRIVEN], point, pad_bench)
+        return result
 
     return ngspice.Job(name, folder, deck, expect), read
 
 
-def own_session(corner, points, pull_ohm, out, config, folder=None):
-    """The float run and the OUT to PAD points of one corner in one ngspice session; see own_job."""
-    job, read = own_job(corner, points, pull_ohm, out, config, folder)
+def own_session(corner, request, out, config, folder=None):
+    """One corner's own session; see own_job."""
+    job, read = own_job(corner, request, out, config, folder)
     return read(ngspice.run(job) if job else [])
 
 
 def own_sessions(requests, out, config, workers, folder):
-    """Each corner's own session, side by side: requests maps a corner to its points and pull."""
+    """Each corner's own session, side by side: requests maps a corner to its OwnRequest."""
     planned = {}
-    for corner, (points, pull_ohm) in requests.items():
-        planned[corner] = own_job(corner, points, pull_ohm, out, config,
-                                  Path(folder) / f"own_{corner.process}_{corner.temp:g}")
+    for corner, request in requests.items():
+        planned[corner] = own_job(corner, request, out, config, Path(folder) / f"own_{corner.process}_{corner.temp:g}")
     found = ngspice.run_all([job for job, _ in planned.values() if job], workers)
     return {corner: read(found[job.name] if job else []) for corner, (job, read) in planned.items()}
 
@@ -498,7 +643,7 @@ def float_constant(corner, pull_ohm, out, reports, config):
     pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
     low, high = pad_bench.rail("PAD", 0), pad_bench.rail("PAD", 1)
     folder = Path(out) / "runs" / f"float_{corner.process}_{corner.temp:g}"
-    result, _ = own_session(corner, [], pull_ohm, out, config, folder)
+    result = own_session(corner, OwnRequest(pull_ohm=pull_ohm), out, config, folder)["float"]
 
     name = f"float-{corner.process}"
     Path(reports).mkdir(parents=True, exist_ok=True)

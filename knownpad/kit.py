@@ -12,7 +12,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
-from knownpad.tables import Table, TableError
+from knownpad.tables import Curve, Table, TableError
 
 PAD = "sky130_fd_io__top_gpiov2"
 KITS = {"sky130": "sky130A"}
@@ -402,14 +402,11 @@ def _axis(path, where, table, template, key):
     return points, (_written(path, where, fields[0]), _written(path, where, fields[-1]))
 
 
-def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
-    path = Path(header_path)
-    if kind not in KINDS:
-        raise KitError(f"unknown table kind {kind}; known: {', '.join(KINDS)}")
-    library = _library(path)
+def _timing_group(path, library, pin, related_pin, when, timing_type, pad):
+    """The one timing group of a pin from related_pin whose when matches exactly, and whose timing_type is the
+    given one if any; groups that share a when, as the enable and disable of one mode do, need the type."""
     cell = _cell(path, library, pad)
     pin_group = _pin(path, cell, pin)
-
     wanted = normal_when(when)
     matches = []
     for timing in pin_group.get_groups("timing"):
@@ -420,15 +417,29 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
         if len(conditions) > 1:
             raise KitError(f"{path}: pin {pin} timing from {related_pin} has several when attributes")
         found = normal_when(_text(path, f"pin {pin} when", conditions[0])) if conditions else ""
-        if found == wanted:
-            matches.append(timing)
+        if found != wanted:
+            continue
+        if timing_type is not None:
+            types = timing.get_attributes("timing_type")
+            if len(types) > 1:
+                raise KitError(f"{path}: pin {pin} timing from {related_pin} has several timing_type attributes")
+            found_type = _text(path, f"pin {pin} timing_type", types[0]) if types else "combinational"
+            if found_type != timing_type:
+                continue
+        matches.append(timing)
     where = f"pin {pin} timing from {related_pin} when {when!r}"
+    if timing_type is not None:
+        where += f" of type {timing_type}"
     if not matches:
         raise KitError(f"{path}: no {where}")
     if len(matches) > 1:
         raise KitError(f"{path}: {len(matches)} groups for {where}")
+    return matches[0], where
 
-    tables = matches[0].get_groups(kind)
+
+def _lookup_table(path, library, timing, where, kind, variables):
+    """The table of one kind in a timing group, with its template, whose variables must be the given ones."""
+    tables = timing.get_groups(kind)
     if len(tables) != 1:
         raise KitError(f"{path}: {where} has {len(tables)} {kind} tables")
     table = tables[0]
@@ -437,18 +448,36 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
         raise KitError(f"{path}: {where} names no template")
     template_name = _text(path, f"{where} template", table.args[0])
     if template_name == "scalar":
-        raise KitError(f"{path}: {where} is scalar, not a 2-D table")
+        raise KitError(f"{path}: {where} is scalar, not a table of {len(variables)} axes")
     templates = [group for group in library.get_groups("lu_table_template")
                  if group.args and _text(path, "template name", group.args[0]) == template_name]
     if len(templates) != 1:
         raise KitError(f"{path}: {where} template {template_name} found {len(templates)} times")
     template = templates[0]
 
-    for key, expected in (("variable_1", SLEW_VARIABLE), ("variable_2", LOAD_VARIABLE)):
+    keys = ("variable_1", "variable_2", "variable_3")
+    for key, expected in zip(keys, variables + (None,) * (len(keys) - len(variables))):
+        found = template.get_attributes(key)
+        if expected is None:
+            if found:
+                raise KitError(f"{path}: template {template_name} has {key}, so it is not a table of "
+                               f"{len(variables)} axes")
+            continue
         variable = _text(path, f"template {template_name} {key}",
                          _single(path, template, key, f"template {template_name}"))
         if variable != expected:
             raise KitError(f"{path}: template {template_name} {key} is {variable}, not {expected}")
+    return table, template, where
+
+
+def kit_table(header_path, pin, related_pin, when, kind, pad=PAD, timing_type=None):
+    """A table of input slew by total net capacitance, in ns and pF."""
+    path = Path(header_path)
+    if kind not in KINDS:
+        raise KitError(f"unknown table kind {kind}; known: {', '.join(KINDS)}")
+    library = _library(path)
+    timing, where = _timing_group(path, library, pin, related_pin, when, timing_type, pad)
+    table, template, where = _lookup_table(path, library, timing, where, kind, (SLEW_VARIABLE, LOAD_VARIABLE))
 
     header = read_header(path, pad)
     time_scale = _time_scale_ns(path, header.time_unit)
@@ -466,5 +495,27 @@ def kit_table(header_path, pin, related_pin, when, kind, pad=PAD):
         return Table(index_1 * time_scale, index_2 * load_scale, np.array(values) * time_scale,
                      precision_1=tuple(end * time_scale for end in written_1),
                      precision_2=tuple(end * load_scale for end in written_2))
+    except TableError as error:
+        raise KitError(f"{path}: {where}: {error}") from None
+
+
+def kit_curve(header_path, pin, related_pin, when, kind, timing_type, pad=PAD):
+    """A table of input slew alone, in ns, such as the project's three_state_disable delays."""
+    path = Path(header_path)
+    if kind not in KINDS:
+        raise KitError(f"unknown table kind {kind}; known: {', '.join(KINDS)}")
+    library = _library(path)
+    timing, where = _timing_group(path, library, pin, related_pin, when, timing_type, pad)
+    table, template, where = _lookup_table(path, library, timing, where, kind, (SLEW_VARIABLE,))
+
+    time_scale = _time_scale_ns(path, read_header(path, pad).time_unit)
+    index_1, written_1 = _axis(path, where, table, template, "index_1")
+    rows = _single(path, table, "values", where)
+    if isinstance(rows, list) and len(rows) != 1:
+        raise KitError(f"{path}: {where} values hold {len(rows)} rows, not one")
+    values = _floats(path, f"{where} values", rows if isinstance(rows, list) else [rows])
+    try:
+        return Curve(index_1 * time_scale, np.array(values) * time_scale,
+                     precision_1=tuple(end * time_scale for end in written_1))
     except TableError as error:
         raise KitError(f"{path}: {where}: {error}") from None

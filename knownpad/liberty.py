@@ -89,16 +89,41 @@ def load_index(loads, pad_capacitance):
     return [format(Decimal(number(load)) + printed, "f") for load in loads]
 
 
-def out_pad_arc(grid, pad_capacitance):
-    """OUT to PAD tables, indexed by the net total (outside load plus the capacitance of PAD)."""
-    name = f"out_pad_{len(grid.slews)}x{len(grid.loads)}"
+def _rows(grid, kind):
+    return ['"' + ", ".join(number(value) for value in row) + '"' for row in grid.table(kind)]
+
+
+def load_arc(grid, pad_capacitance, prefix, related_pin, timing_type, timing_sense):
+    """Tables of input slew by the net total (outside load plus the capacitance of PAD)."""
+    name = f"{prefix}_{len(grid.slews)}x{len(grid.loads)}"
     template = {"name": name, "index_1": [number(s) for s in grid.slews],
                 "index_2": load_index(grid.loads, pad_capacitance)}
+    tables = [{"kind": kind, "template": name, "rows": _rows(grid, kind)}
+              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+    return template, Arc(related_pin, timing_type, timing_sense, tables)
+
+
+def out_pad_arc(grid, pad_capacitance):
+    return load_arc(grid, pad_capacitance, "out_pad", "OUT", "combinational", "positive_unate")
+
+
+def enable_arc(grid, pad_capacitance):
+    return load_arc(grid, pad_capacitance, "oe_n_enable", "OE_N", "three_state_enable", "negative_unate")
+
+
+def disable_arc(grid):
+    """Delays on OE_N slew alone. PAD is held by an ideal source in the disable bench, so it does not move,
+    and the transitions are scalar zeros that no check judges; OpenSTA warns without them."""
+    if len(grid.loads) != 1:
+        raise LibertyError(f"the disable has no load axis, but its grid holds {len(grid.loads)} loads")
+    name = f"oe_n_disable_{len(grid.slews)}"
+    template = {"name": name, "index_1": [number(s) for s in grid.slews], "index_2": None}
     tables = []
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        rows = ['"' + ", ".join(number(value) for value in row) + '"' for row in grid.table(kind)]
-        tables.append({"kind": kind, "template": name, "rows": rows})
-    return template, Arc("OUT", "combinational", "positive_unate", tables)
+    for kind, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        tables.append({"kind": kind, "template": name,
+                       "rows": ['"' + ", ".join(number(value) for value in grid.table(kind)[:, 0]) + '"']})
+        tables.append({"kind": transition, "template": "scalar", "rows": ['"0"']})
+    return template, Arc("OE_N", "three_state_disable", "positive_unate", tables)
 
 
 def views(header, directions, capacitances, arcs, supplies):
@@ -126,8 +151,10 @@ def views(header, directions, capacitances, arcs, supplies):
     return pins, pg_pins
 
 
-def render(corner, header, netlist_path, netlist_class, directions, capacitances, grid, area):
-    """The Liberty text; every number is a measured value except the header and the area."""
+def render(corner, header, netlist_path, netlist_class, directions, capacitances, grid, area, enable=None,
+           disable=None):
+    """The Liberty text; every number is a measured value except the header, the area and the disable's
+    scalar transitions."""
     supplies = kit.supplies(header)
     if "PAD" not in capacitances:
         raise LibertyError("PAD has no measured capacitance")
@@ -135,10 +162,16 @@ def render(corner, header, netlist_path, netlist_class, directions, capacitances
     # round PAD to its printed value first, so index_2 is built from the number written under the pin
     capacitances = {**capacitances, "PAD": float(number(capacitances["PAD"]))}
     templates, arcs = [], {}
+    made = []
     if grid is not None:
-        template, arc = out_pad_arc(grid, capacitances["PAD"])
+        made.append(out_pad_arc(grid, capacitances["PAD"]))
+    if enable is not None:
+        made.append(enable_arc(enable, capacitances["PAD"]))
+    if disable is not None:
+        made.append(disable_arc(disable))
+    for template, arc in made:
         templates.append(template)
-        arcs["PAD"] = [arc]
+        arcs.setdefault("PAD", []).append(arc)
     pins, pg_pins = views(header, directions, capacitances, arcs, supplies)
     vccd = supplies["VCCD"]
     conditions = f"{corner.process}_{corner.temp:g}C_{vccd:g}v".replace("-", "n").replace(".", "p")
@@ -150,7 +183,8 @@ def render(corner, header, netlist_path, netlist_class, directions, capacitances
         library=library_name(corner), cell=kit.PAD, corner=f"{corner.process}:{corner.temp:g}",
         netlist_name=Path(netlist_path).name, netlist_class=netlist_class, header=header,
         temperature=corner.temp, voltage=vccd, voltage_map=dict(header.voltage_map),
-        conditions=conditions, templates=templates, area=area, pg_pins=pg_pins, pins=pins)
+        conditions=conditions, templates=templates, area=area, pg_pins=pg_pins, pins=pins,
+        disable=disable is not None)
 
 
 def lef_area(cell=kit.PAD):

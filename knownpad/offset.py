@@ -122,7 +122,7 @@ def split(path, point, pad_bench):
 def kit_values(corner_text, load_pf):
     """The kit's OUT to PAD delay and transition of each edge at the outside load plus its PAD capacitance."""
     header_path = corners.header_file(corners.parse_corners(corner_text)[0])
-    pad, read = reference.kit_reader(header_path, bench.MODE_WHEN)
+    pad, read = reference.kit_reader(header_path)
     values = {}
     for edge in ("rise", "fall"):
         for kind, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "transition_ns")):

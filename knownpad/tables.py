@@ -1,4 +1,4 @@
-"""Two-axis lookup tables and their bilinear interpolation."""
+"""Lookup tables of one and two axes and their linear and bilinear interpolation."""
 
 import math
 from dataclasses import dataclass
@@ -79,3 +79,36 @@ def interpolate(table, slew, load):
     v = table.values
     return float((1 - t) * (1 - u) * v[i, j] + (1 - t) * u * v[i, j + 1]
                  + t * (1 - u) * v[i + 1, j] + t * u * v[i + 1, j + 1])
+
+
+@dataclass(frozen=True, eq=False)
+class Curve:
+    """A table of slew alone, such as a three_state_disable delay."""
+
+    index_1: np.ndarray
+    values: np.ndarray
+    precision_1: tuple = (0.0, 0.0)
+
+    def __post_init__(self):
+        axis = np.asarray(self.index_1, dtype=float)
+        if axis.ndim != 1 or axis.size < 2:
+            raise TableError(f"curve index_1 needs at least two points, has shape {axis.shape}")
+        if not np.all(np.isfinite(axis)) or not np.all(np.diff(axis) > 0):
+            raise TableError(f"curve index_1 is not strictly increasing: {axis.tolist()}")
+        object.__setattr__(self, "index_1", axis)
+        object.__setattr__(self, "precision_1", _ends("precision_1", self.precision_1))
+        values = np.asarray(self.values, dtype=float)
+        if values.shape != axis.shape:
+            raise TableError(f"curve values have shape {values.shape}, index_1 gives {axis.shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError("curve values are not all finite")
+        object.__setattr__(self, "values", values)
+
+
+def interpolate_curve(curve, slew):
+    try:
+        slew = float(slew)
+    except (TypeError, ValueError):
+        raise TableError(f"slew {slew!r} must be a number") from None
+    i, t = _bracket(curve.index_1, slew, "slew", curve.precision_1)
+    return float((1 - t) * curve.values[i] + t * curve.values[i + 1])

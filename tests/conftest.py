@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import arcs, bench, corners, flow, netlist
+from knownpad import arcs, bench, corners, flow, netlist, ngspice, oe_n
+from test_disable import DISABLE_SLEWS
 from test_float import PULL_OHM
 from test_library import LIBRARY
 from test_predriver_point import CORNER as PREDRIVER_CORNER, POINT
-from test_resimulate import RESIMULATED
+from test_resimulate import ENABLE_POINTS, RESIMULATED
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,10 +22,11 @@ def schematic_file(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def own_runs(request, tmp_path_factory):
-    """Each library corner's own session: the float run and the re-simulated OUT to PAD points.
+    """Each library corner's own session: the float run and the re-simulated points of every arc.
 
     Only what the collected tests read is simulated, so a run of one test file pays for its points
-    alone. Returned by corner text, with points given and returned as (table slew, outside load).
+    alone. Returned by corner text, with OUT to PAD and enable points given and returned as (table slew,
+    outside load) and disable points by slew.
     """
     modules = {item.module.__name__ for item in request.session.items}
     requests = {}
@@ -32,15 +34,22 @@ def own_runs(request, tmp_path_factory):
         points = set(RESIMULATED[text]) if "test_resimulate" in modules else set()
         if "test_predriver_point" in modules and text == PREDRIVER_CORNER:
             points.add(POINT)
+        enable = set(ENABLE_POINTS[text]) if "test_resimulate" in modules else set()
+        disable = set(DISABLE_SLEWS.get(text, ())) if "test_disable" in modules else set()
         pull = PULL_OHM if "test_float" in modules else None
-        if points or pull:
-            requests[corners.parse_corners(text)[0]] = ([arcs.Point(*point) for point in sorted(points)], pull)
+        if points or pull or enable or disable:
+            requests[corners.parse_corners(text)[0]] = flow.OwnRequest(
+                points=tuple(arcs.Point(*point) for point in sorted(points)), pull_ohm=pull,
+                enable=tuple(arcs.Point(*point) for point in sorted(enable)),
+                disable=tuple(oe_n.disable_point(slew) for slew in sorted(disable)))
     results = flow.own_sessions(requests, ROOT / "build", ROOT / "signoff" / "knownpad.toml", os.cpu_count() or 1,
                                 tmp_path_factory.mktemp("own"))
     return {f"{corner.process}:{corner.temp:g}": {
-                "float": floated,
-                "points": {(point.slew_ns, point.load_pf): values for point, values in measured.items()}}
-            for corner, (floated, measured) in results.items()}
+                "float": result["float"],
+                "points": {(point.slew_ns, point.load_pf): values for point, values in result["points"].items()},
+                "enable": {(point.slew_ns, point.load_pf): values for point, values in result["enable"].items()},
+                "disable": {point.slew_ns: values for point, values in result["disable"].items()}}
+            for corner, result in results.items()}
 
 
 @pytest.fixture
@@ -52,3 +61,6 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr(flow, "ensure_netlists", refuse)
     monkeypatch.setattr(bench.Bench, "load", refuse)
     monkeypatch.setattr(arcs, "simulate", refuse)
+    monkeypatch.setattr(oe_n, "simulate_enable", refuse)
+    monkeypatch.setattr(oe_n, "simulate_disable", refuse)
+    monkeypatch.setattr(ngspice, "run", refuse)

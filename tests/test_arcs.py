@@ -106,6 +106,45 @@ def test_unequal_misses_pick_axis(grid, over, reverse):
     assert arcs.refinements(grid, probes, BOUND_PCT, BOUND_NS) == expected
 
 
+# a grid of slew alone, as the disable's
+
+DISABLE_KINDS = ("cell_rise", "cell_fall")
+
+
+def curve_grid(values):
+    return Grid(SLEWS, [0.0], {Point(s, 0.0): {"cell_rise": v, "cell_fall": 2 * v} for s, v in zip(SLEWS, values)})
+
+
+@pytest.mark.parametrize("share, added", [(1.01, True), (0.99, False)])
+def test_slew_alone_probe_miss(share, added):
+    grid = curve_grid([1.2, 1.5, 2.1])
+    # 1.5 is the middle of the last interval, where the line gives 1.8 and 3.6
+    estimate = 1.8
+    value = missed(estimate, share)
+    probes = {Point(1.5, 0.0): {"cell_rise": value, "cell_fall": 3.6}}
+    assert arcs.refinements(grid, probes, BOUND_PCT, BOUND_NS, DISABLE_KINDS) == ([1.5] if added else [], [])
+
+
+def test_slew_alone_estimate_off_the_grid():
+    grid = curve_grid([1.2, 1.5, 2.1])
+    assert grid.estimate("cell_rise", Point(0.4, 0.0)) == pytest.approx(1.2 + 0.3 * (1.5 - 1.2) / 0.9, rel=1e-12)
+    assert grid.estimate("cell_fall", Point(1.75, 0.0)) == pytest.approx(2 * (1.5 + 0.75 * 0.6), rel=1e-12)
+    assert isinstance(grid.lookup("cell_rise"), tables.Curve)
+
+
+def test_characterise_slew_alone_adds_only_slews(tmp_path):
+    # a bend at 0.55 ns that the seed of 0.1, 1 and 2 ns cannot interpolate; the first probes find it, the
+    # second are exact, and the load axis of one point gains nothing
+    def measure_points(bench, points, workers, folder):
+        return {point: {"cell_rise": 1.0 + 0.1 * point.slew_ns + 0.8 * max(0.0, 0.55 - point.slew_ns),
+                        "cell_fall": 2.0} for point in points}
+
+    grid, probes = arcs.characterise(None, SLEWS, [0.0], 1, tmp_path, 2, progress=lambda text: None,
+                                     measure_points=measure_points, kinds=DISABLE_KINDS)
+    assert grid.slews == [0.1, 0.55, 1.0, 2.0] and grid.loads == [0.0]
+    assert set(probes) == {Point(0.325, 0.0), Point(0.775, 0.0), Point(1.5, 0.0)}
+
+
 # interpolation of a grid
 
 def test_lookup_is_indexed_slew_by_load():

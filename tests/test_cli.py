@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import cli, flow
+from knownpad import cli, flow, reference
 from test_compare_record import FF, kit_records
 
 
@@ -37,9 +37,11 @@ def test_compare_from_record_writes_the_rows(tmp_path, capsys, no_simulation):
     assert status == 0, capsys.readouterr().err
     with open(tmp_path / "reports" / "kit-comparison-ff.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 2 * 4 * len(flow.COMPARE_LOADS_PF)
+    kinds = sum(len(group.kinds) for group in reference.KIT_GROUPS.values())
+    assert len(rows) == 2 * kinds * len(flow.COMPARE_LOADS_PF)
     first = rows[0]
-    assert (first["netlist_class"], first["kind"], float(first["load_pf"])) == ("extracted", "cell_rise", 0.01)
+    assert (first["arc"], first["netlist_class"], first["kind"], float(first["load_pf"])) == (
+        "OUT-PAD", "extracted", "cell_rise", 0.01)
     assert float(first["error_pct"]) == pytest.approx(-3.0, rel=1e-9)
     assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [
         "kit-comparison-ff.csv", "kit-comparison-ff.md", "kit-comparison-ff.png"]

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from knownpad import arcs, bench, corners, flow, kit, reference, tables
+from knownpad import arcs, bench, corners, flow, kit, ngspice, oe_n, reference, tables
 
 FF = corners.Corner("ff", -40.0)
 
@@ -13,13 +13,16 @@ def kit_records(corner, errors_pct):
     header = corners.header_file(corner)
     pad = kit.read_header(header).pins["PAD"].capacitance
     records = []
-    for netlist_class, error in errors_pct.items():
-        for kind in kit.KINDS:
-            table = kit.kit_table(header, "PAD", "OUT", bench.MODE_WHEN, kind)
-            for step, load in enumerate(flow.COMPARE_LOADS_PF):
-                value = tables.interpolate(table, flow.COMPARE_SLEW_NS, load + pad)
-                factor = 1 + (error + 0.1 * step) / 100
-                records.append(reference.Record(netlist_class, load, flow.COMPARE_SLEW_NS, kind, factor * value))
+    for arc, group in reference.KIT_GROUPS.items():
+        for netlist_class, error in errors_pct.items():
+            for kind in group.kinds:
+                table = kit.kit_table(header, "PAD", group.related_pin, group.when, kind,
+                                      timing_type=group.timing_type)
+                for step, load in enumerate(flow.COMPARE_LOADS_PF):
+                    value = tables.interpolate(table, flow.COMPARE_SLEW_NS, load + pad)
+                    factor = 1 + (error + 0.1 * step) / 100
+                    records.append(reference.Record(netlist_class, load, flow.COMPARE_SLEW_NS, kind, factor * value,
+                                                    arc))
     return records
 
 
@@ -32,9 +35,20 @@ def test_record_round_trip(tmp_path):
     written = json.loads(path.read_text())
     assert written["corner"] == "ff:-40"
     assert written["netlists"]["plain"] == str(files["plain"])
-    assert written["records"][0] == {"netlist_class": "extracted", "load_pf": 0.01, "slew_ns": 0.1,
-                                     "kind": "cell_rise", "value_ns": records[0].value_ns}
+    assert written["records"][0] == {"arc": "OUT-PAD", "netlist_class": "extracted", "load_pf": 0.01,
+                                     "slew_ns": 0.1, "kind": "cell_rise", "value_ns": records[0].value_ns}
     assert flow.read_compare_record(path) == (FF, records)
+
+
+def test_record_written_before_the_oe_n_arcs_is_of_out_to_pad(tmp_path):
+    path = tmp_path / "record.json"
+    flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"}, kit_records(FF, {"extracted": 0.0}))
+    written = json.loads(path.read_text())
+    for item in written["records"]:
+        del item["arc"]
+    path.write_text(json.dumps(written))
+    _, records = flow.read_compare_record(path)
+    assert {item.arc for item in records} == {"OUT-PAD"}
 
 
 def test_compare_from_record(tmp_path, no_simulation):
@@ -42,13 +56,13 @@ def test_compare_from_record(tmp_path, no_simulation):
     flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"},
                               kit_records(FF, {"extracted": 2.0, "plain": 20.0}))
     rows = flow.compare_record(path, tmp_path / "reports")
-    assert len(rows) == 2 * len(kit.KINDS) * len(flow.COMPARE_LOADS_PF)
+    assert len(rows) == 2 * (4 + 4 + 2) * len(flow.COMPARE_LOADS_PF)
     for row in rows:
         step = flow.COMPARE_LOADS_PF.index(row.load_pf)
         error = 2.0 if row.netlist_class == "extracted" else 20.0
         assert row.error_pct == pytest.approx(error + 0.1 * step, rel=1e-9)
         assert row.header == "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib"
-    assert reference.median_error(rows, "extracted") == pytest.approx(2.3, rel=1e-9)
+    assert reference.medians(rows) == {arc: pytest.approx(2.3, rel=1e-9) for arc in reference.KIT_GROUPS}
     report = (tmp_path / "reports" / "kit-comparison-ff.md").read_text()
     assert f"--corner ff:-40 --from-record {path}" in report
 
@@ -61,6 +75,11 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
     measured = {arcs.Point(0.1, 1.0): dict.fromkeys(kit.KINDS, 2.0),
                 arcs.Point(0.1, 600.0): dict.fromkeys(kit.KINDS, 30.0)}
     monkeypatch.setattr(arcs, "simulate", lambda pad_bench, points, workers, folder: measured)
+    monkeypatch.setattr(oe_n, "simulate_enable", lambda pad_bench, points, workers, folder: measured)
+    monkeypatch.setattr(oe_n, "disable_jobs", lambda pad_bench, points, workers, folder: [(points, "disable")])
+    monkeypatch.setattr(ngspice, "run", lambda job: [tmp_path / "disable.raw"])
+    monkeypatch.setattr(oe_n, "measure_disable", lambda path, point, pad_bench: {"cell_rise": 2.5, "cell_fall": 2.4})
+    monkeypatch.setattr(flow, "disable_shares", lambda path, point, pad_bench: {})
 
     with pytest.raises(tables.TableError, match="load 601.047768 is outside the table"):
         flow.compare(FF, tmp_path / "build", tmp_path / "reports", 1, "none.toml")
@@ -69,9 +88,12 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
     assert f"wrote {path}" in capsys.readouterr().out
     corner, records = flow.read_compare_record(path)
     assert corner == FF
-    assert len(records) == 2 * 2 * len(kit.KINDS)
-    assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records} == {
-        (name, load, value) for name in files for load, value in ((1.0, 2.0), (600.0, 30.0))}
+    assert len(records) == 2 * (2 * 2 * len(kit.KINDS) + 2 * len(flow.COMPARE_LOADS_PF))
+    for arc in ("OUT-PAD", "enable"):
+        assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records if item.arc == arc} == {
+            (name, load, value) for name in files for load, value in ((1.0, 2.0), (600.0, 30.0))}
+    disabled = [item for item in records if item.arc == "disable"]
+    assert sorted({item.load_pf for item in disabled}) == flow.COMPARE_LOADS_PF
     assert not (tmp_path / "reports").exists()
 
 

@@ -5,12 +5,13 @@ import numpy as np
 import pytest
 
 from knownpad.corners import Corner, header_file
-from knownpad.kit import KINDS, SUPPLIES, KitError, kit_table, read_header, supplies
+from knownpad.kit import KINDS, SUPPLIES, KitError, kit_curve, kit_table, read_header, supplies
 from knownpad.tables import TableError, interpolate
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "tiny_gpiov2.lib"
 WHEN = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+MODE = "DM[2] & DM[1] & !DM[0] & !SLOW"
 
 
 @pytest.fixture(scope="module")
@@ -161,6 +162,142 @@ def test_kit_table_never_takes_a_group_that_only_contains_the_when(tt_header, tt
 def test_kit_table_refuses_enable_and_disable_under_one_when(tt_header):
     with pytest.raises(KitError, match="2 groups"):
         kit_table(tt_header, "PAD", "OE_N", "DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise")
+
+
+
+# enable and disable by timing_type
+
+@pytest.mark.parametrize("kind, enable, disable", [
+    ("cell_rise", 3.1392813, 2.3006252), ("cell_fall", 3.5940158, 2.2784232),
+])
+def test_kit_table_tells_enable_from_disable(tt_header, kind, enable, disable):
+    enabled = kit_table(tt_header, "PAD", "OE_N", MODE, kind, timing_type="three_state_enable")
+    disabled = kit_table(tt_header, "PAD", "OE_N", MODE, kind, timing_type="three_state_disable")
+    assert enabled.values[0, 0] == enable
+    assert disabled.values[0, 0] == disable
+    assert not np.array_equal(enabled.values, disabled.values)
+
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_kit_table_by_type_never_takes_the_010_group(tt_header, timing_type, kind):
+    # the DM = 010 when holds the configured one, less its first '!'
+    other_mode = "!DM[2] & DM[1] & !DM[0] & !SLOW"
+    assert MODE in other_mode
+    configured = kit_table(tt_header, "PAD", "OE_N", MODE, kind, timing_type=timing_type)
+    other = kit_table(tt_header, "PAD", "OE_N", other_mode, kind, timing_type=timing_type)
+    assert not np.array_equal(configured.values, other.values)
+
+
+def test_kit_table_missing_timing_type(tt_header):
+    # the OE_N groups all carry a timing_type, and three_state_disable_rise exists for DM = 100 alone
+    for timing_type in ("combinational", "three_state_disable_rise"):
+        with pytest.raises(KitError, match=f"no pin PAD timing from OE_N .* of type {timing_type}$"):
+            kit_table(tt_header, "PAD", "OE_N", MODE, "cell_rise", timing_type=timing_type)
+    with pytest.raises(KitError, match="three_state_disable rise_transition is scalar"):
+        kit_table(tt_header, "PAD", "OE_N", MODE, "rise_transition", timing_type="three_state_disable")
+
+
+def test_kit_table_reads_a_group_without_timing_type_as_combinational():
+    table = kit_table(TINY, "PAD", "OUT", "!OE_N & !SLOW", "cell_rise", timing_type="combinational")
+    assert table.values.tolist() == [[1.0, 2.0], [4.0, 7.0]]
+    with pytest.raises(KitError, match="of type three_state_enable"):
+        kit_table(TINY, "PAD", "OUT", "!OE_N & !SLOW", "cell_rise", timing_type="three_state_enable")
+
+
+# tables of slew alone
+
+CURVE_TEMPLATE = """\
+	lu_table_template ("del_1_3") {
+		variable_1 : "input_net_transition";
+		index_1("1, 2, 3");
+	}
+"""
+
+DISABLE = """\
+			timing () {
+				related_pin : "OE_N";
+				timing_type : "three_state_disable";
+				when : "(  !DM[2] & !SLOW )";
+				cell_rise ("del_1_3") {
+					index_1("0.1, 0.5, 1.5");
+					values("2.0, 2.6, 3.9");
+				}
+				cell_fall ("del_2_2") {
+					index_1("0.1, 0.5");
+					index_2("1.0, 3.0");
+					values("1.0, 2.0", "4.0, 7.0");
+				}
+				rise_transition (scalar) {
+					values("0.0");
+				}
+			}
+"""
+
+
+def curve_case(tmp_path, name="curve.lib", replace=()):
+    cell = '\tcell ("sky130_fd_io__top_gpiov2") {'
+    text = TINY.read_text().replace(cell, CURVE_TEMPLATE + cell, 1)
+    text = text.replace("capacitance : 1.000000;\n", "capacitance : 1.000000;\n" + DISABLE, 1)
+    for old, new in replace:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def disable_curve(path, kind="cell_rise", timing_type="three_state_disable"):
+    return kit_curve(path, "PAD", "OE_N", "!DM[2] & !SLOW", kind, timing_type)
+
+
+def test_kit_curve_case(tmp_path):
+    curve = disable_curve(curve_case(tmp_path))
+    assert curve.index_1.tolist() == [0.1, 0.5, 1.5]
+    assert curve.values.tolist() == [2.0, 2.6, 3.9]
+    assert curve.precision_1 == pytest.approx((5e-7, 5e-6), rel=1e-12)
+
+
+def test_kit_curve_in_picoseconds(tmp_path):
+    path = curve_case(tmp_path, "picoseconds.lib", (
+        ('time_unit : "1ns";', 'time_unit : "1ps";'),
+        ('index_1("0.1, 0.5, 1.5");', 'index_1("100, 500, 1500");'),
+        ('values("2.0, 2.6, 3.9");', 'values("2000, 2600, 3900");')))
+    curve = disable_curve(path)
+    assert curve.index_1.tolist() == pytest.approx([0.1, 0.5, 1.5], rel=1e-12)
+    assert curve.values.tolist() == pytest.approx([2.0, 2.6, 3.9], rel=1e-12)
+    assert curve.precision_1 == pytest.approx((5e-7, 5e-6), rel=1e-12)
+
+
+def test_kit_curve_and_kit_table_keep_to_their_axes(tmp_path, tt_header):
+    path = curve_case(tmp_path)
+    with pytest.raises(KitError, match="template del_2_2 has variable_2"):
+        disable_curve(path, "cell_fall")
+    with pytest.raises(KitError, match="template del_1_7_7 has variable_2"):
+        kit_curve(tt_header, "PAD", "OE_N", MODE, "cell_rise", "three_state_disable")
+    with pytest.raises(KitError, match="template del_1_3 has no variable_2"):
+        kit_table(path, "PAD", "OE_N", "!DM[2] & !SLOW", "cell_rise", timing_type="three_state_disable")
+    with pytest.raises(KitError, match="rise_transition is scalar"):
+        disable_curve(path, "rise_transition")
+    with pytest.raises(KitError, match="rise_transition is scalar"):
+        kit_curve(tt_header, "PAD", "OE_N", MODE, "rise_transition", "three_state_disable")
+
+
+def test_kit_curve_refuses_a_bad_table(tmp_path):
+    two_rows = curve_case(tmp_path, "two_rows.lib", (
+        ('values("2.0, 2.6, 3.9");', 'values("2.0, 2.6, 3.9", "2.1, 2.7, 4.0");'),))
+    with pytest.raises(KitError, match="two_rows.lib: .*values hold 2 rows, not one"):
+        disable_curve(two_rows)
+
+    short = curve_case(tmp_path, "short.lib", (('values("2.0, 2.6, 3.9");', 'values("2.0, 2.6");'),))
+    with pytest.raises(KitError, match="short.lib: .*cell_rise: curve values have shape"):
+        disable_curve(short)
+
+    path = curve_case(tmp_path)
+    with pytest.raises(KitError, match="no pin PAD timing from OE_N .* of type three_state_enable"):
+        disable_curve(path, timing_type="three_state_enable")
+    with pytest.raises(KitError, match="0 cell_fall tables"):
+        kit_curve(path, "PAD", "OUT", "!OE_N & !SLOW", "cell_fall", "combinational")
 
 
 # written precision of the axis ends

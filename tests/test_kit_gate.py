@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from knownpad import bench, corners, flow, kit, reference
@@ -6,19 +8,62 @@ from test_library import LIBRARY, committed
 COMMITTED = committed("tt:25")
 
 
-@pytest.mark.parametrize("text", LIBRARY)
-def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text):
+ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+
+# the pending key of an arc type that a corner's file leaves out
+LEFT_OUT_KEYS = {"enable": "arc:OE_N-PAD:enable", "disable": "arc:OE_N-PAD:disable"}
+
+
+def held(library, arc):
+    try:
+        reference.liberty_records(library, flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF[:1], arc=arc)
+    except kit.KitError:
+        return False
+    return True
+
+
+def judged(text):
+    """The arc types of a library corner that are compared with the kit: every one its file holds, where the
+    kit has the corner."""
     corner = corners.parse_corners(text)[0]
-    comparable, reason = corners.comparable(corner)
-    if not comparable:
-        # ss:125 has no kit table at its temperature, which its Liberty report states
-        assert corner.process == "ss" and "125 C" in reason
-        return
-    records = reference.liberty_records(committed(text), flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF)
-    rows = reference.compare(records, corners.header_file(corner), bench.MODE_WHEN)
-    assert len(rows) == 4 * len(flow.COMPARE_LOADS_PF)
-    median = reference.gate(rows, reference.BOUNDS_PCT["extracted"])
-    assert 0 < median <= reference.BOUNDS_PCT["extracted"]
+    if not corners.comparable(corner)[0]:
+        return []
+    return [arc for arc in reference.KIT_GROUPS if held(committed(text), arc)]
+
+
+def test_corners_without_a_kit_table_are_the_ones_expected():
+    # ss:125 has no kit table at its temperature, which its Liberty report states
+    uncompared = {text: corners.comparable(corners.parse_corners(text)[0])[1] for text in LIBRARY
+                  if not corners.comparable(corners.parse_corners(text)[0])[0]}
+    assert list(uncompared) == ["ss:125"] and "125 C" in uncompared["ss:125"]
+
+
+@pytest.mark.parametrize("text, arc", [(text, arc) for text in LIBRARY for arc in judged(text)])
+def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text, arc):
+    corner = corners.parse_corners(text)[0]
+    records = reference.liberty_records(committed(text), flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF, arc=arc)
+    rows = reference.compare(records, corners.header_file(corner))
+    group = reference.KIT_GROUPS[arc]
+    assert len(rows) == len(group.kinds) * len(flow.COMPARE_LOADS_PF)
+    assert {row.when for row in rows} == {group.when}
+    medians = reference.gate(rows, reference.BOUNDS_PCT["extracted"])
+    assert list(medians) == [arc]
+    assert 0 < medians[arc] <= reference.BOUNDS_PCT["extracted"]
+
+
+def test_out_to_pad_is_judged_at_tt():
+    assert "OUT-PAD" in judged("tt:25")
+
+
+@pytest.mark.parametrize("text", LIBRARY)
+def test_left_out_arcs_are_listed(text):
+    assert held(committed(text), "OUT-PAD")
+    rows = PENDING.read_text().splitlines()
+    process = text.split(":")[0]
+    for arc, key in LEFT_OUT_KEYS.items():
+        listed = any(row.startswith(f"{key}/{process} ") for row in rows)
+        assert listed != held(committed(text), arc), f"{arc} at {text}: held and listed must differ"
 
 
 def test_committed_liberty_read_at_outside_load_plus_its_pad_capacitance(tmp_path):

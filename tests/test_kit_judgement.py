@@ -1,12 +1,14 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
 
-from knownpad import flow, kit, reference
+from knownpad import corners, flow, kit, reference
 from test_library import committed
 
 ROOT = Path(__file__).resolve().parents[1]
+TT = corners.Corner("tt", 25.0)
 
 
 def record_from(library, corner, scale=1.0):
@@ -28,16 +30,35 @@ def record_from(library, corner, scale=1.0):
             "grid_points": points, "probes": []}
 
 
-def render(tmp_path, corner, scale, earlier=False, grid="full"):
+def oe_n_section(record, arc, scale):
+    """An enable or disable section on the record's slews, from the kit's tt tables times scale. The kit has
+    no point at zero outside load, so the disable is read at the grid's first load."""
+    group = reference.KIT_GROUPS[arc]
+    _, read = reference.kit_reader(corners.header_file(TT), group)
+    loads = record["loads"] if arc == "enable" else [0.0]
+    points = [{"slew_ns": slew, "load_pf": load,
+               **{kind: read(kind, slew, load or record["loads"][0]) * scale for kind in group.kinds}}
+              for slew in record["slews"] for load in loads]
+    return {"slews": record["slews"], "loads": loads, "grid_points": points, "probes": []}
+
+
+def render(tmp_path, corner, scale, earlier=False, grid="full", oe_n=None):
     path = tmp_path / "record.json"
     if earlier:
         (tmp_path / "lib").mkdir()
         (tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib").write_text("an earlier file\n")
-    path.write_text(json.dumps({**record_from(committed("tt:25"), corner, scale), "grid": grid}))
+    record = record_from(committed("tt:25"), corner, scale)
+    for arc, arc_scale in (oe_n or {}).items():
+        record[arc] = oe_n_section(record, arc, arc_scale)
+    path.write_text(json.dumps({**record, "grid": grid}))
     lib, left_out = tmp_path / "lib", tmp_path / "left_out"
     written = flow.render_record(path, lib, tmp_path / "reports", ROOT / "signoff" / "knownpad.toml", ROOT / "build",
                                  left_out)
     return written, lib, left_out
+
+
+def timing_types(path):
+    return re.findall(r"timing_type : (\w+);", path.read_text())
 
 
 def test_tables_within_the_kit_median_join_the_library(tmp_path):
@@ -46,12 +67,35 @@ def test_tables_within_the_kit_median_join_the_library(tmp_path):
     assert written.is_file() and not any(left_out.iterdir())
 
 
+def test_oe_n_arcs_within_the_kit_median_join_the_library(tmp_path):
+    written, lib, left_out = render(tmp_path, "tt:25", 1.0, oe_n={"enable": 1.0, "disable": 1.0})
+    assert written == lib / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(written) == ["combinational", "three_state_enable", "three_state_disable"]
+    assert not any(left_out.iterdir())
+
+
+def test_oe_n_arc_past_the_kit_median_is_left_out_of_the_file(tmp_path):
+    with pytest.raises(reference.ComparisonError) as error:
+        render(tmp_path, "tt:25", 1.0, oe_n={"enable": 1.0, "disable": 0.8})
+    message = str(error.value)
+    assert re.search(r"above 10 % for disable [\d.]+ %, so these arcs are left out of", message)
+    assert "OUT-PAD" not in message and " enable" not in message
+
+    kept = tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(kept) == ["combinational", "three_state_enable"]
+    assert "oe_n_disable" not in kept.read_text()
+    whole = tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(whole) == ["combinational", "three_state_enable", "three_state_disable"]
+
+
 @pytest.mark.parametrize("scale, earlier", [(1.25, False), (0.8, True)])
 def test_tables_past_the_kit_median_are_left_out(tmp_path, scale, earlier):
-    with pytest.raises(reference.ComparisonError, match=r"tt:25: median error against the kit is .* above 10 %"):
-        render(tmp_path, "tt:25", scale, earlier)
+    with pytest.raises(reference.ComparisonError,
+                       match=r"tt:25: median error against the kit is above 10 % for OUT-PAD [\d.]+ %, so its Liberty"):
+        render(tmp_path, "tt:25", scale, earlier, oe_n={"enable": 1.0, "disable": 1.0})
     assert not (tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib").exists()
-    assert (tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib").is_file()
+    whole = tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(whole) == ["combinational", "three_state_enable", "three_state_disable"]
 
 
 def test_sample_grid_is_written_unjudged(tmp_path):
@@ -65,12 +109,26 @@ def test_corner_without_kit_table_is_written_uncompared(tmp_path):
 
 
 def test_committed_tt_is_within_the_kit_bound():
-    judged = flow.kit_judgement(flow.corners.parse_corners("tt:25")[0], committed("tt:25"))
-    assert judged["compared"] and judged["within"]
-    assert 0 < judged["median_pct"] <= reference.BOUNDS_PCT["extracted"]
+    judged = flow.kit_judgement(TT, committed("tt:25"))
+    assert judged["compared"] and list(judged["arcs"]) == ["OUT-PAD"]
+    verdict = judged["arcs"]["OUT-PAD"]
+    assert verdict["within"] and 0 < verdict["median_pct"] <= reference.BOUNDS_PCT["extracted"]
 
 
 def test_kit_sentence_says_why_a_corner_is_not_compared():
     judged = flow.kit_judgement(flow.corners.parse_corners("ss:125")[0], committed("tt:25"))
     sentence = flow.kit_sentence(judged, Path("lib/x.lib"))
     assert "not compared" in sentence and "100 C" in sentence and "125 C" in sentence
+
+
+def test_kit_sentence_gives_each_arc_median():
+    judged = {"compared": True, "bound_pct": 10.0, "header": "kit.lib",
+              "arcs": {"OUT-PAD": {"median_pct": 7.331, "within": True},
+                       "enable": {"median_pct": 0.062, "within": True},
+                       "disable": {"median_pct": 21.5, "within": False}}}
+    sentence = flow.kit_sentence(judged, Path("lib/x.lib"), Path("left/x.lib"))
+    assert "| OUT to PAD | 7.33 % | yes |" in sentence
+    assert "| OE_N to PAD, three_state_enable | 0.06 % | yes |" in sentence
+    assert "| OE_N to PAD, three_state_disable | 21.50 % | no |" in sentence
+    assert sentence.endswith("OE_N to PAD, three_state_disable is left out of lib/x.lib, and the file with every "
+                             "arc is written to left/x.lib.")

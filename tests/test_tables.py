@@ -5,7 +5,7 @@ import pytest
 
 from knownpad.corners import Corner, header_file
 from knownpad.kit import kit_table
-from knownpad.tables import Table, TableError, interpolate
+from knownpad.tables import Curve, Table, TableError, interpolate, interpolate_curve
 
 WHEN = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
 
@@ -172,3 +172,65 @@ def test_interpolate_ff_last_intervals_are_used(ff_fall):
     assert v.tolist() == [[6.1522289, 15.2034810], [6.2171512, 15.2678940]]
     expected = (1 - t) * (1 - u) * v[0, 0] + (1 - t) * u * v[0, 1] + t * (1 - u) * v[1, 0] + t * u * v[1, 1]
     assert interpolate(ff_fall, 1.3, 300.0) == pytest.approx(expected, rel=1e-12)
+
+
+# curves of slew alone
+
+def hand_curve(**precision):
+    return Curve(np.array([0.1, 0.5, 1.5]), np.array([2.0, 2.6, 3.9]), **precision)
+
+
+def test_interpolate_curve_hand_curve():
+    curve = hand_curve()
+    assert [interpolate_curve(curve, slew) for slew in (0.1, 0.5, 1.5)] == [2.0, 2.6, 3.9]
+
+    # the slope is 1.5 in the first interval and 1.3 in the last
+    assert interpolate_curve(curve, 0.2) == pytest.approx(2.0 + 0.25 * 0.6)
+    assert interpolate_curve(curve, 1.0) == pytest.approx(2.6 + 0.5 * 1.3)
+    assert interpolate_curve(curve, 1.4) == pytest.approx(3.77)
+    assert interpolate_curve(curve, 1.5 - 1e-6) == pytest.approx(3.9 - 1.3e-6, abs=1e-12)
+
+
+def test_interpolate_curve_takes_a_rounding_miss_as_the_end():
+    curve = hand_curve()
+
+    # 1e-12 of the largest end, 1.5e-12 here, is the slack
+    assert interpolate_curve(curve, 1.5 + 1e-12) == 3.9
+    assert interpolate_curve(curve, 0.1 - 1e-12) == 2.0
+    for slew in (1.5 + 3e-12, 0.1 - 3e-12):
+        with pytest.raises(TableError, match="outside the table"):
+            interpolate_curve(curve, slew)
+
+
+@pytest.mark.parametrize("slew, step, value", [(0.1, -1e-4, 2.0), (1.5, 2e-4, 3.9)])
+def test_interpolate_curve_within_written_precision(slew, step, value):
+    curve = hand_curve(precision_1=(1e-4, 2e-4))
+    assert interpolate_curve(curve, slew + 0.9 * step) == value
+    with pytest.raises(TableError, match="slew .* is outside the table"):
+        interpolate_curve(curve, slew + 1.1 * step)
+
+    # a curve built from floats has no written precision
+    with pytest.raises(TableError, match="outside the table"):
+        interpolate_curve(hand_curve(), slew + 0.9 * step)
+
+
+@pytest.mark.parametrize("index_1, values, word", [
+    ([0.1], [2.0], "two points"),
+    ([0.5, 0.1, 1.5], [2.0, 2.6, 3.9], "increasing"),
+    ([0.1, 0.5, 0.5], [2.0, 2.6, 3.9], "increasing"),
+    ([0.1, math.nan, 1.5], [2.0, 2.6, 3.9], "increasing"),
+    ([0.1, 0.5, 1.5], [2.0, 2.6], "shape"),
+    ([0.1, 0.5, 1.5], [[2.0, 2.6, 3.9]], "shape"),
+    ([0.1, 0.5, 1.5], [2.0, math.nan, 3.9], "finite"),
+])
+def test_curve_rejects_bad_grid(index_1, values, word):
+    with pytest.raises(TableError, match=word):
+        Curve(np.array(index_1), np.array(values))
+
+
+@pytest.mark.parametrize("slew, word", [
+    (math.nan, "outside the table"), ("fast", "must be a number"), (None, "must be a number"),
+])
+def test_interpolate_curve_rejects_a_bad_slew(slew, word):
+    with pytest.raises(TableError, match=word):
+        interpolate_curve(hand_curve(), slew)

@@ -2,7 +2,12 @@
    Every table value and capacitance is measured in ngspice on {{ netlist_name }} ({{ netlist_class }}).
    Units, thresholds and supplies come from the kit header {{ header.library }}.
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
-   The load index is the net total: the outside load plus the capacitance of PAD given below. */
+   The load index is the net total: the outside load plus the capacitance of PAD given below.{{ "" if disable else " */" }}
+{% if disable %}
+   three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
+   source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
+   transitions are scalar zeros, which no check judges. */
+{% endif %}
 library ("{{ library }}") {
   technology (cmos);
   delay_model : table_lookup;
@@ -36,9 +41,13 @@ library ("{{ library }}") {
 {% for template in templates %}
   lu_table_template ("{{ template.name }}") {
     variable_1 : input_net_transition;
+{% if template.index_2 %}
     variable_2 : total_output_net_capacitance;
+{% endif %}
     index_1 ("{{ template.index_1 | join(', ') }}");
+{% if template.index_2 %}
     index_2 ("{{ template.index_2 | join(', ') }}");
+{% endif %}
   }
 {% endfor %}
 
