@@ -40,8 +40,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R6
      - medium
      - A disable delay that ends when PAD has moved 10 % towards a pull includes the time constant of the pull and the load. With 1 kohm at 90 pF this adds 9.5 ns.
-     - The disable delay ends when the driver's current falls below a share of its on current.
-     - Not built yet (OE_N arcs).
+     - The disable delay ends when the driver's current has fallen to 10 % of its on value, with PAD held at 50 % of VDDIO by an ideal source, so neither a pull nor the load enters it.
+     - knownpad/oe_n.py and knownpad/decks/disable_tran.spice.j2; tests/test_oe_n.py; the disable rows of reports/kit-comparison-tt.md for each kit load, where the disable misses the kit's by a median of 20.78 % and is left out of the tt:25 file (signoff/pending); tests/test_disable.py simulates the committed disable tables of ss:125 again. ff:-40 is left out of the library, so its disable is not compared.
    * - R7
      - high
      - The CI time was never added up from its runs. Added up, it comes to about 63 minutes on 2 cores.
@@ -55,8 +55,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - C2
      - high
      - A disable delay that ends when the driver's current falls to a share of its on current has no value when the load holds PAD at the driven rail, because there is then no on current.
-     - Planned: PAD is held off the driven rail by a stated load that draws a known on current, the share is fixed, a minimum on current is required and the kit comparison is bounded.
-     - Not built yet. The rule is in the pending row for the OE_N arcs.
+     - PAD is held at 50 % of VDDIO by an ideal source, so the driver that is on gives its whole current through it. Each edge starts from its own operating point, so the on current is the settled one. The share is 10 %, an on current under 1 mA, a current that never falls to 10 % and one that rises past it again are errors that name the run folder, and the disable tables are held to the 10 % kit median like the other arcs.
+     - tests/test_oe_n.py (a crossing between samples, a current that stays on, on currents just under and over 1 mA, a late rise, both edges from a raw file); tests/test_kit_gate.py; tests/test_disable.py.
    * - C3
      - medium
      - SDF INTERCONNECT delays taken from the gate net inside the pad give board or core wires the delay of an unrelated internal net.
@@ -71,7 +71,7 @@ This table is the project's record of the findings R1 to R7 of the design review
      - high
      - The sign-off arcs check places the whole index_2 outside PAD, so it simulates PAD's own capacitance twice at every PAD table point, at every corner.
      - index_2 stays the net total that OpenSTA and the kit look up. Each item that misses only through the double count is a 'tool:' row in signoff/pending.
-     - tests/test_resimulate.py simulates every such item of the sign-off run at each corner of the library (two at tt:25, four at ss:125) with the table's outside load, within 5 % or 2 ps, as a CI gate, in the corner's own ngspice session. ff:-40 is left out of the library (its kit median misses), so none of its items is judged.
+     - tests/test_resimulate.py simulates every such item of the sign-off run at each corner of the library (two at tt:25, four at ss:125) with the table's outside load, within 5 % or 2 ps, as a CI gate, in the corner's own ngspice session. ff:-40 is left out of the library (its kit median misses), so none of its items is judged. The arcs check simulates no three_state_enable table (it notes the enable as shown by no allowed input sequence), so the enable cannot miss through the double count there. The same test simulates the enable at one grid point and one point between grid points of each corner with the table's outside load, and the 'tool:' row arc:OE_N-PAD:enable/signoff says why.
    * - R9
      - high
      - Three corners do not fit the CI budget on 2 cores when the pad is simulated from the unreduced extraction (about 63 minutes).
@@ -90,5 +90,5 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R12
      - low
      - A reader that matched ``when`` by substring could take the DM = 010 group, whose text holds the configured condition, and the kit's enable and disable groups from OE_N share one ``when``.
-     - The kit reader matches ``when`` exactly after removing spaces and outer parentheses, and refuses a match of more than one group. Selection by timing_type comes with the OE_N arcs.
-     - tests/test_kit.py reads the DM = 010 group apart from the configured one and shows that the two OE_N groups under one ``when`` are refused. Selection by timing_type is not built yet.
+     - The kit reader matches ``when`` exactly after removing spaces and outer parentheses, then selects by timing_type where one is given, and refuses a match of more than one group.
+     - tests/test_kit.py reads the DM = 010 group apart from the configured one, refuses the two OE_N groups under one ``when`` without a timing_type, and tells the enable from the disable by it.

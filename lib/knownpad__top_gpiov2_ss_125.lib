@@ -2,7 +2,10 @@
    Every table value and capacitance is measured in ngspice on sky130_fd_io__top_gpiov2.extracted.spice (extracted).
    Units, thresholds and supplies come from the kit header sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
-   The load index is the net total: the outside load plus the capacitance of PAD given below. */
+   The load index is the net total: the outside load plus the capacitance of PAD given below.
+   three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
+   source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
+   transitions are scalar zeros, which no check judges. */
 library ("knownpad__top_gpiov2_ss_125") {
   technology (cmos);
   delay_model : table_lookup;
@@ -46,6 +49,16 @@ library ("knownpad__top_gpiov2_ss_125") {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
     index_2 ("2.0238, 3.0138, 5.0138, 7.0138, 10.7638, 14.5138, 22.0138, 37.0138, 52.0138");
+  }
+  lu_table_template ("oe_n_enable_3x8") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.4, 1.5");
+    index_2 ("2.0238, 3.0138, 5.0138, 7.0138, 14.5138, 22.0138, 37.0138, 52.0138");
+  }
+  lu_table_template ("oe_n_disable_3") {
+    variable_1 : input_net_transition;
+    index_1 ("0.02, 0.4, 1.5");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -248,6 +261,48 @@ library ("knownpad__top_gpiov2_ss_125") {
           values ("1.42898, 1.59733, 1.84066, 2.09722, 2.68543, 3.33431, 4.55844, 6.04925, 6.94929", \
                   "1.42889, 1.59724, 1.84055, 2.09715, 2.6851, 3.33391, 4.55791, 6.05143, 6.95324", \
                   "1.42891, 1.59717, 1.84036, 2.09685, 2.68512, 3.33371, 4.55772, 6.04663, 6.95172");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        timing_sense : negative_unate;
+        cell_rise ("oe_n_enable_3x8") {
+          values ("4.60207, 5.11405, 5.89607, 6.33183, 7.34869, 8.10459, 9.5263, 10.9119", \
+                  "4.79901, 5.3113, 6.09071, 6.52679, 7.52984, 8.30429, 9.7188, 11.1142", \
+                  "5.3072, 5.8192, 6.59994, 7.03196, 8.04286, 8.8248, 10.2247, 11.6146");
+        }
+        rise_transition ("oe_n_enable_3x8") {
+          values ("1.7994, 2.0594, 2.32824, 2.45671, 2.82087, 3.58054, 5.47621, 7.53037", \
+                  "1.79943, 2.05943, 2.3282, 2.45665, 2.82092, 3.58039, 5.47723, 7.52252", \
+                  "1.79939, 2.05942, 2.32824, 2.45675, 2.82085, 3.57946, 5.47664, 7.52991");
+        }
+        cell_fall ("oe_n_enable_3x8") {
+          values ("5.53017, 6.00573, 6.56776, 6.98118, 8.21643, 9.29362, 11.2444, 12.744", \
+                  "5.72787, 6.2026, 6.76351, 7.178, 8.4021, 9.48824, 11.4404, 12.9463", \
+                  "6.23526, 6.71, 7.27156, 7.68247, 8.91331, 10.0142, 11.9437, 13.4411");
+        }
+        fall_transition ("oe_n_enable_3x8") {
+          values ("1.53827, 1.72288, 1.9745, 2.19557, 3.36797, 4.58496, 6.08158, 6.98781", \
+                  "1.53826, 1.72285, 1.97452, 2.19543, 3.36801, 4.58535, 6.08127, 6.98369", \
+                  "1.5383, 1.72285, 1.97452, 2.19564, 3.36794, 4.58562, 6.08611, 6.98216");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        cell_rise ("oe_n_disable_3") {
+          values ("2.80012, 2.95601, 3.2006");
+        }
+        rise_transition ("scalar") {
+          values ("0");
+        }
+        cell_fall ("oe_n_disable_3") {
+          values ("2.36754, 2.52321, 2.76825");
+        }
+        fall_transition ("scalar") {
+          values ("0");
         }
       }
     }

@@ -47,6 +47,12 @@ library ("knownpad__top_gpiov2_tt_25") {
     index_1 ("0.02, 0.4, 1.5");
     index_2 ("1.96987, 2.95987, 4.95987, 6.95987, 10.70987, 14.45987, 21.95987, 36.95987, 51.95987");
   }
+  lu_table_template ("oe_n_enable_3x9") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.4, 1.5");
+    index_2 ("1.96987, 2.95987, 4.95987, 6.95987, 10.70987, 14.45987, 21.95987, 36.95987, 51.95987");
+  }
 
   cell ("sky130_fd_io__top_gpiov2") {
     pad_cell : true;
@@ -248,6 +254,31 @@ library ("knownpad__top_gpiov2_tt_25") {
           values ("0.973168, 1.07211, 1.22522, 1.41962, 1.85314, 2.32355, 3.15438, 4.07359, 4.62264", \
                   "0.973117, 1.07204, 1.22516, 1.41952, 1.85306, 2.32347, 3.15424, 4.06817, 4.61956", \
                   "0.972951, 1.07171, 1.22473, 1.41921, 1.85288, 2.3232, 3.15366, 4.06283, 4.62129");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        timing_sense : negative_unate;
+        cell_rise ("oe_n_enable_3x9") {
+          values ("3.22333, 3.64232, 4.09865, 4.36155, 4.72524, 5.05995, 5.59979, 6.6283, 7.64385", \
+                  "3.42425, 3.84316, 4.29369, 4.55669, 4.93034, 5.23897, 5.77012, 6.80996, 7.77817", \
+                  "3.87659, 4.29572, 4.74791, 5.01451, 5.38535, 5.69982, 6.2439, 7.26139, 8.26648");
+        }
+        rise_transition ("oe_n_enable_3x9") {
+          values ("1.27132, 1.40355, 1.52422, 1.56146, 1.64361, 1.86282, 2.45919, 3.85671, 5.34715", \
+                  "1.27133, 1.40358, 1.52407, 1.5612, 1.64365, 1.8621, 2.45973, 3.85699, 5.34759", \
+                  "1.27131, 1.40352, 1.52424, 1.56132, 1.64373, 1.86211, 2.45923, 3.85669, 5.34774");
+        }
+        cell_fall ("oe_n_enable_3x9") {
+          values ("3.86687, 4.18376, 4.55525, 4.8389, 5.28743, 5.73252, 6.53172, 7.88787, 8.87142", \
+                  "4.06856, 4.38139, 4.75537, 5.03964, 5.48748, 5.90357, 6.70446, 8.06652, 9.00792", \
+                  "4.52051, 4.83446, 5.2062, 5.49196, 5.94909, 6.38217, 7.16816, 8.50329, 9.4913");
+        }
+        fall_transition ("oe_n_enable_3x9") {
+          values ("1.06061, 1.17111, 1.3221, 1.48127, 1.88639, 2.34513, 3.17626, 4.09927, 4.64644", \
+                  "1.06062, 1.17106, 1.32206, 1.4813, 1.88645, 2.34543, 3.17712, 4.1033, 4.65198", \
+                  "1.06061, 1.17109, 1.3221, 1.4812, 1.88646, 2.34548, 3.17716, 4.09775, 4.65179");
         }
       }
     }

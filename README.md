@@ -1,6 +1,6 @@
 # knownpad
 
-knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib, each of which contains the OUT to PAD arc and the capacitance of PAD and of every input pin. The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib. Each contains the OUT to PAD arc, the three_state_enable arc from OE_N and the capacitance of PAD and of every input pin. The three_state_disable arc from OE_N is in the ss:125 file, and is left out at tt:25 because it misses the kit's tables by more than the median bound (see Corners). The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools the project needs
 
@@ -29,7 +29,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points with the table's outside load. At each corner of the library, the float run and every re-simulated OUT to PAD point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
 
 The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
 
@@ -39,11 +39,13 @@ A corner is named process:temperature. The model section of the combined models 
 
 | Corner | Kit header | VCCD, VCCHIB (V) | VDDIO (V) | Kit tables compared | In the library |
 |---|---|---|---|---|---|
-| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, median 7.47 % (reports/kit-comparison-tt.md) | yes |
+| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, medians 7.47 % (OUT to PAD), 7.15 % (enable) and 20.78 % (disable) in reports/kit-comparison-tt.md | yes, without the disable |
 | ss:125 | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | no, the kit has no table at 125 C | yes |
 | ff:-40 | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | yes, median 15.18 % (reports/kit-comparison-ff.md) | no |
 
-`knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. A median error above 10 % leaves the file out of lib/ (it is written to build/left_out/), and the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written either way and says whether the corner was compared. tests/test_kit_gate.py applies the same median to the committed file of every comparable corner in CI.
+`knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). Each arc type (OUT to PAD, enable, disable) is judged apart. The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. The disable has no load axis, so its one value is compared with the kit's disable at each of the seven loads. A median error above 10 % on OUT to PAD leaves the whole file out of lib/ (it is written to build/left_out/). A median above 10 % on an OE_N arc type leaves that arc out of the file in lib/, and the file with every arc is written to build/left_out/. Either way the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written in every case and gives each arc type's median. tests/test_kit_gate.py applies the same medians to the committed file of every comparable corner in CI, and requires every arc type that a file leaves out to stand in signoff/pending.
+
+At tt:25 the disable misses, with a median of 21.02 % for the tables (20.78 % in `knownpad compare`), so lib/knownpad__top_gpiov2_tt_25.lib holds OUT to PAD and the enable only. The project's disable is 15 to 27 % shorter than the kit's at every load. reports/kit-comparison-tt.md reads the same compare runs at other shares of the on current, and the kit's disable at the lightest load (2.34 and 2.31 ns) lies between the delays to 1 % and to 0.1 % of the on current (2.12 to 2.48 ns), where the definition's 10 % gives 1.99 and 1.70 ns. The kit's own share and bench are not known here.
 
 At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. None of the other candidates accounts for the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
 
@@ -60,11 +62,11 @@ knownpad writes two copies of the extraction. The unreduced copy, build/netlist/
 
 Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` (`make copycheck`) runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. It is a developer run, and its report carries the SHA-256 digests of its inputs: both copies, the four rendered decks, the combined model library (without the files it includes) and the kit header. tests/test_copycheck.py simulates neither copy. It recomputes every digest from the build, with the decks rendered again but not run, and holds the report's figures to the bound, so a change to either copy or to the extraction fails CI until the report is made again and committed. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
-The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs the OUT to PAD arc on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables. The median error of the extracted netlist must be within 10 %. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
+The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs OUT to PAD, the enable and the disable on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables, and the disable read again at 50 %, 1 % and 0.1 % of its on current. The median error of each arc type of the extracted netlist must be within 10 %, so the command exits 1 at tt:25 while the disable misses. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
 
 A table is read at the measured input slew and at the outside load plus the PAD capacitance of the same header. A point past an axis end by no more than the end's written precision is read at that end, and any point further out is refused. The written precision is half a unit of the last written digit, but at most half a unit of the sixth significant digit, because the kit writes six significant digits and drops trailing zeros (0.01 is read as 0.0100000). At ff:-40, for example, the first load index is written 1.05777 pF, while 0.01 pF plus the header's PAD capacitance of 1.047768 pF is 1.057768 pF.
 
-The full grid, the default of `knownpad liberty`, starts from input slews of 0.02, 0.4 and 1.5 ns and outside loads of 0.01, 1, 5, 20 and 50 pF. In up to three rounds it simulates the midpoints between axis points and adds an axis point wherever interpolation misses by more than half of 5 % or 2 ps, whichever is larger. The CI sample grid is 0.1 and 1 ns by 1 and 10 pF, without refinement. Every measured value is also written to a record of the run, such as build/runs/knownpad__top_gpiov2_tt_25_full/record.json.
+The full grid, the default of `knownpad liberty`, starts from input slews of 0.02, 0.4 and 1.5 ns and outside loads of 0.01, 1, 5, 20 and 50 pF. In up to three rounds it simulates the midpoints between axis points and adds an axis point wherever interpolation misses by more than half of 5 % or 2 ps, whichever is larger. The enable starts from the same seed and is refined in the same way, and the disable starts from the same slews and gains slews alone. The CI sample grid is 0.1 and 1 ns by 1 and 10 pF, without refinement, and holds OUT to PAD alone. Every measured value is also written to a record of the run, such as build/runs/knownpad__top_gpiov2_tt_25_full/record.json.
 
 ## Capacitance against bias
 
@@ -146,6 +148,8 @@ The load index of the timing tables (index_2) is the total net capacitance, whic
 | Outside load | a capacitor from PAD to ground |
 | Settling | PAD must lie within 2 % of its swing of the expected rail before each edge and at the end of the run |
 | Pin capacitance | average over the pin's swing, in bias steps of at most 0.1 V, of Im(Y)/(2 pi f) from AC runs, which equals the charge over the swing divided by the swing. Each bias point is read at the lowest of 1 kHz, 10 kHz, 100 kHz and 1 MHz whose value the next decade confirms within 1 %, and a point where no two neighbouring decades agree is an error |
+| Enable | OE_N falls with OUT set so that PAD leaves its rail. Before the edge a 10 kohm pull holds PAD at the other rail, and its conductance ramps to zero while OE_N moves. cell_rise and rise_transition are the enable to 1, cell_fall and fall_transition the enable to 0, both in one transient with OE_N raised between them |
+| Disable | PAD is held at 50 % of VDDIO by an ideal source. OE_N rises with OUT at 0 (cell_rise) and, in a second transient, at 1 (cell_fall), each from its own operating point. The delay ends when the source's current has fallen to 10 % of its value before the edge. An on current under 1 mA, a current that never falls to 10 %, or one that rises past it again before the end of the run, is an error that names the run folder |
 | PAD capacitance | the bias average of PAD's junction law and its measured receiver term, with the driver off (OE_N = 1) |
 | Pins at rest | during a capacitance run every other pin is held at its mode level, with OUT at 0 and OE_N at 1 |
 
@@ -181,7 +185,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/flow.py | command flows and grids |
 | knownpad/corners.py | corners and the choice of the kit header for each |
 | knownpad/kit.py | kit paths, the kit header and its timing tables |
-| knownpad/tables.py | two-axis tables and their bilinear lookup, for the kit's tables and the project's own |
+| knownpad/tables.py | tables of slew by load and of slew alone, and their lookup, for the kit's tables and the project's own |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
 | knownpad/characterised.py | characterised copy: metal ties shorted, parallel devices merged |
 | knownpad/copycheck.py | the characterised copy against the unreduced one, and the digests of its report |
@@ -192,6 +196,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/raw.py | raw file reader |
 | knownpad/measure.py | crossings, delay, transition and capacitance |
 | knownpad/arcs.py | OUT to PAD transients and grid refinement |
+| knownpad/oe_n.py | OE_N to PAD transients: the enable and the disable |
 | knownpad/pincap.py | pin capacitance from AC runs |
 | knownpad/cv.py | capacitance against bias, the pin's side, its junction geometry and the receiver cut |
 | knownpad/junction.py | junction-law fit, its standard errors and its bias average |

@@ -1,7 +1,7 @@
-# Kit comparison of the OUT to PAD arc
+# Kit comparison of the pad's arcs
 
 This report was written by run `knownpad compare --corner ff:-40 --from-record build/runs/compare_ff_-40/record.json`.
-Every measured delay and slew is compared with the kit table of the same arc,
+Every measured delay and slew is compared with the kit table of the same arc type,
 read at the measured input slew and at the outside load plus the pad capacitance
 of the same header, because the kit indexes its tables by total net capacitance.
 The error is (measured - kit) / kit in percent.
@@ -10,12 +10,12 @@ Kit values are read from `sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib` for
 
 ## Median error
 
-| Netlist class | Rows | Median of absolute error (%) | Bound (%) | Within bound |
-|---|---|---|---|---|
-| extracted | 28 | 15.18 | 10 | no |
-| plain | 28 | 20.75 | 25 | yes |
+| Arc | Netlist class | Rows | Median of absolute error (%) | Bound (%) | Within bound |
+|---|---|---|---|---|---|
+| OUT-PAD | extracted | 28 | 15.18 | 10 | no |
+| OUT-PAD | plain | 28 | 20.75 | 25 | yes |
 
-## Rows
+## OUT to PAD
 
 | Netlist class | Kind | Slew (ns) | Outside load (pF) | Measured (ns) | Kit (ns) | Error (%) |
 |---|---|---|---|---|---|---|

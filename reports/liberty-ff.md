@@ -2,12 +2,19 @@
 
 Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ff:-40` (full grid) on the extracted netlist, written to build/left_out/knownpad__top_gpiov2_ff_n40.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.893 pF.
 
-Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, each plus the PAD capacitance of its own file, the tables differ from the kit's (sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib) by a median of 15.14 %, above the 10 % bound, so this file is left out of the library and was written to build/left_out/knownpad__top_gpiov2_ff_n40.lib alone.
+Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, each plus the PAD capacitance of its own file, the tables are compared with the kit's (sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib). The median error of each arc type is bounded by 10 %.
 
-| Axis | Points |
-|---|---|
-| input slew (ns) | 0.02, 0.4, 1.5 |
-| outside load (pF) | 0.01, 1, 5, 8.75, 12.5, 20, 50 |
+| Arc | Median error | Within the bound |
+|---|---|---|
+| OUT to PAD | 15.14 % | no |
+
+The corner is left out of the library, and this file was written to build/left_out/knownpad__top_gpiov2_ff_n40.lib alone.
+
+| Arc | Input slew (ns) | Outside load (pF) |
+|---|---|---|
+| OUT to PAD | 0.02, 0.4, 1.5 | 0.01, 1, 5, 8.75, 12.5, 20, 50 |
+
+## OUT to PAD
 
 The last round simulated 32 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
 
@@ -18,7 +25,9 @@ The last round simulated 32 points between grid points, none of which the grid i
 | rise_transition | 2.08 % (75.2 ps) | 0.4 | 35 |
 | fall_transition | 2.09 % (51.5 ps) | 0.02 | 35 |
 
-Pin capacitance, the average over the pin's swing, with the kit header's value for reference:
+## Pin capacitance
+
+The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|

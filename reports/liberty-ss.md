@@ -1,13 +1,16 @@
 # Liberty at ss:125
 
-Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ss:125` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_ss_125.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 2.014 pF.
+Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ss:125` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_ss_125.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 2.014 pF. The disable has no load axis.
 
 The tables are not compared with the kit's, because sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib is characterised at 100 C, not at the corner's 125 C.
 
-| Axis | Points |
-|---|---|
-| input slew (ns) | 0.02, 0.4, 1.5 |
-| outside load (pF) | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+| Arc | Input slew (ns) | Outside load (pF) |
+|---|---|---|
+| OUT to PAD | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+| OE_N to PAD, three_state_enable | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 12.5, 20, 35, 50 |
+| OE_N to PAD, three_state_disable | 0.02, 0.4, 1.5 | none |
+
+## OUT to PAD
 
 The last round simulated 42 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
 
@@ -18,7 +21,29 @@ The last round simulated 42 points between grid points, none of which the grid i
 | rise_transition | 1.27 % (27.6 ps) | 0.4 | 2 |
 | fall_transition | 2.22 % (120.5 ps) | 0.02 | 27.5 |
 
-Pin capacitance, the average over the pin's swing, with the kit header's value for reference:
+## OE_N to PAD, three_state_enable
+
+The last round simulated 37 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Outside load (pF) |
+|---|---|---|---|
+| cell_rise | 1.39 % (77.8 ps) | 0.02 | 2 |
+| cell_fall | 0.78 % (99.3 ps) | 1.5 | 42.5 |
+| rise_transition | 2.21 % (57.0 ps) | 1.5 | 8.75 |
+| fall_transition | 2.22 % (121.1 ps) | 0.4 | 27.5 |
+
+## OE_N to PAD, three_state_disable
+
+The last round simulated 2 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Outside load (pF) |
+|---|---|---|---|
+| cell_rise | 0.78 % (24.3 ps) | 0.95 | none |
+| cell_fall | 0.92 % (24.5 ps) | 0.95 | none |
+
+## Pin capacitance
+
+The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|

@@ -1,11 +1,24 @@
 # Liberty at tt:25
 
-Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_tt_25.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.96 pF.
+Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_tt_25.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.96 pF. The disable has no load axis.
 
-| Axis | Points |
-|---|---|
-| input slew (ns) | 0.02, 0.4, 1.5 |
-| outside load (pF) | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, each plus the PAD capacitance of its own file, the tables are compared with the kit's (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib). The median error of each arc type is bounded by 10 %.
+
+| Arc | Median error | Within the bound |
+|---|---|---|
+| OUT to PAD | 7.33 % | yes |
+| OE_N to PAD, three_state_enable | 7.16 % | yes |
+| OE_N to PAD, three_state_disable | 21.02 % | no |
+
+OE_N to PAD, three_state_disable is left out of lib/knownpad__top_gpiov2_tt_25.lib, and the file with every arc is written to build/left_out/knownpad__top_gpiov2_tt_25.lib.
+
+| Arc | Input slew (ns) | Outside load (pF) |
+|---|---|---|
+| OUT to PAD | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+| OE_N to PAD, three_state_enable | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
+| OE_N to PAD, three_state_disable | 0.02, 0.4, 1.5 | none |
+
+## OUT to PAD
 
 The last round simulated 42 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
 
@@ -16,7 +29,29 @@ The last round simulated 42 points between grid points, none of which the grid i
 | rise_transition | 1.56 % (23.8 ps) | 0.02 | 6.875 |
 | fall_transition | 2.17 % (80.0 ps) | 0.4 | 27.5 |
 
-Pin capacitance, the average over the pin's swing, with the kit header's value for reference:
+## OE_N to PAD, three_state_enable
+
+The last round simulated 42 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Outside load (pF) |
+|---|---|---|---|
+| cell_rise | 1.19 % (49.0 ps) | 0.4 | 2 |
+| cell_fall | 0.91 % (75.9 ps) | 0.95 | 35 |
+| rise_transition | 1.46 % (23.1 ps) | 0.02 | 6.875 |
+| fall_transition | 2.20 % (81.8 ps) | 0.02 | 27.5 |
+
+## OE_N to PAD, three_state_disable
+
+The last round simulated 2 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Outside load (pF) |
+|---|---|---|---|
+| cell_rise | 0.95 % (20.7 ps) | 0.95 | none |
+| cell_fall | 1.07 % (20.1 ps) | 0.95 | none |
+
+## Pin capacitance
+
+The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|
