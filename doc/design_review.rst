@@ -75,7 +75,7 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R9
      - high
      - Three corners do not fit the CI budget on 2 cores when the pad is simulated from the unreduced extraction (about 63 minutes).
-     - The characterised copy shorts metal ties under 0.05 ohm and merges parallel MOS instances (knownpad/characterised.py). The own re-simulations of each corner share one ngspice session, and the sessions of all corners run side by side. The copy check is a developer run whose report CI holds by its digests.
+     - The characterised copy shorts metal ties under 0.05 ohm and merges parallel MOS instances (knownpad/characterised.py). The own re-simulations of each corner share one ngspice session, and the sessions of all corners start before the first test and run beside the other tests, which run at a lower priority. A raw file's vectors are read in one pass. The copy check is a developer run whose report CI holds by its digests.
      - ``knownpad copycheck`` compares one OUT to PAD point and PAD's capacitance at two biases on the reduced and the unreduced copy within 0.5 % (reports/netlist-reduction.md). tests/test_copycheck.py recomputes the SHA-256 digests that the report records (both copies, the four decks, the model library and the kit header) and holds its figures within 0.5 %, without simulating. reports/ci-budget.md gives each part in core seconds from a clean run and the sum projected for 2 cores.
    * - R10
      - medium

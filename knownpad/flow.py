@@ -628,13 +628,33 @@ def own_session(corner, request, out, config, folder=None):
     return read(ngspice.run(job) if job else [])
 
 
-def own_sessions(requests, out, config, workers, folder):
-    """Each corner's own session, side by side: requests maps a corner to its OwnRequest."""
-    planned = {}
-    for corner, request in requests.items():
-        planned[corner] = own_job(corner, request, out, config, Path(folder) / f"own_{corner.process}_{corner.temp:g}")
-    found = ngspice.run_all([job for job, _ in planned.values() if job], workers)
-    return {corner: read(found[job.name] if job else []) for corner, (job, read) in planned.items()}
+def start_own_sessions(requests, out, config, folder):
+    """Each corner's own session, all started at once so that they run beside other work: requests maps a
+    corner to its OwnRequest. finish_own_sessions waits for them and stop_own_sessions ends them."""
+    started = {}
+    try:
+        for corner, request in requests.items():
+            job, read = own_job(corner, request, out, config,
+                                Path(folder) / f"own_{corner.process}_{corner.temp:g}")
+            started[corner] = (ngspice.start(job) if job else None, read)
+    except Exception:
+        stop_own_sessions(started)
+        raise
+    return started
+
+
+def finish_own_sessions(started):
+    """The results of each started session by corner; the first that fails raises and stops the others."""
+    try:
+        return {corner: read(ngspice.finish(run) if run else []) for corner, (run, read) in started.items()}
+    finally:
+        stop_own_sessions(started)
+
+
+def stop_own_sessions(started):
+    for run, _ in started.values():
+        if run:
+            ngspice.stop(run)
 
 
 def float_constant(corner, pull_ohm, out, reports, config):

@@ -84,7 +84,15 @@ def _prepare(folder):
     folder.mkdir(parents=True)
 
 
-def run(job):
+@dataclass
+class Started:
+    job: Job
+    process: subprocess.Popen
+    log: object
+
+
+def start(job):
+    """Check the deck, write it to an empty run folder and start ngspice on it; finish waits for the run."""
     folder = Path(job.folder)
 
     threads = [line for line in _control_lines(job.deck) if THREADS.search(line)]
@@ -97,16 +105,32 @@ def run(job):
     try:
         _prepare(folder)
         (folder / DECK).write_text(job.deck)
-        with open(folder / LOG, "w") as log:
-            status = subprocess.run(
-                [program, "-b", DECK],
-                cwd=folder,
-                stdin=subprocess.DEVNULL,
-                stdout=log,
-                stderr=subprocess.STDOUT,
-            ).returncode
+        log = open(folder / LOG, "w")
     except OSError as error:
         raise _fail(folder, f"cannot run ngspice: {error}") from error
+    try:
+        process = subprocess.Popen([program, "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                   stderr=subprocess.STDOUT)
+    except OSError as error:
+        log.close()
+        raise _fail(folder, f"cannot run ngspice: {error}") from error
+    return Started(job, process, log)
+
+
+def stop(started):
+    """End a started run that is still going; its folder is left as it is."""
+    if started.process.poll() is None:
+        started.process.kill()
+    started.process.wait()
+    started.log.close()
+
+
+def finish(started):
+    """Wait for a started run and return the paths of its raw files, or fail naming its run folder."""
+    job = started.job
+    folder = Path(job.folder)
+    status = started.process.wait()
+    started.log.close()
 
     # unreadable bytes must not hide an error line
     text = (folder / LOG).read_text(errors="replace")
@@ -125,6 +149,10 @@ def run(job):
             raise _fail(folder, f"raw file {name} is empty")
         paths.append(path)
     return paths
+
+
+def run(job):
+    return finish(start(job))
 
 
 def run_all(jobs, workers):

@@ -36,10 +36,15 @@ def read(path, vectors):
             raise _fail(path, f"scale vector is {names[0]}, not time, frequency or v(v-sweep)")
 
         lookup = {name.lower(): name for name in names}
-        waves = {scale: numpy.asarray(plot.get_wave(names[0]))}
         for vector in vectors:
             if vector.lower() not in lookup:
                 raise _fail(path, f"no vector {vector}; it holds {', '.join(names[1:])}")
+
+        # all wanted vectors in one pass: spicelib reads the whole data block of a binary file for each
+        # vector it is asked for alone
+        plot.read_trace_data([names[0]] + [lookup[vector.lower()] for vector in vectors])
+        waves = {scale: numpy.asarray(plot.get_wave(names[0]))}
+        for vector in vectors:
             waves[vector] = numpy.asarray(plot.get_wave(lookup[vector.lower()]))
     except RawError:
         raise

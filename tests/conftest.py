@@ -20,15 +20,10 @@ def schematic_file(tmp_path_factory):
     return path
 
 
-@pytest.fixture(scope="session")
-def own_runs(request, tmp_path_factory):
-    """Each library corner's own session: the float run and the re-simulated points of every arc.
-
-    Only what the collected tests read is simulated, so a run of one test file pays for its points
-    alone. Returned by corner text, with OUT to PAD and enable points given and returned as (table slew,
-    outside load) and disable points by slew.
-    """
-    modules = {item.module.__name__ for item in request.session.items}
+def own_requests(items):
+    """What each library corner's own session simulates for the collected tests: only what they read, so
+    that a run of one test file pays for its points alone."""
+    modules = {item.module.__name__ for item in items}
     requests = {}
     for text in LIBRARY:
         points = set(RESIMULATED[text]) if "test_resimulate" in modules else set()
@@ -42,8 +37,45 @@ def own_runs(request, tmp_path_factory):
                 points=tuple(arcs.Point(*point) for point in sorted(points)), pull_ohm=pull,
                 enable=tuple(arcs.Point(*point) for point in sorted(enable)),
                 disable=tuple(oe_n.disable_point(slew) for slew in sorted(disable)))
-    results = flow.own_sessions(requests, ROOT / "build", ROOT / "signoff" / "knownpad.toml", os.cpu_count() or 1,
-                                tmp_path_factory.mktemp("own"))
+    return requests
+
+
+# the modules that read the own sessions run last, so that the sessions, started before the first test,
+# run beside the others
+@pytest.hookimpl(trylast=True)
+def pytest_collection_modifyitems(items):
+    readers = {item.module.__name__ for item in items if "own_runs" in getattr(item, "fixturenames", ())}
+    items.sort(key=lambda item: item.module.__name__ in readers)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def own_started(request, tmp_path_factory):
+    # a session that cannot start fails the tests that read it, and no others
+    try:
+        started = flow.start_own_sessions(own_requests(request.session.items), ROOT / "build",
+                                          ROOT / "signoff" / "knownpad.toml", tmp_path_factory.mktemp("own"))
+    except Exception as error:
+        started = error
+
+    # the sessions are the longest chain of the run, so the tests after them, and the runs those tests
+    # start, yield the cores to them
+    if isinstance(started, dict) and started:
+        os.nice(10)
+    yield started
+    if not isinstance(started, Exception):
+        flow.stop_own_sessions(started)
+
+
+@pytest.fixture(scope="session")
+def own_runs(own_started):
+    """Each library corner's own session: the float run and the re-simulated points of every arc.
+
+    Returned by corner text, with OUT to PAD and enable points given and returned as (table slew, outside
+    load) and disable points by slew.
+    """
+    if isinstance(own_started, Exception):
+        raise own_started
+    results = flow.finish_own_sessions(own_started)
     return {f"{corner.process}:{corner.temp:g}": {
                 "float": result["float"],
                 "points": {(point.slew_ns, point.load_pf): values for point, values in result["points"].items()},

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from knownpad import ngspice
 from knownpad.ngspice import Job, SimulationError, run, run_all, shares
 
 CASES = Path(__file__).parent / "cases"
@@ -19,6 +20,37 @@ def test_good_run_returns_raw_files(tmp_path):
     assert all(path.stat().st_size > 0 for path in paths)
     assert (folder / "deck.spice").is_file()
     assert "No. of Data Rows" in (folder / "ngspice.log").read_text()
+
+
+def long_job(folder):
+    deck = (CASES / "rc.spice").read_text().replace("tran 10p 10n 0 10p", "tran 1f 1m 0 1f")
+    return Job(name="long", folder=folder, deck=deck, expect=["rc.raw"])
+
+
+def test_started_run_finishes_with_raw_files(tmp_path):
+    folder = tmp_path / "rc"
+    started = ngspice.start(job("rc", folder))
+
+    assert ngspice.finish(started) == [folder / "rc.raw"]
+    assert started.log.closed
+
+
+def test_stopped_run_fails_when_finished(tmp_path):
+    folder = tmp_path / "long"
+    started = ngspice.start(long_job(folder))
+    ngspice.stop(started)
+
+    assert started.process.returncode is not None
+    with pytest.raises(SimulationError, match=f"{folder}.*exit status"):
+        ngspice.finish(started)
+
+
+def test_stop_after_finish_is_harmless(tmp_path):
+    started = ngspice.start(job("rc", tmp_path / "rc"))
+    ngspice.finish(started)
+    ngspice.stop(started)
+
+    assert started.process.returncode == 0
 
 
 def test_old_run_folder_is_emptied(tmp_path):

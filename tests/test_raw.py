@@ -24,6 +24,16 @@ def rc(tmp_path_factory):
     return dict(zip(["binary", "ascii", "ac"], paths))
 
 
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_vectors_read_together_equal_each_read_alone(rc, kind):
+    together = read(rc[kind], ["v(b)", "v(a)"])
+    for vector in ("v(a)", "v(b)"):
+        alone = read(rc[kind], [vector])
+        assert numpy.array_equal(together[vector], alone[vector])
+        assert numpy.array_equal(together["time"], alone["time"])
+    assert not numpy.array_equal(together["v(a)"], together["v(b)"])
+
+
 def step_error(waves):
     time = waves["time"]
     settled = STEP + numpy.array([0.5, 1, 2, 3, 5]) * TAU
