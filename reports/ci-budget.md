@@ -2,34 +2,35 @@
 
 CI runs .ci/run and must end within 60 minutes on a 2-core machine. Past 50 minutes projected for 2 cores, the design is changed (fewer trials, shared sessions, fewer corners in the signed-off set), never a bound. .ci/run uses every core of the machine: `make test WORKERS=$(nproc)` and `signoff run -j $(nproc)`.
 
-The library holds tt:25 and ss:125, so CI characterises and signs off those two corners. ff:-40 is left out of the library because its tables miss the kit's median bound (signoff/pending), and its sign-off parts were measured in a developer run so that the cost of a third corner is known.
+The library holds tt:25 and ss:125, so CI characterises and signs off those two corners. ff:-40 is left out of the library because its OUT to PAD tables miss the kit's median bound (signoff/pending).
 
-## Measured parts
+## Measured on 2 cores
 
-The times of the first two columns come from one run of .ci/run on a clean clone of commit efc9796 with an empty HOME, on an 8-core machine with no other run at the same time. Its sign-off verdict was SIGNOFF FAIL, only because signoff/pending did not yet hold the three logic items of ss:125, which the next commit adds; every check ran to its end. Each step of `make test` and the sign-off run printed its wall time and the user and system time of all its processes, whose sum is given here as core seconds. The set-up time is what remains of `make test` after its timed steps.
+Two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`. Run A is commit d8b4e9a, which holds the OE_N arcs. Run B is commit 619df5c, which starts the own sessions before the first test, lets the other tests yield the cores to them, and reads a raw file's vectors in one pass (spicelib read a binary file's whole data block once for each vector it was asked for, which cost the ladder list 65 of its 103 seconds). Both ended with SIGNOFF OPEN, every open item on signoff/pending, and faults 4 of 4. Each step printed its wall time and the user and system time of its processes, whose sum is given as core seconds. The set-up is what remains of `make test` after its timed steps.
 
-| Part | Wall (s) | Core (s) | What runs |
-|---|---|---|---|
-| set-up | 58 | not measured | virtual environment and `pip install -e '.[test]'` |
-| netlists | 54 | 71 | `knownpad netlist`: schematic, `signoff extract`, the unreduced copy, tie resistance at three corners, the characterised copy |
-| CI sample and gate nets | 274 | 1135 | `knownpad liberty --grid sample` (274 s wall, 952 core seconds) beside `knownpad gatenet` (189 s wall, 183 core seconds, nearly all one transient of the whole pad) |
-| pytest | 313 | 528 | 704 tests; the own sessions of tt:25 and ss:125 side by side (149 s, the float run and the re-simulated points of each corner), the ladder list (66 s) and the single-junction sessions (38 s) simulate. The copy check no longer simulates in CI |
-| sign-off | 1200 | 2578 | logic at both corners (199 s) beside arcs (1031 s: tt:25 about 820 s and ss:125 about 1040 s, each two serial ngspice sessions), then the four faults (168 s) |
-| whole run | 1898 | | the wall time that .ci/run printed (31.6 minutes) |
+| Part | Run A wall (s) | Run B wall (s) | Run B core (s) | What runs |
+|---|---|---|---|---|
+| set-up | 74 | 48 | not measured | virtual environment and `pip install -e '.[test]'` |
+| netlists | 69 | 48 | 54 | `knownpad netlist`: schematic, `signoff extract`, the unreduced copy, tie resistance at three corners, the characterised copy |
+| CI sample and gate nets | 505 | 471 | 887 | `knownpad liberty --grid sample` (689 core seconds: two pin capacitance, two C-V and two OUT to PAD seed sessions) beside `knownpad gatenet` (198 s wall, one transient of the whole pad) |
+| pytest | 609 | 448 | 878 | 827 tests in run B. In run A the tests waited 416 s for the own sessions of tt:25 and ss:125 with one core idle once tt:25 had ended; in run B the sessions run beside the rest |
+| sign-off | 1741 | 1954 | 3455 | logic (577 and 677 s) beside arcs (1399 and 1607 s), then the four faults (341 and 345 s) |
+| whole run | 2998 | 2969 | | the wall time that .ci/run printed: 50.0 and 49.5 minutes |
 
-The sign-off parts of ff:-40 were measured by `signoff run --only logic,arcs -j 2` on a configuration that held only the ff corner with its left-out Liberty, on the same machine with one single-process float run beside it: logic 183 s and arcs 1250 s (two serial sessions), 1436 core seconds in all.
+The project's own parts fell from 1257 to 1015 s between the runs. The sign-off, which runs the same checks on the same Liberty in both, took 213 s longer in run B, and its core seconds rose from 3084 to 3455; nothing else ran on the machine during run B. That spread is the margin's main uncertainty: with run A's sign-off, run B's own parts give 2756 s (45.9 minutes).
 
-## Projection for 2 cores
+## Cost of the OE_N arcs in CI
 
-Each part is projected as the larger of its core seconds over two and its longest chain of runs that cannot be split.
+The sample holds no OE_N arc, and the sign-off arcs check simulates neither the enable nor the disable (signoff/pending, `arc:OE_N-PAD:enable/signoff`), so the arcs cost CI only their points in the own sessions. Each part of each corner's session was run as a session of its own, each on its own core with nothing else running, and a session that only loads the pad at ss:125 was timed beside them (36.9 core seconds); the table gives each part's core seconds less that load, at both corners.
 
-| Part | tt:25 and ss:125 (s) | With ff:-40 as well (s) | Reason |
-|---|---|---|---|
-| set-up | 58 | 58 | one process |
-| netlists | 54 | 54 | the extraction is one process |
-| CI sample and gate nets | 568 | 568 | core seconds over two workers; the gate nets' transient (189 s) is shorter |
-| pytest | 320 | 470 | the two own sessions side by side (149 s), the other simulating tests at half their parallel core seconds and the single-threaded rest (about 170 s); a third own session of about 150 s would follow the first two on two cores |
-| sign-off | 1295 | 2012 | logic and arcs of every corner on two cores, 2250 core seconds at two corners and 3683 at three, whose longest arcs session (1040 s and 1250 s) is shorter than half of them; then the faults (328 core seconds, about 170 s) |
-| sum | 2295 | 3162 | 38.3 and 52.7 minutes |
+| Corner | Part | Core (s) |
+|---|---|---|
+| tt:25 | three_state_enable, two points | 109 |
+| ss:125 | three_state_enable, two points | 78 |
+| ss:125 | three_state_disable, three slews, two transients each | 200 |
 
-The two corners of the library stay under the 50-minute line. A third corner in the library would pass it by about 2.7 minutes, so ff:-40 needs a saving in the sign-off or own runs, or fewer own re-simulations, before it can join. The copy check, which took 303 s of the pytest wall time in the run of commit 1c8f698, is now a developer run whose report CI holds by its digests. The predriver fault's command simulates only its own point, because each corner's own session holds only what the collected test files read.
+At ss:125 a disable transient costs about 33 s, against about 39 s for an enable point, which holds two edges. tt:25 has no disable to simulate again, because its disable is left out of the library (signoff/pending). The full characterisation of both arcs is a developer run and not part of CI: `knownpad liberty` took 60 minutes at tt:25 and 56 minutes at ss:125 with four workers, wall time of the whole command with OUT to PAD and the pin capacitances.
+
+## A third corner
+
+The sign-off parts of ff:-40 were measured earlier by `signoff run --only logic,arcs -j 2` on a configuration that held only the ff corner with its left-out Liberty, on an 8-core machine: logic 183 s and arcs 1250 s (two serial sessions), 1436 core seconds in all. On two cores that adds about 720 s to the sign-off, and an ff own session with its enable and disable points about 200 s more, which takes run B past 60 minutes. ff:-40 can join the library only with a saving in the sign-off or the own runs, or fewer own re-simulations.
