@@ -6,18 +6,18 @@ The library holds tt:25 and ss:125, so CI characterises and signs off those two 
 
 ## Measured on 2 cores
 
-Two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1`. Run A is commit d8b4e9a, which holds the OE_N arcs. Run B is commit 619df5c, which starts the own sessions before the first test, lets the other tests yield the cores to them, and reads a raw file's vectors in one pass (spicelib read a binary file's whole data block once for each vector it was asked for, which cost the ladder list 65 of its 103 seconds). Both ended with SIGNOFF OPEN, every open item on signoff/pending, and faults 4 of 4. Each step printed its wall time and the user and system time of its processes, whose sum is given as core seconds. The set-up is what remains of `make test` after its timed steps.
+Three runs of .ci/run, each on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset -c 0,1` with nothing else running beside them. Run A is commit d8b4e9a, which holds the OE_N arcs. Run B is commit 619df5c, which starts the own sessions before the first test, lets the other tests yield the cores to them, and reads a raw file's vectors in one pass (spicelib read a binary file's whole data block once for each vector it was asked for, which cost the ladder list 65 of its 103 seconds). Run C is commit 6f7ab86, whose code is that of run B. Each ended with SIGNOFF OPEN, every open item on signoff/pending, and faults 4 of 4. Each step printed its wall time and the user and system time of its processes, whose sum is given as core seconds. The set-up is what remains of `make test` after its timed steps.
 
-| Part | Run A wall (s) | Run B wall (s) | Run B core (s) | What runs |
-|---|---|---|---|---|
-| set-up | 74 | 48 | not measured | virtual environment and `pip install -e '.[test]'` |
-| netlists | 69 | 48 | 54 | `knownpad netlist`: schematic, `signoff extract`, the unreduced copy, tie resistance at three corners, the characterised copy |
-| CI sample and gate nets | 505 | 471 | 887 | `knownpad liberty --grid sample` (689 core seconds: two pin capacitance, two C-V and two OUT to PAD seed sessions) beside `knownpad gatenet` (198 s wall, one transient of the whole pad) |
-| pytest | 609 | 448 | 878 | 827 tests in run B. In run A the tests waited 416 s for the own sessions of tt:25 and ss:125 with one core idle once tt:25 had ended; in run B the sessions run beside the rest |
-| sign-off | 1741 | 1954 | 3455 | logic (577 and 677 s) beside arcs (1399 and 1607 s), then the four faults (341 and 345 s) |
-| whole run | 2998 | 2969 | | the wall time that .ci/run printed: 50.0 and 49.5 minutes |
+| Part | A wall (s) | B wall (s) | B core (s) | C wall (s) | C core (s) | What runs |
+|---|---|---|---|---|---|---|
+| set-up | 74 | 48 | not measured | 72 | not measured | virtual environment and `pip install -e '.[test]'` |
+| netlists | 69 | 48 | 54 | 74 | 83 | `knownpad netlist`: schematic, `signoff extract`, the unreduced copy, tie resistance at three corners, the characterised copy |
+| CI sample and gate nets | 505 | 471 | 887 | 580 | 1093 | `knownpad liberty --grid sample` (two pin capacitance, two C-V and two OUT to PAD seed sessions) beside `knownpad gatenet` (one transient of the whole pad) |
+| pytest | 609 | 448 | 878 | 513 | 1000 | 827 tests in runs B and C. In run A the tests waited 416 s for the own sessions of tt:25 and ss:125, with one core idle once tt:25 had ended; in runs B and C the sessions run beside the rest |
+| sign-off | 1741 | 1954 | 3455 | 1822 | 3280 | logic (577, 677 and 668 s) beside arcs (1399, 1607 and 1533 s), then the four faults (341, 345 and 287 s) |
+| whole run | 2998 | 2969 | | 3061 | | the wall time that .ci/run printed: 50.0, 49.5 and 51.0 minutes |
 
-The project's own parts fell from 1257 to 1015 s between the runs. The sign-off, which runs the same checks on the same Liberty in both, took 213 s longer in run B, and its core seconds rose from 3084 to 3455; nothing else ran on the machine during run B. That spread is the margin's main uncertainty: with run A's sign-off, run B's own parts give 2756 s (45.9 minutes).
+The same work took up to a fifth more core seconds from one run to the next: the project's own parts 1819 core seconds in run B and 2176 in run C, the sign-off 3084 in run A and 3455 in run B. The sign-off is one chain on two cores: the faults start only when the arcs check ends, and the arcs check shares the cores with the logic check for its first ten minutes. So the 2-core time of this code lies on both sides of the 50-minute line, 45.9 minutes at its best parts (run B's own parts with run A's sign-off) and 51.0 minutes as run C measured; signoff/pending lists that figure as not met (`ci:budget`).
 
 ## Cost of the OE_N arcs in CI
 
@@ -33,4 +33,4 @@ At ss:125 a disable transient costs about 33 s, against about 39 s for an enable
 
 ## A third corner
 
-The sign-off parts of ff:-40 were measured earlier by `signoff run --only logic,arcs -j 2` on a configuration that held only the ff corner with its left-out Liberty, on an 8-core machine: logic 183 s and arcs 1250 s (two serial sessions), 1436 core seconds in all. On two cores that adds about 720 s to the sign-off, and an ff own session with its enable and disable points about 200 s more, which takes run B past 60 minutes. ff:-40 can join the library only with a saving in the sign-off or the own runs, or fewer own re-simulations.
+The sign-off parts of ff:-40 were measured earlier by `signoff run --only logic,arcs -j 2` on a configuration that held only the ff corner with its left-out Liberty, on an 8-core machine: logic 183 s and arcs 1250 s (two serial sessions), 1436 core seconds in all. On two cores that adds about 720 s to the sign-off, and an ff own session with its enable and disable points about 200 s more, which takes runs B and C past 60 minutes. ff:-40 can join the library only with a saving in the sign-off or the own runs, or fewer own re-simulations.
