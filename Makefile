@@ -8,7 +8,14 @@ WORKERS ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
-.PHONY: models test netlists sample compare compare-ff offset copycheck cv ladders gatenet gatenet-report
+.DELETE_ON_ERROR:
+.PHONY: models test netlists sample compare compare-ff offset copycheck cv ladders gatenet gatenet-report pad-in-step
+
+# what the netlists, the CI sample and the gate-net deck are made from; each is remade when one of these changes
+SOURCES := pyproject.toml signoff/knownpad.toml $(wildcard knownpad/*.py knownpad/*.csv knownpad/decks/* knownpad/templates/*)
+NETLIST := build/netlist/$(PAD).extracted.spice
+SAMPLE := build/sample/knownpad__top_gpiov2_tt_25.lib
+GATENET := build/gatenet/gpio_ext.spice
 
 $(BIN)/knownpad: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,7 +23,9 @@ $(BIN)/knownpad: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: $(BIN)/knownpad
+netlists: $(NETLIST)
+
+$(NETLIST): $(BIN)/knownpad $(SOURCES)
 	time $(BIN)/knownpad netlist --workers $(WORKERS)
 
 # the corners of the library; ff:-40 misses the kit's median and is left out, and the tt:25 disable is left
@@ -46,7 +55,9 @@ ladders: $(BIN)/knownpad
 	time $(BIN)/python -m knownpad.reduction reports/ladders.md --workers $(WORKERS)
 
 # the predriver-to-gate nets extracted with resistance, the deck that tests/cases/gpio_ext.spice commits
-gatenet: netlists
+gatenet: $(GATENET)
+
+$(GATENET): $(NETLIST)
 	time $(BIN)/knownpad gatenet --workers $(WORKERS)
 
 # every gate net of the committed deck reduced and checked, with its report
@@ -56,8 +67,14 @@ gatenet-report: netlists
 copycheck: netlists
 	time $(BIN)/knownpad copycheck --corner tt:25 --workers $(WORKERS)
 
-sample: netlists
+sample: $(SAMPLE)
+
+$(SAMPLE): $(NETLIST)
 	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25 --grid sample --lib build/sample --workers $(WORKERS)
+
+# the time step of PAD to IN against a fine step (reports/pad-in-step.md)
+pad-in-step: netlists
+	time $(BIN)/python -m knownpad.pad_in reports/pad-in-step.md --corner tt:25 --workers $(WORKERS)
 
 # the sample's sessions and the gate nets' one transient share the cores; the sub-make builds the netlists once
 test: $(BIN)/knownpad

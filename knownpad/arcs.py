@@ -66,36 +66,53 @@ def jobs(bench, points, workers, folder, related="OUT", pin="PAD", step_ns=None)
     return result
 
 
-def measure_point(path, point, bench, related="OUT", pin="PAD"):
+def levels(bench, related="OUT", pin="PAD"):
+    """The input's threshold and the output's threshold and slew points in volts, from the kit header's
+    percentages of each pin's own rails."""
     header = bench.header
-    waves = raw.read(path, [f"v({related})", f"v({pin})"])
-    time = waves["time"] * 1e9
-    vin, vout = waves[f"v({related})"], waves[f"v({pin})"]
     low, high = bench.rail(pin, 0), bench.rail(pin, 1)
     swing = high - low
-    in_mid = bench.rail(related, 0) + bench.swing(related) * header.input_threshold_pct_rise / 100.0
-    out_mid = low + swing * header.output_threshold_pct_rise / 100.0
-    slew_low = low + swing * header.slew_lower_threshold_pct_rise / 100.0
-    slew_high = low + swing * header.slew_upper_threshold_pct_rise / 100.0
-    fall_start = timing(point, header)["fall_start"]
+    return {"in": bench.rail(related, 0) + bench.swing(related) * header.input_threshold_pct_rise / 100.0,
+            "out": low + swing * header.output_threshold_pct_rise / 100.0,
+            "slew_low": low + swing * header.slew_lower_threshold_pct_rise / 100.0,
+            "slew_high": low + swing * header.slew_upper_threshold_pct_rise / 100.0,
+            "low": low, "high": high, "swing": swing}
 
-    # PAD must be at its rail before each edge and at the end, else the width was too short
+
+def measure_point(path, point, bench, related="OUT", pin="PAD", fall_start=None):
+    """The four kinds of one point; fall_start is where the falling input edge starts, that of timing() unless
+    the deck placed it elsewhere."""
+    waves = raw.read(path, [f"v({related})", f"v({pin})"])
+    fall_start = timing(point, bench.header)["fall_start"] if fall_start is None else fall_start
+    try:
+        return measure_waves(waves["time"] * 1e9, waves[f"v({related})"], waves[f"v({pin})"], fall_start,
+                             levels(bench, related, pin), pin)
+    except (ArcError, measure.MeasureError) as error:
+        raise ArcError(f"{path}: {error}") from None
+
+
+def measure_waves(time, vin, vout, fall_start, found, pin="PAD"):
+    """Delays and transitions of one rising and one falling input edge, the fall starting at fall_start (ns);
+    found holds the thresholds of levels()."""
+    # the output must be at its rail before each edge and at the end, else the width was too short
     for label, at in (("before the rising edge", START_NS), ("before the falling edge", fall_start),
                       ("at the end", time[-1])):
         level = numpy.interp(at, time, vout)
-        target = high if label == "before the falling edge" else low
-        if abs(level - target) > SETTLED * swing:
-            raise ArcError(f"{path}: {pin} is at {level:.3f} V {label}, not settled at {target:g} V")
+        target = found["high"] if label == "before the falling edge" else found["low"]
+        if abs(level - target) > SETTLED * found["swing"]:
+            raise ArcError(f"{pin} is at {level:.3f} V {label}, not settled at {target:g} V")
 
     values = {
-        "cell_rise": measure.delay(time, vin, vout, in_mid, out_mid, "rise", "rise"),
-        "rise_transition": measure.transition(time, vout, slew_low, slew_high, "rise"),
-        "cell_fall": measure.delay(time, vin, vout, in_mid, out_mid, "fall", "fall", after=fall_start - 0.5),
-        "fall_transition": measure.transition(time, vout, slew_low, slew_high, "fall", after=fall_start - 0.5),
+        "cell_rise": measure.delay(time, vin, vout, found["in"], found["out"], "rise", "rise"),
+        "rise_transition": measure.transition(time, vout, found["slew_low"], found["slew_high"], "rise"),
+        "cell_fall": measure.delay(time, vin, vout, found["in"], found["out"], "fall", "fall",
+                                   after=fall_start - 0.5),
+        "fall_transition": measure.transition(time, vout, found["slew_low"], found["slew_high"], "fall",
+                                              after=fall_start - 0.5),
     }
     for kind, value in values.items():
         if not value > 0:
-            raise ArcError(f"{path}: {kind} is {value}, not positive")
+            raise ArcError(f"{kind} is {value}, not positive")
     return values
 
 

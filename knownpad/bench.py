@@ -21,6 +21,7 @@ MODE = {
 # the kit's conditions of the configured mode: OUT to PAD holds OE_N low, the OE_N arcs name the mode alone
 OE_N_WHEN = "DM[2] & DM[1] & !DM[0] & !SLOW"
 MODE_WHEN = "!OE_N & " + OE_N_WHEN
+INPUT_WHEN = "!IB_MODE_SEL & !VTRIP_SEL"
 
 # the combined models need rshunt to reach an operating point: the isolated p-wells of the
 # deep n-well devices (nets w_*) have no tie in the extraction

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from knownpad import (arcs, bench, characterised, corners, cv, diffusion, gatenet, junction, kit, ladder, liberty,
-                      measure, moments, netlist, ngspice, oe_n, pincap, raw, reference, spef, tables)
+                      measure, moments, netlist, ngspice, oe_n, pad_in, pincap, raw, reference, spef, tables)
 
 FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
@@ -19,11 +19,25 @@ FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.Benc
 # whose pin capacitances are read at the two rails only to keep CI within its budget
 GRIDS = {
     "full": {"slews": [0.02, 0.4, 1.5], "loads": [0.01, 1.0, 5.0, 20.0, 50.0], "rounds": 3, "bias_step": 0.1,
-             "oe_n": True},
-    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 5.0, "oe_n": False},
+             "oe_n": True,
+             "pad_in": {"slews": [0.02, 0.4, 1.5, 6.0, 25.0], "loads": [0.01, 0.1, 0.5, 1.4], "rounds": 4}},
+    "sample": {"slews": [0.1, 1.0], "loads": [1.0, 10.0], "rounds": 0, "bias_step": 5.0, "oe_n": False,
+               "pad_in": None},
 }
 COMPARE_SLEW_NS = 0.1
 COMPARE_LOADS_PF = [0.01, 0.1, 0.5, 1.0, 5.0, 20.0, 50.0]
+
+# PAD to IN is compared at a fast edge and at the slowest slew of its table, where the receiver's
+# thresholds set the delay, and at loads on IN up to the largest characterised
+PAD_IN_COMPARE_SLEWS_NS = [0.1, 25.0]
+PAD_IN_COMPARE_LOADS_PF = [0.01, 0.05, 0.1, 0.5, 1.0, 1.4]
+
+
+def compare_points(arc):
+    """The (slew, load) points at which an arc type is compared with the kit."""
+    if arc == "PAD-IN":
+        return [(slew, load) for slew in PAD_IN_COMPARE_SLEWS_NS for load in PAD_IN_COMPARE_LOADS_PF]
+    return [(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
 
 
 def paths(out):
@@ -172,6 +186,15 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
             disable = oe_n.characterise_disable(pad_bench, grid_settings["slews"], workers, runs / "disable",
                                                 grid_settings["rounds"])
 
+        # PAD to IN on its own grid, then at points in every cell of it that no round simulated
+        if grid_settings["pad_in"]:
+            print(f"{label}: PAD to IN on the {grid_name} grid")
+            settings = grid_settings["pad_in"]
+            found = pad_in.characterise(pad_bench, settings["slews"], settings["loads"], workers, runs / "pad_in",
+                                        settings["rounds"])
+            unseen = pad_in.simulate(pad_bench, pad_in.unseen_points(found[0].slews, found[0].loads), workers,
+                                     runs / "pad_in" / "unseen")
+
         inputs = [pin for pin in pins if pin != "PAD"]
         print(f"{label}: pin capacitance of {len(inputs)} inputs")
         capacitances = pincap.simulate(pad_bench, inputs, workers, runs / "pincap", rest_levels(pad_bench),
@@ -204,6 +227,9 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
                                               runs / "enable", grid_settings["rounds"])
             record["enable"] = grid_record(*enable)
             record["disable"] = grid_record(*disable)
+        if grid_settings["pad_in"]:
+            record["pad_in"] = {**grid_record(*found), "unseen": point_entries(unseen)}
+
         (runs / "record.json").write_text(json.dumps(record, indent=1))
         print(f"wrote {runs / 'record.json'}")
 
@@ -217,10 +243,13 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
         raise reference.ComparisonError("; ".join(left_out))
 
 
+def point_entries(values):
+    return [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in values.items()]
+
+
 def grid_record(grid, probes):
-    return {"slews": grid.slews, "loads": grid.loads,
-            "grid_points": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in grid.values.items()],
-            "probes": [{"slew_ns": p.slew_ns, "load_pf": p.load_pf, **v} for p, v in probes.items()]}
+    return {"slews": grid.slews, "loads": grid.loads, "grid_points": point_entries(grid.values),
+            "probes": point_entries(probes)}
 
 
 def points_of(entries, kinds=arcs.KINDS):
@@ -240,6 +269,8 @@ def record_arcs(record):
         found["enable"] = grid_of(record["enable"], oe_n.ENABLE_KINDS)
     if "disable" in record:
         found["disable"] = grid_of(record["disable"], oe_n.DISABLE_KINDS)
+    if "pad_in" in record:
+        found["PAD-IN"] = grid_of(record["pad_in"], pad_in.KINDS)
     return found
 
 
@@ -249,15 +280,17 @@ def render_arcs(corner, header, record, files, grids):
                           {pin: value["capacitance_pf"] for pin, value in capacitances.items()},
                           grids["OUT-PAD"][0], liberty.lef_area(),
                           enable=grids["enable"][0] if "enable" in grids else None,
-                          disable=grids["disable"][0] if "disable" in grids else None)
+                          disable=grids["disable"][0] if "disable" in grids else None,
+                          pad_in=grids["PAD-IN"][0] if "PAD-IN" in grids else None)
 
 
 def render_record(record_path, lib_dir, reports, config, out, left_out=None):
     """Write the Liberty (and, for a refined grid, its report) from the measured values of one run.
 
     A comparable corner of the full grid is judged against the kit for each arc type before it joins the
-    library. A corner whose OUT to PAD tables miss is left out whole; an OE_N arc type that misses is left
-    out of the corner's file, which is written again without it. Both stop the command after writing.
+    library, and PAD to IN also against its unseen points. A corner whose OUT to PAD tables miss is left out
+    whole; any other arc type that misses is left out of the corner's file, which is written again without
+    it. Both stop the command after writing.
     """
     record = json.loads(Path(record_path).read_text())
     files = ensure_netlists(out, config)
@@ -274,7 +307,17 @@ def render_record(record_path, lib_dir, reports, config, out, left_out=None):
         judged = kit_judgement(corner, staged, list(grids))
     else:
         judged = {"compared": False, "reason": f"the {record['grid']} grid is no part of the library", "arcs": {}}
-    missed = [arc for arc, verdict in judged["arcs"].items() if not verdict["within"]]
+    reasons = {arc: f"median error against the kit {verdict['median_pct']:.3g} % is above {judged['bound_pct']:g} %"
+               for arc, verdict in judged["arcs"].items() if not verdict["within"]}
+    unseen = None
+    if "PAD-IN" in grids:
+        unseen = pad_in.worst_unseen(grids["PAD-IN"][0], points_of(record["pad_in"]["unseen"], pad_in.KINDS))
+        over = ", ".join(f"{share:.3g} times the bound ({kind})"
+                         for kind, share in pad_in.unseen_misses(unseen).items())
+        if over:
+            reasons["PAD-IN"] = "; ".join(filter(None, [reasons.get("PAD-IN"),
+                                                       f"its unseen points miss the tables by up to {over}"]))
+    missed = list(reasons)
     library_file = Path(lib_dir) / liberty.file_name(corner)
     if "OUT-PAD" in missed:
         # an earlier file of the corner would stand in the library for the one that missed
@@ -293,15 +336,23 @@ def render_record(record_path, lib_dir, reports, config, out, left_out=None):
         report = Path(reports) / f"liberty-{corner.process}.md"
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(liberty_report(corner, record["grid"], target, grids, record["capacitance_pf"], header,
-                                         judged, staged))
+                                         judged, staged, unseen, missed))
         print(f"wrote {report}")
     if missed:
-        errors = ", ".join(f"{arc} {judged['arcs'][arc]['median_pct']:.3g} %" for arc in missed)
+        errors = "; ".join(f"{arc}: {reason}" for arc, reason in reasons.items())
         where = (f"its Liberty is left out of {lib_dir} and written to {staged}" if "OUT-PAD" in missed
                  else f"these arcs are left out of {library_file}; the whole file is in {staged}")
-        raise reference.ComparisonError(
-            f"{label}: median error against the kit is above {judged['bound_pct']:g} % for {errors}, so {where}")
+        raise reference.ComparisonError(f"{label}: {errors}, so {where}")
     return target
+
+
+def liberty_compare_records(lib_path, arc):
+    """One arc type of a written Liberty read at its comparison points."""
+    points = compare_points(arc)
+    records = []
+    for slew in sorted({slew for slew, _ in points}):
+        records += reference.liberty_records(lib_path, slew, [load for at, load in points if at == slew], arc=arc)
+    return records
 
 
 def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",)):
@@ -312,7 +363,7 @@ def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",)):
         return {"compared": False, "reason": reason, "arcs": {}}
     records = []
     for arc in arc_types:
-        records += reference.liberty_records(lib_path, COMPARE_SLEW_NS, COMPARE_LOADS_PF, arc=arc)
+        records += liberty_compare_records(lib_path, arc)
     rows = reference.compare(records, corners.header_file(corner))
     bound = reference.BOUNDS_PCT["extracted"]
     verdicts = {arc: {"median_pct": median, "within": median <= bound}
@@ -334,11 +385,13 @@ def probe_errors(grid, probes, kinds=arcs.KINDS):
 
 
 ARC_NAMES = {"OUT-PAD": "OUT to PAD", "enable": "OE_N to PAD, three_state_enable",
-             "disable": "OE_N to PAD, three_state_disable"}
-ARC_KINDS = {"OUT-PAD": arcs.KINDS, "enable": oe_n.ENABLE_KINDS, "disable": oe_n.DISABLE_KINDS}
+             "disable": "OE_N to PAD, three_state_disable", "PAD-IN": "PAD to IN"}
+ARC_KINDS = {"OUT-PAD": arcs.KINDS, "enable": oe_n.ENABLE_KINDS, "disable": oe_n.DISABLE_KINDS,
+             "PAD-IN": pad_in.KINDS}
 
 
-def liberty_report(corner, grid_name, target, grids, capacitances, header, judged, staged=None):
+def liberty_report(corner, grid_name, target, grids, capacitances, header, judged, staged=None, unseen=None,
+                   missed=()):
     label = f"{corner.process}:{corner.temp:g}"
     lines = [
         f"# Liberty at {label}",
@@ -346,24 +399,28 @@ def liberty_report(corner, grid_name, target, grids, capacitances, header, judge
         f"Made by `knownpad liberty --pad {kit.PAD} --corners {label}` ({grid_name} grid) on the extracted "
         f"netlist, written to {target}. The load index below is the outside load; the file's index_2 adds "
         f"the PAD capacitance of {capacitances['PAD']['capacitance_pf']:.4g} pF."
-        + (" The disable has no load axis." if "disable" in grids else ""),
+        + (" The disable has no load axis." if "disable" in grids else "")
+        + (" PAD to IN is indexed by PAD slew and the load on IN." if "PAD-IN" in grids else ""),
         "",
         kit_sentence(judged, target, staged),
         "",
-        "| Arc | Input slew (ns) | Outside load (pF) |",
+        "| Arc | Input slew (ns) | Load (pF) |",
         "|---|---|---|",
     ]
     for arc, (grid, _) in grids.items():
         loads = ", ".join(f"{value:g}" for value in grid.loads) if arc != "disable" else "none"
         lines.append(f"| {ARC_NAMES[arc]} | {', '.join(f'{value:g}' for value in grid.slews)} | {loads} |")
     for arc, (grid, probes) in grids.items():
+        load_name = "Load on IN" if arc == "PAD-IN" else "Outside load"
         lines += ["", f"## {ARC_NAMES[arc]}", "",
                   f"The last round simulated {len(probes)} points between grid points, none of which the grid "
                   "interpolates worse than half of 5 % or 2 ps. The worst of them per table:", "",
-                  "| Table | Error | Slew (ns) | Outside load (pF) |", "|---|---|---|---|"]
+                  f"| Table | Error | Slew (ns) | {load_name} (pF) |", "|---|---|---|---|"]
         for kind, (percent, picoseconds, point) in probe_errors(grid, probes, ARC_KINDS[arc]).items():
             load = f"{point.load_pf:g}" if arc != "disable" else "none"
             lines.append(f"| {kind} | {percent:.2f} % ({picoseconds:.1f} ps) | {point.slew_ns:g} | {load} |")
+        if arc == "PAD-IN" and unseen:
+            lines += unseen_lines(unseen, len(grid.slews), len(grid.loads), "PAD-IN" in missed, target, staged)
     lines += ["", "## Pin capacitance", "",
               "The average over the pin's swing, with the kit header's value for reference:",
               "", "| Pin | Capacitance (pF) | Kit header (pF) |", "|---|---|---|"]
@@ -380,6 +437,22 @@ def liberty_report(corner, grid_name, target, grids, capacitances, header, judge
     return "\n".join(lines) + "\n"
 
 
+def unseen_lines(unseen, slews, loads, missed, target, staged):
+    """The worst unseen point of each PAD to IN table, as a share of the bound."""
+    cells = (slews - 1) * (loads - 1)
+    lines = ["", f"The same run also simulated one point in each of the {cells} cells of the grid, a third of the way "
+             "along the slew interval and two thirds along the load interval, where no round had simulated. Each "
+             "table must meet them within 5 % or 2 ps, whichever is larger. The worst of them per table, with its "
+             "error as a share of that bound:", "",
+             "| Table | Table less ngspice (ps) | Share of the bound | Slew (ns) | Load on IN (pF) |",
+             "|---|---|---|---|---|"]
+    for kind, (share, error, point) in unseen.items():
+        lines.append(f"| {kind} | {error * 1e3:+.1f} | {share:.2f} | {point.slew_ns:g} | {point.load_pf:g} |")
+    if missed:
+        lines += ["", f"PAD to IN is left out of {target}, and the file with every arc is written to {staged}."]
+    return lines
+
+
 def kit_sentence(judged, target, staged=None):
     """The kit judgement of a written file: a sentence, and a table of each arc type's median where compared."""
     if not judged["compared"]:
@@ -388,6 +461,10 @@ def kit_sentence(judged, target, staged=None):
              f"{', '.join(f'{load:g}' for load in COMPARE_LOADS_PF)} pF, each plus the PAD capacitance of its own "
              f"file, the tables are compared with the kit's ({judged['header']}). The median error of each arc type "
              f"is bounded by {judged['bound_pct']:g} %.", "", "| Arc | Median error | Within the bound |", "|---|---|---|"]
+    if "PAD-IN" in judged["arcs"]:
+        slews = " and ".join(f"{slew:g}" for slew in PAD_IN_COMPARE_SLEWS_NS)
+        loads = ", ".join(f"{load:g}" for load in PAD_IN_COMPARE_LOADS_PF)
+        lines[0] += f" PAD to IN is read at PAD slews of {slews} ns and loads on IN of {loads} pF."
     for arc, verdict in judged["arcs"].items():
         lines.append(f"| {ARC_NAMES[arc]} | {verdict['median_pct']:.2f} % | {'yes' if verdict['within'] else 'no'} |")
     missed = [ARC_NAMES[arc] for arc, verdict in judged["arcs"].items() if not verdict["within"]]
@@ -408,8 +485,10 @@ def compare(corner, out, reports, workers, config):
     for netlist_class in ("extracted", "plain"):
         pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class)
         folder = compare_folder(out, corner) / netlist_class
+        inputs = [arcs.Point(slew, load) for slew, load in compare_points("PAD-IN")]
         for arc, measured in (("OUT-PAD", arcs.simulate(pad_bench, points, workers, folder / "out_pad")),
-                              ("enable", oe_n.simulate_enable(pad_bench, points, workers, folder / "enable"))):
+                              ("enable", oe_n.simulate_enable(pad_bench, points, workers, folder / "enable")),
+                              ("PAD-IN", pad_in.simulate(pad_bench, inputs, workers, folder / "pad_in"))):
             for point, values in measured.items():
                 records += [reference.Record(netlist_class, point.load_pf, point.slew_ns, kind, value, arc)
                             for kind, value in values.items()]
@@ -567,12 +646,14 @@ def float_values(path, back_ns, low, high):
 @dataclass(frozen=True)
 class OwnRequest:
     """What one corner's own session simulates: OUT to PAD points, the float run (none if pull_ohm is None),
-    enable points (slew, outside load) and disable points (slew, with no load)."""
+    enable points (slew, outside load), disable points (slew, with no load) and PAD to IN points (PAD slew,
+    load on IN)."""
 
     points: tuple = ()
     pull_ohm: float | None = None
     enable: tuple = ()
     disable: tuple = ()
+    pad_in: tuple = ()
 
 
 # the own session's disable hold is a source behind this resistance, which the other runs set to PULL_OFF_OHM
@@ -593,30 +674,34 @@ def own_job(corner, request, out, config, folder=None):
     entries = [arcs.entry(point, pad_bench.header) for point in request.points]
     enables = [oe_n.enable_entry(point, pad_bench.header, levels) for point in request.enable]
     disables = [oe_n.disable_entry(point, pad_bench.header, levels) for point in request.disable]
+    inputs = [pad_in.entry(point, pad_bench.header, low=low, high=high) for point in request.pad_in]
     expect = (["float.raw"] if pull else []) + [entry["raw"] for entry in entries + enables]
     expect += [raw for entry in disables for raw in entry["raws"]]
+    expect += [entry["raw"] for entry in inputs]
     if not expect:
-        return None, lambda found: {"float": None, "points": {}, "enable": {}, "disable": {}}
+        return None, lambda found: {"float": None, "points": {}, "enable": {}, "disable": {}, "pad_in": {}}
 
     deck = pad_bench.render("own_tran.spice.j2", mode=pad_bench.mode(), low=f"{low:g}", high=f"{high:g}",
                             oe_n_low=f"{levels['oe_n_low']:g}", oe_n_high=f"{levels['oe_n_high']:g}",
                             off_ohm=f"{PULL_OFF_OHM:g}", swing_in=f"{pad_bench.swing('OUT'):g}",
                             pull=pull, points=entries, enable_points=enables, disable_points=disables,
                             enable_pull_ohm=f"{oe_n.PULL_OHM:g}", hold=f"{oe_n.hold_volts(pad_bench):g}",
-                            hold_ohm=f"{HOLD_OHM:g}")
+                            hold_ohm=f"{HOLD_OHM:g}", pad_in_points=inputs, pad_in_option=pad_in.OPTION)
     folder = Path(folder) if folder else Path(out) / "runs" / f"own_{corner.process}_{corner.temp:g}"
     name = f"own_{corner.process}_{corner.temp:g}"
 
     def read(found):
         found = list(found)
         floated = float_values(found.pop(0), pull["back"], low, high) if pull else None
-        result = {"float": floated, "points": {}, "enable": {}, "disable": {}}
+        result = {"float": floated, "points": {}, "enable": {}, "disable": {}, "pad_in": {}}
         for point in request.points:
             result["points"][point] = arcs.measure_point(found.pop(0), point, pad_bench)
         for point in request.enable:
             result["enable"][point] = oe_n.measure_enable(found.pop(0), point, pad_bench)
         for point in request.disable:
             result["disable"][point] = oe_n.measure_disable([found.pop(0) for _ in oe_n.DRIVEN], point, pad_bench)
+        for point in request.pad_in:
+            result["pad_in"][point] = pad_in.measure_point(found.pop(0), point, pad_bench)
         return result
 
     return ngspice.Job(name, folder, deck, expect), read

@@ -44,6 +44,7 @@ class PinView:
     function: str | None = None
     three_state: str | None = None
     is_pad: bool = False
+    max_capacitance: float | None = None
     arcs: list = field(default_factory=list)
 
 
@@ -111,6 +112,16 @@ def enable_arc(grid, pad_capacitance):
     return load_arc(grid, pad_capacitance, "oe_n_enable", "OE_N", "three_state_enable", "negative_unate")
 
 
+def pad_in_arc(grid):
+    """Tables of PAD slew by the load on IN, which has no capacitance of its own in the file."""
+    name = f"pad_in_{len(grid.slews)}x{len(grid.loads)}"
+    template = {"name": name, "index_1": [number(s) for s in grid.slews],
+                "index_2": [number(load) for load in grid.loads]}
+    tables = [{"kind": kind, "template": name, "rows": _rows(grid, kind)}
+              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+    return template, Arc("PAD", "combinational", "positive_unate", tables)
+
+
 def disable_arc(grid):
     """Delays on OE_N slew alone. PAD is held by an ideal source in the disable bench, so it does not move,
     and the transitions are scalar zeros that no check judges; OpenSTA warns without them."""
@@ -126,7 +137,7 @@ def disable_arc(grid):
     return template, Arc("OE_N", "three_state_disable", "positive_unate", tables)
 
 
-def views(header, directions, capacitances, arcs, supplies):
+def views(header, directions, capacitances, arcs, supplies, max_capacitances=None):
     pins = []
     pg_pins = []
     for name in directions:
@@ -145,6 +156,7 @@ def views(header, directions, capacitances, arcs, supplies):
             view.function, view.three_state = FUNCTIONS[name]
         view.is_pad = name == "PAD"
         view.arcs = arcs.get(name, [])
+        view.max_capacitance = (max_capacitances or {}).get(name)
         if view.direction == "input" and view.capacitance is None:
             raise LibertyError(f"input {name} has no measured capacitance")
         pins.append(view)
@@ -152,7 +164,7 @@ def views(header, directions, capacitances, arcs, supplies):
 
 
 def render(corner, header, netlist_path, netlist_class, directions, capacitances, grid, area, enable=None,
-           disable=None):
+           disable=None, pad_in=None):
     """The Liberty text; every number is a measured value except the header, the area and the disable's
     scalar transitions."""
     supplies = kit.supplies(header)
@@ -172,7 +184,15 @@ def render(corner, header, netlist_path, netlist_class, directions, capacitances
     for template, arc in made:
         templates.append(template)
         arcs.setdefault("PAD", []).append(arc)
-    pins, pg_pins = views(header, directions, capacitances, arcs, supplies)
+
+    # IN may drive up to the largest load characterised
+    max_capacitances = {}
+    if pad_in is not None:
+        template, arc = pad_in_arc(pad_in)
+        templates.append(template)
+        arcs["IN"] = [arc]
+        max_capacitances["IN"] = max(pad_in.loads)
+    pins, pg_pins = views(header, directions, capacitances, arcs, supplies, max_capacitances)
     vccd = supplies["VCCD"]
     conditions = f"{corner.process}_{corner.temp:g}C_{vccd:g}v".replace("-", "n").replace(".", "p")
 
@@ -184,7 +204,7 @@ def render(corner, header, netlist_path, netlist_class, directions, capacitances
         netlist_name=Path(netlist_path).name, netlist_class=netlist_class, header=header,
         temperature=corner.temp, voltage=vccd, voltage_map=dict(header.voltage_map),
         conditions=conditions, templates=templates, area=area, pg_pins=pg_pins, pins=pins,
-        disable=disable is not None)
+        disable=disable is not None, pad_in=pad_in is not None)
 
 
 def lef_area(cell=kit.PAD):

@@ -11,7 +11,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from .bench import MODE_WHEN, OE_N_WHEN
+from .bench import INPUT_WHEN, MODE_WHEN, OE_N_WHEN
 from .kit import KINDS, KitError, kit_curve, kit_table, read_header
 from .tables import TableError, interpolate, interpolate_curve
 
@@ -25,13 +25,16 @@ class KitGroup:
     timing_type: str | None
     when: str
     kinds: tuple
+    pin: str = PAD_PIN
 
 
-# the arc types of the configured mode, in the order of the reports
+# the arc types of the configured mode, in the order of the reports. A table on PAD is indexed by the net
+# total, the outside load plus PAD's capacitance; the table on IN by the load on IN alone
 KIT_GROUPS = {
     "OUT-PAD": KitGroup("OUT", "combinational", MODE_WHEN, KINDS),
     "enable": KitGroup("OE_N", "three_state_enable", OE_N_WHEN, KINDS),
     "disable": KitGroup("OE_N", "three_state_disable", OE_N_WHEN, ("cell_rise", "cell_fall")),
+    "PAD-IN": KitGroup("PAD", "combinational", INPUT_WHEN, KINDS, pin="IN"),
 }
 
 
@@ -125,14 +128,15 @@ def kit_reader(header_path, group=KIT_GROUPS["OUT-PAD"]):
     if pad is None or pad.capacitance is None:
         raise KitError(f"{header_path}: pin {PAD_PIN} has no capacitance")
     tables = {}
+    added = pad.capacitance if group.pin == PAD_PIN else 0.0
 
     def read(kind, slew_ns, load_pf):
         if kind not in tables:
-            tables[kind] = kit_table(header_path, PAD_PIN, group.related_pin, group.when, kind,
+            tables[kind] = kit_table(header_path, group.pin, group.related_pin, group.when, kind,
                                      timing_type=group.timing_type)
 
-        # the kit indexes total net capacitance, so the pad's own capacitance is added
-        kit = _looked_up(header_path, kind, tables[kind], slew_ns, load_pf + pad.capacitance)
+        # the kit indexes total net capacitance, so the pad's own capacitance is added on PAD
+        kit = _looked_up(header_path, kind, tables[kind], slew_ns, load_pf + added)
         if kit <= 0:
             raise ComparisonError(f"kit {kind} at slew {slew_ns:g} ns and load {load_pf:g} pF is {kit:g} ns, "
                                   "not positive")
@@ -168,7 +172,8 @@ def compare(records, header_path, groups=KIT_GROUPS):
 
 
 def liberty_records(lib_path, slew_ns, loads_pf, netlist_class="extracted", arc="OUT-PAD"):
-    """One arc type's values in a written Liberty, read at the outside load plus the file's own PAD capacitance.
+    """One arc type's values in a written Liberty, read at the outside load plus the file's own PAD capacitance
+    on PAD, and at the load on IN for PAD to IN.
 
     The disable has no load axis, so its one value per slew stands at every load, where the kit's own
     disable tables do change with load.
@@ -178,6 +183,7 @@ def liberty_records(lib_path, slew_ns, loads_pf, netlist_class="extracted", arc=
     if pad is None or pad.capacitance is None:
         raise KitError(f"{lib_path}: pin {PAD_PIN} has no capacitance")
     group = KIT_GROUPS[arc]
+    added = pad.capacitance if group.pin == PAD_PIN else 0.0
     records = []
     for kind in group.kinds:
         if arc == "disable":
@@ -188,9 +194,9 @@ def liberty_records(lib_path, slew_ns, loads_pf, netlist_class="extracted", arc=
                 raise TableError(f"{lib_path}: {kind}: {error}") from None
             records += [Record(netlist_class, load, slew_ns, kind, value, arc) for load in loads_pf]
             continue
-        table = kit_table(lib_path, PAD_PIN, group.related_pin, "", kind, timing_type=group.timing_type)
+        table = kit_table(lib_path, group.pin, group.related_pin, "", kind, timing_type=group.timing_type)
         for load in loads_pf:
-            value = _looked_up(lib_path, kind, table, slew_ns, load + pad.capacitance)
+            value = _looked_up(lib_path, kind, table, slew_ns, load + added)
             records.append(Record(netlist_class, load, slew_ns, kind, value, arc))
     return records
 
@@ -283,7 +289,7 @@ def write_histogram_png(rows, path):
 
 
 ARC_TITLES = {"OUT-PAD": "OUT to PAD", "enable": "OE_N to PAD, three_state_enable",
-              "disable": "OE_N to PAD, three_state_disable"}
+              "disable": "OE_N to PAD, three_state_disable", "PAD-IN": "PAD to IN"}
 
 
 def write_report_md(rows, path, run_name):
@@ -303,6 +309,8 @@ def write_report_md(rows, path, run_name):
     if any(row.arc == "disable" for row in rows):
         lines += ["The disable has no load axis, so its one value for each slew is compared with the kit's",
                   "disable table at every load."]
+    if any(row.arc == "PAD-IN" for row in rows):
+        lines += ["PAD to IN is read at the load on IN alone, which the kit's table of IN indexes."]
     lines += ["The error is (measured - kit) / kit in percent.", ""]
     for header, when in sources:
         lines.append(f"Kit values are read from `{header}` for the condition `{when}`.")
@@ -323,11 +331,12 @@ def write_report_md(rows, path, run_name):
             else:
                 lines.append(f"| {arc} | {name} | 0 | no rows | {bound:g} | no |")
     for arc in arcs_of(rows):
+        load = "Load on IN" if KIT_GROUPS[arc].pin != PAD_PIN else "Outside load"
         lines += [
             "",
             f"## {ARC_TITLES[arc]}",
             "",
-            "| Netlist class | Kind | Slew (ns) | Outside load (pF) | Measured (ns) | Kit (ns) | Error (%) |",
+            f"| Netlist class | Kind | Slew (ns) | {load} (pF) | Measured (ns) | Kit (ns) | Error (%) |",
             "|---|---|---|---|---|---|---|",
         ]
         for row in rows:

@@ -3,6 +3,8 @@
    Units, thresholds and supplies come from the kit header sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
    The load index is the net total: the outside load plus the capacitance of PAD given below.
+   The table of IN from PAD is indexed by the load on IN alone, and PAD is driven by an ideal ramp in its
+   bench.
    three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
    source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
    transitions are scalar zeros, which no check judges. */
@@ -59,6 +61,12 @@ library ("knownpad__top_gpiov2_ss_125") {
   lu_table_template ("oe_n_disable_3") {
     variable_1 : input_net_transition;
     index_1 ("0.02, 0.4, 1.5");
+  }
+  lu_table_template ("pad_in_5x4") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.4, 1.5, 6, 25");
+    index_2 ("0.01, 0.1, 0.5, 1.4");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -204,7 +212,41 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : output;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
+      max_capacitance : 1.4;
       function : "PAD";
+      timing () {
+        related_pin : "PAD";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise ("pad_in_5x4") {
+          values ("1.83822, 1.93809, 2.35002, 3.26803", \
+                  "1.9486, 2.04863, 2.46083, 3.37886", \
+                  "2.28402, 2.38391, 2.79604, 3.71411", \
+                  "3.34044, 3.44046, 3.85242, 4.77051", \
+                  "6.61983, 6.71988, 7.13197, 8.0518");
+        }
+        rise_transition ("pad_in_5x4") {
+          values ("0.122316, 0.242375, 0.800687, 2.06536", \
+                  "0.122618, 0.242086, 0.80089, 2.06537", \
+                  "0.122322, 0.242371, 0.800793, 2.06554", \
+                  "0.122603, 0.2421, 0.801476, 2.06565", \
+                  "0.122601, 0.242376, 0.803761, 2.0819");
+        }
+        cell_fall ("pad_in_5x4") {
+          values ("2.06429, 2.17649, 2.51502, 3.13457", \
+                  "2.14121, 2.25378, 2.59249, 3.21388", \
+                  "2.54129, 2.65405, 2.99272, 3.61589", \
+                  "3.70708, 3.82057, 4.15954, 4.78245", \
+                  "7.69183, 7.80725, 8.14644, 8.77093");
+        }
+        fall_transition ("pad_in_5x4") {
+          values ("0.145527, 0.237063, 0.574153, 1.33561", \
+                  "0.145922, 0.236948, 0.574062, 1.33521", \
+                  "0.146027, 0.237607, 0.573272, 1.33536", \
+                  "0.147345, 0.238243, 0.573149, 1.33488", \
+                  "0.147777, 0.23918, 0.576486, 1.34715");
+        }
+      }
     }
     pin ("IN_H") {
       direction : output;

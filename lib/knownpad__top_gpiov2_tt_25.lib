@@ -2,7 +2,9 @@
    Every table value and capacitance is measured in ngspice on sky130_fd_io__top_gpiov2.extracted.spice (extracted).
    Units, thresholds and supplies come from the kit header sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
-   The load index is the net total: the outside load plus the capacitance of PAD given below. */
+   The load index is the net total: the outside load plus the capacitance of PAD given below.
+   The table of IN from PAD is indexed by the load on IN alone, and PAD is driven by an ideal ramp in its
+   bench. */
 library ("knownpad__top_gpiov2_tt_25") {
   technology (cmos);
   delay_model : table_lookup;
@@ -52,6 +54,12 @@ library ("knownpad__top_gpiov2_tt_25") {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
     index_2 ("1.96987, 2.95987, 4.95987, 6.95987, 10.70987, 14.45987, 21.95987, 36.95987, 51.95987");
+  }
+  lu_table_template ("pad_in_5x4") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.4, 1.5, 6, 25");
+    index_2 ("0.01, 0.1, 0.5, 1.4");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -197,7 +205,41 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : output;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
+      max_capacitance : 1.4;
       function : "PAD";
+      timing () {
+        related_pin : "PAD";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise ("pad_in_5x4") {
+          values ("1.29211, 1.36991, 1.7015, 2.44064", \
+                  "1.40363, 1.48154, 1.81313, 2.55232", \
+                  "1.68427, 1.76219, 2.09366, 2.83291", \
+                  "2.48741, 2.56529, 2.89691, 3.63597", \
+                  "5.06604, 5.14396, 5.47557, 6.21554");
+        }
+        rise_transition ("pad_in_5x4") {
+          values ("0.0905022, 0.187857, 0.635201, 1.64395", \
+                  "0.0903806, 0.187913, 0.63603, 1.64412", \
+                  "0.0904181, 0.187813, 0.636874, 1.64398", \
+                  "0.0903406, 0.187892, 0.634889, 1.64415", \
+                  "0.0903439, 0.187917, 0.641684, 1.66059");
+        }
+        cell_fall ("pad_in_5x4") {
+          values ("1.47036, 1.54617, 1.77478, 2.18937", \
+                  "1.54897, 1.62457, 1.85389, 2.26809", \
+                  "1.93543, 2.0113, 2.24036, 2.65447", \
+                  "3.10175, 3.17765, 3.40717, 3.82139", \
+                  "7.3297, 7.40719, 7.63739, 8.05205");
+        }
+        fall_transition ("pad_in_5x4") {
+          values ("0.0972421, 0.157385, 0.376557, 0.861452", \
+                  "0.0974818, 0.157456, 0.376728, 0.861569", \
+                  "0.0973566, 0.157804, 0.376639, 0.861577", \
+                  "0.0977401, 0.158231, 0.377299, 0.861375", \
+                  "0.0978771, 0.158806, 0.377519, 0.864198");
+        }
+      }
     }
     pin ("IN_H") {
       direction : output;

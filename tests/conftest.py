@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import arcs, bench, corners, flow, netlist, ngspice, oe_n
+from knownpad import arcs, bench, corners, flow, netlist, ngspice, oe_n, pad_in
 from test_disable import DISABLE_SLEWS
 from test_float import PULL_OHM
 from test_library import LIBRARY
+from test_pad_in import PAD_IN_POINTS
 from test_predriver_point import CORNER as PREDRIVER_CORNER, POINT
 from test_resimulate import ENABLE_POINTS, RESIMULATED
 
@@ -32,11 +33,13 @@ def own_requests(items):
         enable = set(ENABLE_POINTS[text]) if "test_resimulate" in modules else set()
         disable = set(DISABLE_SLEWS.get(text, ())) if "test_disable" in modules else set()
         pull = PULL_OHM if "test_float" in modules else None
-        if points or pull or enable or disable:
+        inputs = set(PAD_IN_POINTS.get(text, ())) if "test_pad_in" in modules else set()
+        if points or pull or enable or disable or inputs:
             requests[corners.parse_corners(text)[0]] = flow.OwnRequest(
                 points=tuple(arcs.Point(*point) for point in sorted(points)), pull_ohm=pull,
                 enable=tuple(arcs.Point(*point) for point in sorted(enable)),
-                disable=tuple(oe_n.disable_point(slew) for slew in sorted(disable)))
+                disable=tuple(oe_n.disable_point(slew) for slew in sorted(disable)),
+                pad_in=tuple(arcs.Point(*point) for point in sorted(inputs)))
     return requests
 
 
@@ -71,7 +74,7 @@ def own_runs(own_started):
     """Each library corner's own session: the float run and the re-simulated points of every arc.
 
     Returned by corner text, with OUT to PAD and enable points given and returned as (table slew, outside
-    load) and disable points by slew.
+    load), disable points by slew and PAD to IN points as (PAD slew, load on IN).
     """
     if isinstance(own_started, Exception):
         raise own_started
@@ -80,7 +83,8 @@ def own_runs(own_started):
                 "float": result["float"],
                 "points": {(point.slew_ns, point.load_pf): values for point, values in result["points"].items()},
                 "enable": {(point.slew_ns, point.load_pf): values for point, values in result["enable"].items()},
-                "disable": {point.slew_ns: values for point, values in result["disable"].items()}}
+                "disable": {point.slew_ns: values for point, values in result["disable"].items()},
+                "pad_in": {(point.slew_ns, point.load_pf): values for point, values in result["pad_in"].items()}}
             for corner, result in results.items()}
 
 
@@ -95,4 +99,5 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr(arcs, "simulate", refuse)
     monkeypatch.setattr(oe_n, "simulate_enable", refuse)
     monkeypatch.setattr(oe_n, "simulate_disable", refuse)
+    monkeypatch.setattr(pad_in, "simulate", refuse)
     monkeypatch.setattr(ngspice, "run", refuse)

@@ -37,8 +37,8 @@ def test_compare_from_record_writes_the_rows(tmp_path, capsys, no_simulation):
     assert status == 0, capsys.readouterr().err
     with open(tmp_path / "reports" / "kit-comparison-ff.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    kinds = sum(len(group.kinds) for group in reference.KIT_GROUPS.values())
-    assert len(rows) == 2 * kinds * len(flow.COMPARE_LOADS_PF)
+    assert len(rows) == 2 * sum(len(group.kinds) * len(flow.compare_points(arc))
+                                for arc, group in reference.KIT_GROUPS.items())
     first = rows[0]
     assert (first["arc"], first["netlist_class"], first["kind"], float(first["load_pf"])) == (
         "OUT-PAD", "extracted", "cell_rise", 0.01)

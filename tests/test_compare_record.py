@@ -2,27 +2,32 @@ import json
 
 import pytest
 
-from knownpad import arcs, bench, corners, flow, kit, ngspice, oe_n, reference, tables
+from knownpad import arcs, bench, corners, flow, kit, ngspice, oe_n, pad_in, reference, tables
 
 FF = corners.Corner("ff", -40.0)
 
 
+def load_steps(arc):
+    return sorted({load for _, load in flow.compare_points(arc)})
+
+
 def kit_records(corner, errors_pct):
     """Records at the comparison's points, each off the kit's value by the error of its netlist class plus
-    0.1 % for each load step, so that no histogram has a single value."""
+    0.1 % for each load step, so that no histogram has a single value. A table on PAD is read at the outside
+    load plus the kit's PAD capacitance, the table on IN at the load on IN."""
     header = corners.header_file(corner)
     pad = kit.read_header(header).pins["PAD"].capacitance
     records = []
     for arc, group in reference.KIT_GROUPS.items():
+        added = pad if group.pin == "PAD" else 0.0
         for netlist_class, error in errors_pct.items():
             for kind in group.kinds:
-                table = kit.kit_table(header, "PAD", group.related_pin, group.when, kind,
+                table = kit.kit_table(header, group.pin, group.related_pin, group.when, kind,
                                       timing_type=group.timing_type)
-                for step, load in enumerate(flow.COMPARE_LOADS_PF):
-                    value = tables.interpolate(table, flow.COMPARE_SLEW_NS, load + pad)
-                    factor = 1 + (error + 0.1 * step) / 100
-                    records.append(reference.Record(netlist_class, load, flow.COMPARE_SLEW_NS, kind, factor * value,
-                                                    arc))
+                for slew, load in flow.compare_points(arc):
+                    value = tables.interpolate(table, slew, load + added)
+                    factor = 1 + (error + 0.1 * load_steps(arc).index(load)) / 100
+                    records.append(reference.Record(netlist_class, load, slew, kind, factor * value, arc))
     return records
 
 
@@ -56,13 +61,17 @@ def test_compare_from_record(tmp_path, no_simulation):
     flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"},
                               kit_records(FF, {"extracted": 2.0, "plain": 20.0}))
     rows = flow.compare_record(path, tmp_path / "reports")
-    assert len(rows) == 2 * (4 + 4 + 2) * len(flow.COMPARE_LOADS_PF)
+    assert len(rows) == 2 * sum(len(group.kinds) * len(flow.compare_points(arc))
+                                for arc, group in reference.KIT_GROUPS.items())
     for row in rows:
-        step = flow.COMPARE_LOADS_PF.index(row.load_pf)
+        step = load_steps(row.arc).index(row.load_pf)
         error = 2.0 if row.netlist_class == "extracted" else 20.0
         assert row.error_pct == pytest.approx(error + 0.1 * step, rel=1e-9)
         assert row.header == "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib"
-    assert reference.medians(rows) == {arc: pytest.approx(2.3, rel=1e-9) for arc in reference.KIT_GROUPS}
+
+    # seven loads on PAD, whose middle step is 3; six loads on IN, whose median lies between steps 2 and 3
+    assert reference.medians(rows) == {"OUT-PAD": pytest.approx(2.3, rel=1e-9), "enable": pytest.approx(2.3, rel=1e-9),
+                                       "disable": pytest.approx(2.3, rel=1e-9), "PAD-IN": pytest.approx(2.25, rel=1e-9)}
     report = (tmp_path / "reports" / "kit-comparison-ff.md").read_text()
     assert f"--corner ff:-40 --from-record {path}" in report
 
@@ -76,6 +85,8 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
                 arcs.Point(0.1, 600.0): dict.fromkeys(kit.KINDS, 30.0)}
     monkeypatch.setattr(arcs, "simulate", lambda pad_bench, points, workers, folder: measured)
     monkeypatch.setattr(oe_n, "simulate_enable", lambda pad_bench, points, workers, folder: measured)
+    monkeypatch.setattr(pad_in, "simulate", lambda pad_bench, points, workers, folder: {
+        arcs.Point(0.1, 0.5): dict.fromkeys(kit.KINDS, 1.5)})
     monkeypatch.setattr(oe_n, "disable_jobs", lambda pad_bench, points, workers, folder: [(points, "disable")])
     monkeypatch.setattr(ngspice, "run", lambda job: [tmp_path / "disable.raw"])
     monkeypatch.setattr(oe_n, "measure_disable", lambda path, point, pad_bench: {"cell_rise": 2.5, "cell_fall": 2.4})
@@ -88,7 +99,9 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
     assert f"wrote {path}" in capsys.readouterr().out
     corner, records = flow.read_compare_record(path)
     assert corner == FF
-    assert len(records) == 2 * (2 * 2 * len(kit.KINDS) + 2 * len(flow.COMPARE_LOADS_PF))
+    assert len(records) == 2 * ((2 * 2 + 1) * len(kit.KINDS) + 2 * len(flow.COMPARE_LOADS_PF))
+    assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records if item.arc == "PAD-IN"} == {
+        (name, 0.5, 1.5) for name in files}
     for arc in ("OUT-PAD", "enable"):
         assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records if item.arc == arc} == {
             (name, load, value) for name in files for load, value in ((1.0, 2.0), (600.0, 30.0))}

@@ -12,12 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
 
 # the pending key of an arc type that a corner's file leaves out
-LEFT_OUT_KEYS = {"enable": "arc:OE_N-PAD:enable", "disable": "arc:OE_N-PAD:disable"}
+LEFT_OUT_KEYS = {"enable": "arc:OE_N-PAD:enable", "disable": "arc:OE_N-PAD:disable", "PAD-IN": "arc:PAD-IN"}
 
 
 def held(library, arc):
+    slew, load = flow.compare_points(arc)[0]
     try:
-        reference.liberty_records(library, flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF[:1], arc=arc)
+        reference.liberty_records(library, slew, [load], arc=arc)
     except kit.KitError:
         return False
     return True
@@ -42,10 +43,10 @@ def test_corners_without_a_kit_table_are_the_ones_expected():
 @pytest.mark.parametrize("text, arc", [(text, arc) for text in LIBRARY for arc in judged(text)])
 def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text, arc):
     corner = corners.parse_corners(text)[0]
-    records = reference.liberty_records(committed(text), flow.COMPARE_SLEW_NS, flow.COMPARE_LOADS_PF, arc=arc)
+    records = flow.liberty_compare_records(committed(text), arc)
     rows = reference.compare(records, corners.header_file(corner))
     group = reference.KIT_GROUPS[arc]
-    assert len(rows) == len(group.kinds) * len(flow.COMPARE_LOADS_PF)
+    assert len(rows) == len(group.kinds) * len(flow.compare_points(arc))
     assert {row.when for row in rows} == {group.when}
     medians = reference.gate(rows, reference.BOUNDS_PCT["extracted"])
     assert list(medians) == [arc]
@@ -54,6 +55,14 @@ def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text, arc
 
 def test_out_to_pad_is_judged_at_tt():
     assert "OUT-PAD" in judged("tt:25")
+
+
+def test_pad_to_in_is_read_at_the_load_on_in_alone():
+    table = kit.kit_table(COMMITTED, "IN", "PAD", "", "cell_fall")
+    slew, load = float(table.index_1[-1]), float(table.index_2[-1])
+    [record] = [item for item in reference.liberty_records(COMMITTED, slew, [load], arc="PAD-IN")
+                if item.kind == "cell_fall"]
+    assert record.value_ns == pytest.approx(table.values[-1, -1], rel=1e-9)
 
 
 @pytest.mark.parametrize("text", LIBRARY)

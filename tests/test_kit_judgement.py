@@ -42,7 +42,24 @@ def oe_n_section(record, arc, scale):
     return {"slews": record["slews"], "loads": loads, "grid_points": points, "probes": []}
 
 
-def render(tmp_path, corner, scale, earlier=False, grid="full", oe_n=None):
+def pad_in_section(scale, unseen_scale=1.0):
+    """A PAD to IN section on the kit's tt axes, from the kit's tables times scale, with unseen points in every
+    cell that the tables miss by unseen_scale."""
+    group = reference.KIT_GROUPS["PAD-IN"]
+    _, read = reference.kit_reader(corners.header_file(TT), group)
+    first = kit.kit_table(corners.header_file(TT), "IN", "PAD", group.when, "cell_rise", timing_type="combinational")
+    slews, loads = [float(value) for value in first.index_1], [float(value) for value in first.index_2]
+
+    def entry(slew, load, factor):
+        return {"slew_ns": slew, "load_pf": load, **{kind: read(kind, slew, load) * factor for kind in group.kinds}}
+
+    return {"slews": slews, "loads": loads, "probes": [],
+            "grid_points": [entry(slew, load, scale) for slew in slews for load in loads],
+            "unseen": [entry(point.slew_ns, point.load_pf, scale * unseen_scale)
+                       for point in flow.pad_in.unseen_points(slews, loads)]}
+
+
+def render(tmp_path, corner, scale, earlier=False, grid="full", oe_n=None, pad_in=None):
     path = tmp_path / "record.json"
     if earlier:
         (tmp_path / "lib").mkdir()
@@ -50,6 +67,8 @@ def render(tmp_path, corner, scale, earlier=False, grid="full", oe_n=None):
     record = record_from(committed("tt:25"), corner, scale)
     for arc, arc_scale in (oe_n or {}).items():
         record[arc] = oe_n_section(record, arc, arc_scale)
+    if pad_in:
+        record["pad_in"] = pad_in_section(*pad_in)
     path.write_text(json.dumps({**record, "grid": grid}))
     lib, left_out = tmp_path / "lib", tmp_path / "left_out"
     written = flow.render_record(path, lib, tmp_path / "reports", ROOT / "signoff" / "knownpad.toml", ROOT / "build",
@@ -78,7 +97,8 @@ def test_oe_n_arc_past_the_kit_median_is_left_out_of_the_file(tmp_path):
     with pytest.raises(reference.ComparisonError) as error:
         render(tmp_path, "tt:25", 1.0, oe_n={"enable": 1.0, "disable": 0.8})
     message = str(error.value)
-    assert re.search(r"above 10 % for disable [\d.]+ %, so these arcs are left out of", message)
+    assert re.search(r"disable: median error against the kit [\d.]+ % is above 10 %, so these arcs are left out of",
+                     message)
     assert "OUT-PAD" not in message and " enable" not in message
 
     kept = tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib"
@@ -88,10 +108,33 @@ def test_oe_n_arc_past_the_kit_median_is_left_out_of_the_file(tmp_path):
     assert timing_types(whole) == ["combinational", "three_state_enable", "three_state_disable"]
 
 
+def test_pad_to_in_within_its_bounds_joins_the_library(tmp_path):
+    written, lib, left_out = render(tmp_path, "tt:25", 1.0, pad_in=(1.0, 1.0))
+    assert written == lib / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(written) == ["combinational", "combinational"]
+    text = written.read_text()
+    assert re.search(r'pin \("IN"\) \{[^}]*max_capacitance : 1\.40443;[^}]*related_pin : "PAD";', text)
+    assert not any(left_out.iterdir())
+
+
+@pytest.mark.parametrize("scale, unseen, reason", [
+    (0.8, 1.0, r"PAD-IN: median error against the kit [\d.]+ % is above 10 %, so these arcs are left out"),
+    (1.0, 1.06, r"PAD-IN: its unseen points miss the tables by up to 1\.13 times the bound \(cell_rise\)"),
+])
+def test_pad_to_in_past_a_bound_is_left_out_of_the_file(tmp_path, scale, unseen, reason):
+    with pytest.raises(reference.ComparisonError, match=reason) as error:
+        render(tmp_path, "tt:25", 1.0, pad_in=(scale, unseen))
+    assert "OUT-PAD" not in str(error.value)
+    kept = tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(kept) == ["combinational"] and "max_capacitance" not in kept.read_text()
+    whole = tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib"
+    assert timing_types(whole) == ["combinational", "combinational"]
+
+
 @pytest.mark.parametrize("scale, earlier", [(1.25, False), (0.8, True)])
 def test_tables_past_the_kit_median_are_left_out(tmp_path, scale, earlier):
     with pytest.raises(reference.ComparisonError,
-                       match=r"tt:25: median error against the kit is above 10 % for OUT-PAD [\d.]+ %, so its Liberty"):
+                       match=r"tt:25: OUT-PAD: median error against the kit [\d.]+ % is above 10 %, so its Liberty"):
         render(tmp_path, "tt:25", scale, earlier, oe_n={"enable": 1.0, "disable": 1.0})
     assert not (tmp_path / "lib" / "knownpad__top_gpiov2_tt_25.lib").exists()
     whole = tmp_path / "left_out" / "knownpad__top_gpiov2_tt_25.lib"

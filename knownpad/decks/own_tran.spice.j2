@@ -1,4 +1,4 @@
-* {{ cell }} own re-simulations: three-stated PAD against a pull, OUT to PAD, the OE_N enable and disable, {{ corner }}, {{ netlist_class }} netlist
+* {{ cell }} own re-simulations: three-stated PAD against a pull, OUT to PAD, the OE_N enable and disable, PAD to IN, {{ corner }}, {{ netlist_class }} netlist
 {% import "oe_n.spice.j2" as oe_n %}
 {% include "bench.spice.j2" %}
 
@@ -6,6 +6,7 @@
 * OUT rests at 0 V with its first corner at 1 s, past every stop, so it adds no time points
 {{ oe_n.drive(oe_n_high, "0") }}
 CLOAD PAD 0 1p
+CIN IN 0 0
 VPULL PULL 0 PWL(0 {{ low }} 1 {{ low }})
 RPULL PULL PAD {{ off_ohm }}
 {{ oe_n.pull(enable_pull_ohm, low) }}
@@ -58,6 +59,25 @@ alter CLOAD 0
 alter RHOLD {{ hold_ohm }}
 {% for point in disable_points -%}
 {{ oe_n.disable(point, "VHOLD") }}
+{% endfor -%}
+{% endif -%}
+{% if pad_in_points -%}
+
+* PAD to IN points: the driver off, the pull's source is the ramp on PAD through {{ hold_ohm }} ohm, and
+* the tighter truncation tolerance of the characterisation
+option {{ pad_in_option }}
+alter @VOE_N[pwl] = [ 0 {{ oe_n_high }} 1 {{ oe_n_high }} ]
+alter @VOUT[pulse] = [ 0 0 1 1n 1n 1 2 ]
+alter @VPULL_G[pwl] = [ 0 0 1 0 ]
+alter CLOAD 0
+alter RHOLD {{ off_ohm }}
+alter RPULL {{ hold_ohm }}
+{% for point in pad_in_points -%}
+alter @VPULL[pwl] = [ {{ point.pwl }} ]
+alter CIN {{ point.load_pf }}p
+tran {{ point.step_ns }}n {{ point.stop_ns }}n
+write {{ point.raw }} v(PAD) v(IN)
+destroy all
 {% endfor -%}
 {% endif -%}
 .endc

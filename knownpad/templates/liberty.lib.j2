@@ -2,7 +2,11 @@
    Every table value and capacitance is measured in ngspice on {{ netlist_name }} ({{ netlist_class }}).
    Units, thresholds and supplies come from the kit header {{ header.library }}.
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
-   The load index is the net total: the outside load plus the capacitance of PAD given below.{{ "" if disable else " */" }}
+   The load index is the net total: the outside load plus the capacitance of PAD given below.{{ "" if disable or pad_in else " */" }}
+{% if pad_in %}
+   The table of IN from PAD is indexed by the load on IN alone, and PAD is driven by an ideal ramp in its
+   bench.{{ "" if disable else " */" }}
+{% endif %}
 {% if disable %}
    three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
    source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
@@ -72,6 +76,9 @@ library ("{{ library }}") {
 {% endif %}
 {% if pin.capacitance is not none %}
       capacitance : {{ pin.capacitance | num }};
+{% endif %}
+{% if pin.max_capacitance is not none %}
+      max_capacitance : {{ pin.max_capacitance | num }};
 {% endif %}
 {% if pin.function %}
       function : "{{ pin.function }}";

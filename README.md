@@ -1,6 +1,6 @@
 # knownpad
 
-knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib. Each contains the OUT to PAD arc, the three_state_enable arc from OE_N and the capacitance of PAD and of every input pin. The three_state_disable arc from OE_N is in the ss:125 file, and is left out at tt:25 because it misses the kit's tables by more than the median bound (see Corners). The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib. Each contains the OUT to PAD arc, the three_state_enable arc from OE_N, the PAD to IN arc of the input receiver and the capacitance of PAD and of every input pin. The three_state_disable arc from OE_N is in the ss:125 file, and is left out at tt:25 because it misses the kit's tables by more than the median bound (see Corners). The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools the project needs
 
@@ -25,9 +25,9 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/. It exits 1 after writing both, because the disable of tt:25 is left out (see Corners) |
 | `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), and runs pytest |
 
-`make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
-CI runs .ci/run, which calls `make test` and then `signoff run signoff/knownpad.toml -j N` with N the number of cores, and prints signoff/pending and its own wall time.
+CI runs .ci/run with N the number of cores. It first builds the netlists, the CI sample and the gate-net deck (`make -j 2 sample gatenet`), which the tests and the sign-off both read. It then starts `signoff run signoff/knownpad.toml -j N` and runs `make test` beside it, which finds those three up to date, so the sign-off's checks and the tests share the cores. It prints the sign-off's output, signoff/pending and its own wall time, and fails when either the tests fail or the sign-off's verdict is neither PASS nor OPEN. The netlists, the sample and the deck are files that make remakes when the package, its decks and templates, pyproject.toml or the sign-off configuration change.
 
 Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
 
@@ -39,13 +39,13 @@ A corner is named process:temperature. The model section of the combined models 
 
 | Corner | Kit header | VCCD, VCCHIB (V) | VDDIO (V) | Kit tables compared | In the library |
 |---|---|---|---|---|---|
-| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, medians 7.47 % (OUT to PAD), 7.15 % (enable) and 20.78 % (disable) in reports/kit-comparison-tt.md | yes, without the disable |
+| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, medians 7.47 % (OUT to PAD), 7.15 % (enable), 20.78 % (disable) and 7.38 % (PAD to IN) in reports/kit-comparison-tt.md | yes, without the disable |
 | ss:125 | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | no, the kit has no table at 125 C | yes |
 | ff:-40 | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | yes, median 15.18 % (reports/kit-comparison-ff.md) | no |
 
-`knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). Each arc type (OUT to PAD, enable, disable) is judged apart. The tables are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. The disable has no load axis, so its one value is compared with the kit's disable at each of the seven loads. A median error above 10 % on OUT to PAD leaves the whole file out of lib/ (it is written to build/left_out/). A median above 10 % on an OE_N arc type leaves that arc out of the file in lib/, and the file with every arc is written to build/left_out/. Either way the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written in every case and gives each arc type's median. tests/test_kit_gate.py applies the same medians to the committed file of every comparable corner in CI, and requires every arc type that a file leaves out to stand in signoff/pending.
+`knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). Each arc type (OUT to PAD, enable, disable, PAD to IN) is judged apart. The tables of PAD are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. The disable has no load axis, so its one value is compared with the kit's disable at each of the seven loads. PAD to IN is read at PAD slews of 0.1 and 25 ns, where the receiver's thresholds set the delay, and at loads on IN of 0.01, 0.05, 0.1, 0.5, 1 and 1.4 pF, in the kit's table of IN for `!IB_MODE_SEL & !VTRIP_SEL`. A median error above 10 % on OUT to PAD leaves the whole file out of lib/ (it is written to build/left_out/). A median above 10 % on any other arc type leaves that arc out of the file in lib/, and the file with every arc is written to build/left_out/. Either way the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written in every case and gives each arc type's median. tests/test_kit_gate.py applies the same medians to the committed file of every comparable corner in CI, and requires every arc type that a file leaves out to stand in signoff/pending.
 
-At tt:25 the disable misses, with a median of 21.02 % for the tables (20.78 % in `knownpad compare`), so lib/knownpad__top_gpiov2_tt_25.lib holds OUT to PAD and the enable only. The project's disable is 15 to 27 % shorter than the kit's at every load. reports/kit-comparison-tt.md reads the same compare runs at other shares of the on current, and the kit's disable at the lightest load (2.34 and 2.31 ns) lies between the delays to 1 % and to 0.1 % of the on current (2.12 to 2.48 ns), where the definition's 10 % gives 1.99 and 1.70 ns. The kit's own share and bench are not known here.
+At tt:25 PAD to IN meets the bound with a median of 8.00 % for the tables (7.38 % in `knownpad compare`, 18.68 % on the plain netlist). At a 0.1 ns slew the project's cell_rise lies 11 to 12 % and its cell_fall 6 to 10 % above the kit's, and at every slew its rise_transition lies 10 to 21 % above, most at the lightest loads; at 25 ns the delays lie within 7 %. The disable misses, with a median of 21.02 % for the tables (20.78 % in `knownpad compare`), so lib/knownpad__top_gpiov2_tt_25.lib holds OUT to PAD and the enable only. The project's disable is 15 to 27 % shorter than the kit's at every load. reports/kit-comparison-tt.md reads the same compare runs at other shares of the on current, and the kit's disable at the lightest load (2.34 and 2.31 ns) lies between the delays to 1 % and to 0.1 % of the on current (2.12 to 2.48 ns), where the definition's 10 % gives 1.99 and 1.70 ns. The kit's own share and bench are not known here.
 
 At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. None of the other candidates accounts for the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
 
@@ -62,11 +62,19 @@ knownpad writes two copies of the extraction. The unreduced copy, build/netlist/
 
 Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` (`make copycheck`) runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. It is a developer run, and its report carries the SHA-256 digests of its inputs: both copies, the four rendered decks, the combined model library (without the files it includes) and the kit header. tests/test_copycheck.py simulates neither copy. It recomputes every digest from the build, with the decks rendered again but not run, and holds the report's figures to the bound, so a change to either copy or to the extraction fails CI until the report is made again and committed. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
-The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs OUT to PAD, the enable and the disable on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables, and the disable read again at 50 %, 1 % and 0.1 % of its on current. The median error of each arc type of the extracted netlist must be within 10 %, so the command exits 1 at tt:25 while the disable misses. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
+The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs OUT to PAD, the enable, the disable and PAD to IN on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables, and the disable read again at 50 %, 1 % and 0.1 % of its on current. The median error of each arc type of the extracted netlist must be within 10 %, so the command exits 1 at tt:25 while the disable misses. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
 
-A table is read at the measured input slew and at the outside load plus the PAD capacitance of the same header. A point past an axis end by no more than the end's written precision is read at that end, and any point further out is refused. The written precision is half a unit of the last written digit, but at most half a unit of the sixth significant digit, because the kit writes six significant digits and drops trailing zeros (0.01 is read as 0.0100000). At ff:-40, for example, the first load index is written 1.05777 pF, while 0.01 pF plus the header's PAD capacitance of 1.047768 pF is 1.057768 pF.
+A table of PAD is read at the measured input slew and at the outside load plus the PAD capacitance of the same header, and the table of IN at the PAD slew and the load on IN. A point past an axis end by no more than the end's written precision is read at that end, and any point further out is refused. The written precision is half a unit of the last written digit, but at most half a unit of the sixth significant digit, because the kit writes six significant digits and drops trailing zeros (0.01 is read as 0.0100000). At ff:-40, for example, the first load index is written 1.05777 pF, while 0.01 pF plus the header's PAD capacitance of 1.047768 pF is 1.057768 pF.
 
 The full grid, the default of `knownpad liberty`, starts from input slews of 0.02, 0.4 and 1.5 ns and outside loads of 0.01, 1, 5, 20 and 50 pF. In up to three rounds it simulates the midpoints between axis points and adds an axis point wherever interpolation misses by more than half of 5 % or 2 ps, whichever is larger. The enable starts from the same seed and is refined in the same way, and the disable starts from the same slews and gains slews alone. The CI sample grid is 0.1 and 1 ns by 1 and 10 pF, without refinement, and holds OUT to PAD alone. Every measured value is also written to a record of the run, such as build/runs/knownpad__top_gpiov2_tt_25_full/record.json.
+
+## Input receiver
+
+PAD to IN is the arc of the input receiver with the CMOS threshold (VTRIP_SEL and IB_MODE_SEL at 0). The driver is off (OE_N at 1, OUT at 0), PAD is driven by an ideal ramp between VSSIO and VDDIO, and IN carries a capacitor to ground. Its table is indexed by PAD slew and the load on IN, and IN gets `max_capacitance` at the largest load characterised.
+
+The full grid starts from PAD slews of 0.02, 0.4, 1.5, 6 and 25 ns and loads on IN of 0.01, 0.1, 0.5 and 1.4 pF, and is refined like OUT to PAD in up to four rounds. The largest time step is 0.1 ns or 1 % of the ramp, whichever is larger, because the delay of a slow edge grows with the ramp, and the truncation control takes shorter steps where IN switches. IN still switches in about 0.1 ns at every slew, and at ngspice's default truncation tolerance the steps of a 25 ns ramp passed over its edge and lengthened its transitions, so these runs set `trtol=0.5`. With a tighter 0.3, `knownpad liberty` at tt:25 stopped at a 0.02 ns slew into 1.4 pF with a time step too small. `make pad-in-step` runs a fast and two slow points again at a fixed step of 5 or 10 ps and the default tolerance, and reports/pad-in-step.md gives each difference as a share of the bound of 5 % or 2 ps. The command fails past half of the bound, because the grid's refinement leaves the other half to interpolation. The largest difference there is 0.42 of the bound, in the fall_transition at 0.02 ns and 0.01 pF. At tt:25 and ss:125 the seed grid already held every midpoint within half the bound, so no round added a point, and the worst unseen point lies at 0.35 and 0.37 of the bound (reports/liberty-tt.md and reports/liberty-ss.md).
+
+After the grid, `knownpad liberty` simulates one more point in each cell of it, a third of the way along the slew interval and two thirds along the load interval, where no round simulated. Each table must meet every one of them within 5 % or 2 ps, whichever is larger, or the arc is left out of the corner's file as for a kit miss, and the report of the corner gives the worst of them per table. In CI, tests/test_pad_in.py simulates three more points of every corner of the library in the corner's own session, one in the last interval of both axes, one in an inner cell and one on the grid, with the same bound.
 
 ## Capacitance against bias
 
@@ -151,6 +159,8 @@ The load index of the timing tables (index_2) is the total net capacitance, whic
 | Enable | OE_N falls with OUT set so that PAD leaves its rail. Before the edge a 10 kohm pull holds PAD at the other rail, and its conductance ramps to zero while OE_N moves. cell_rise and rise_transition are the enable to 1, cell_fall and fall_transition the enable to 0, both in one transient with OE_N raised between them |
 | Disable | PAD is held at 50 % of VDDIO by an ideal source. OE_N rises with OUT at 0 (cell_rise) and, in a second transient, at 1 (cell_fall), each from its own operating point. The delay ends when the source's current has fallen to 10 % of its value before the edge. An on current under 1 mA, a current that never falls to 10 %, or one that rises past it again before the end of the run, is an error that names the run folder |
 | PAD capacitance | the bias average of PAD's junction law and its measured receiver term, with the driver off (OE_N = 1) |
+| PAD to IN | OE_N at 1 and OUT at 0, PAD driven by an ideal ramp between VSSIO and VDDIO, IN loaded by a capacitor to ground. The delay runs from PAD at 50 % of VDDIO to IN at 50 % of VCCHIB, both edges in one transient, and IN must be settled as PAD is above |
+| Load on IN | a capacitor from IN to ground. It is the whole index_2 of the IN table, because IN has no capacitance of its own in the file |
 | Pins at rest | during a capacitance run every other pin is held at its mode level, with OUT at 0 and OE_N at 1 |
 
 ## Operating mode
@@ -169,9 +179,10 @@ The pad is biased for a strong push-pull output with the CMOS input threshold. A
 | HLD_OVR, INP_DIS, IB_MODE_SEL | 0 | VSSD | 0 |
 | ANALOG_EN, ANALOG_POL, ANALOG_SEL | 0 | VSSD | 0 |
 | OE_N, OUT to PAD arc | 0 | VSSD | 0 |
-| OE_N, pin capacitance | 1 | VCCHIB | 1.8 |
+| OE_N, pin capacitance and PAD to IN arc | 1 | VCCHIB | 1.8 |
+| OUT, PAD to IN arc | 0 | VSSD | 0 |
 
-The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`.
+The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`, and PAD to IN with the kit's table of IN for `!IB_MODE_SEL & !VTRIP_SEL`.
 
 ## Operating point
 
@@ -197,6 +208,7 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/measure.py | crossings, delay, transition and capacitance |
 | knownpad/arcs.py | OUT to PAD transients and grid refinement |
 | knownpad/oe_n.py | OE_N to PAD transients: the enable and the disable |
+| knownpad/pad_in.py | PAD to IN transients, their time step, and the unseen points of the grid |
 | knownpad/pincap.py | pin capacitance from AC runs |
 | knownpad/cv.py | capacitance against bias, the pin's side, its junction geometry and the receiver cut |
 | knownpad/junction.py | junction-law fit, its standard errors and its bias average |

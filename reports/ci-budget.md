@@ -31,6 +31,17 @@ The sample holds no OE_N arc, and the sign-off arcs check simulates neither the 
 
 At ss:125 a disable transient costs about 33 s, against about 39 s for an enable point, which holds two edges. tt:25 has no disable to simulate again, because its disable is left out of the library (signoff/pending). The full characterisation of both arcs is a developer run and not part of CI: `knownpad liberty` took 60 minutes at tt:25 and 56 minutes at ss:125 with four workers, wall time of the whole command with OUT to PAD and the pin capacitances.
 
+## Cost of PAD to IN in CI
+
+The sample holds no PAD to IN table, and the sign-off arcs check simulates none (signoff/pending, `arc:PAD-IN/signoff`), so the arc costs CI only its three points in each corner's own session (tests/test_pad_in.py). Each corner's three points were run as a session of their own, beside a session that only loads the pad at ss:125 and finds its operating point (37.3 core seconds), on the 8-core machine while the time step check of PAD to IN ran on five other cores. The table gives each session's core seconds less that load.
+
+| Corner | Part | Core (s) |
+|---|---|---|
+| tt:25 | PAD to IN, three points | 67 |
+| ss:125 | PAD to IN, three points | 68 |
+
+A point costs about 22 core seconds, because the step is at least 0.1 ns and 1 % of a slow ramp, and the truncation control refines it only where IN switches. The full characterisation is a developer run: `knownpad liberty` with PAD to IN took 55 minutes at tt:25 and 51 minutes at ss:125 with four workers each, both corners side by side on the 8-core machine.
+
 ## A third corner
 
 The sign-off parts of ff:-40 were measured earlier by `signoff run --only logic,arcs -j 2` on a configuration that held only the ff corner with its left-out Liberty, on an 8-core machine: logic 183 s and arcs 1250 s (two serial sessions), 1436 core seconds in all. On two cores that adds about 720 s to the sign-off, and an ff own session with its enable and disable points about 200 s more, which takes runs B and C past 60 minutes. ff:-40 can join the library only with a saving in the sign-off or the own runs, or fewer own re-simulations.

@@ -1,13 +1,15 @@
 # Kit comparison of the pad's arcs
 
-This report was written by run `knownpad compare --corner tt:25 --from-record build/runs/compare_tt_25/record.json`.
+This report was written by run `knownpad compare --corner tt:25`.
 Every measured delay and slew is compared with the kit table of the same arc type,
 read at the measured input slew and at the outside load plus the pad capacitance
 of the same header, because the kit indexes its tables by total net capacitance.
 The disable has no load axis, so its one value for each slew is compared with the kit's
 disable table at every load.
+PAD to IN is read at the load on IN alone, which the kit's table of IN indexes.
 The error is (measured - kit) / kit in percent.
 
+Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for the condition `!IB_MODE_SEL & !VTRIP_SEL`.
 Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for the condition `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`.
 Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for the condition `DM[2] & DM[1] & !DM[0] & !SLOW`.
 
@@ -21,6 +23,8 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | enable | plain | 28 | 34.91 | 25 | no |
 | disable | extracted | 14 | 20.78 | 10 | no |
 | disable | plain | 14 | 44.49 | 25 | no |
+| PAD-IN | extracted | 48 | 7.38 | 10 | yes |
+| PAD-IN | plain | 48 | 18.68 | 25 | yes |
 
 ## OUT to PAD
 
@@ -176,6 +180,107 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | plain | cell_fall | 0.1 | 20 | 1.1801 | 2.3132 | -48.99 |
 | plain | cell_rise | 0.1 | 50 | 1.4022 | 2.3371 | -40.00 |
 | plain | cell_fall | 0.1 | 50 | 1.1801 | 2.3132 | -48.99 |
+
+## PAD to IN
+
+| Netlist class | Kind | Slew (ns) | Load on IN (pF) | Measured (ns) | Kit (ns) | Error (%) |
+|---|---|---|---|---|---|---|
+| extracted | cell_rise | 0.1 | 0.01 | 1.3055 | 1.1732 | +11.27 |
+| extracted | cell_fall | 0.1 | 0.01 | 1.4731 | 1.3350 | +10.34 |
+| extracted | rise_transition | 0.1 | 0.01 | 0.0904 | 0.0748 | +20.80 |
+| extracted | fall_transition | 0.1 | 0.01 | 0.0972 | 0.0884 | +9.95 |
+| extracted | cell_rise | 0.1 | 0.05 | 1.3410 | 1.2057 | +11.22 |
+| extracted | cell_fall | 0.1 | 0.05 | 1.5096 | 1.3736 | +9.90 |
+| extracted | rise_transition | 0.1 | 0.05 | 0.1333 | 0.1138 | +17.19 |
+| extracted | fall_transition | 0.1 | 0.05 | 0.1261 | 0.1206 | +4.60 |
+| extracted | cell_rise | 0.1 | 0.1 | 1.3835 | 1.2431 | +11.29 |
+| extracted | cell_fall | 0.1 | 0.1 | 1.5484 | 1.4137 | +9.53 |
+| extracted | rise_transition | 0.1 | 0.1 | 0.1879 | 0.1637 | +14.80 |
+| extracted | fall_transition | 0.1 | 0.1 | 0.1575 | 0.1543 | +2.06 |
+| extracted | cell_rise | 0.1 | 0.5 | 1.7149 | 1.5341 | +11.78 |
+| extracted | cell_fall | 0.1 | 0.5 | 1.7775 | 1.6452 | +8.05 |
+| extracted | rise_transition | 0.1 | 0.5 | 0.6373 | 0.5713 | +11.56 |
+| extracted | fall_transition | 0.1 | 0.5 | 0.3766 | 0.3876 | -2.85 |
+| extracted | cell_rise | 0.1 | 1 | 2.1257 | 1.8956 | +12.14 |
+| extracted | cell_fall | 0.1 | 1 | 2.0125 | 1.8876 | +6.61 |
+| extracted | rise_transition | 0.1 | 1 | 1.1966 | 1.0840 | +10.39 |
+| extracted | fall_transition | 0.1 | 1 | 0.6437 | 0.6820 | -5.62 |
+| extracted | cell_rise | 0.1 | 1.4 | 2.4541 | 2.1847 | +12.33 |
+| extracted | cell_fall | 0.1 | 1.4 | 2.1919 | 2.0769 | +5.54 |
+| extracted | rise_transition | 0.1 | 1.4 | 1.6435 | 1.4941 | +10.00 |
+| extracted | fall_transition | 0.1 | 1.4 | 0.8616 | 0.9194 | -6.29 |
+| extracted | cell_rise | 25 | 0.01 | 5.0660 | 5.4306 | -6.71 |
+| extracted | cell_fall | 25 | 0.01 | 7.3297 | 6.9048 | +6.15 |
+| extracted | rise_transition | 25 | 0.01 | 0.0903 | 0.0752 | +20.13 |
+| extracted | fall_transition | 25 | 0.01 | 0.0979 | 0.0889 | +10.14 |
+| extracted | cell_rise | 25 | 0.05 | 5.1015 | 5.4622 | -6.60 |
+| extracted | cell_fall | 25 | 0.05 | 7.3677 | 6.9473 | +6.05 |
+| extracted | rise_transition | 25 | 0.05 | 0.1333 | 0.1140 | +16.92 |
+| extracted | fall_transition | 25 | 0.05 | 0.1268 | 0.1218 | +4.10 |
+| extracted | cell_rise | 25 | 0.1 | 5.1440 | 5.5000 | -6.47 |
+| extracted | cell_fall | 25 | 0.1 | 7.4072 | 6.9845 | +6.05 |
+| extracted | rise_transition | 25 | 0.1 | 0.1879 | 0.1637 | +14.77 |
+| extracted | fall_transition | 25 | 0.1 | 0.1588 | 0.1562 | +1.69 |
+| extracted | cell_rise | 25 | 0.5 | 5.4756 | 5.7908 | -5.44 |
+| extracted | cell_fall | 25 | 0.5 | 7.6374 | 7.2048 | +6.00 |
+| extracted | rise_transition | 25 | 0.5 | 0.6417 | 0.5704 | +12.49 |
+| extracted | fall_transition | 25 | 0.5 | 0.3775 | 0.3908 | -3.40 |
+| extracted | cell_rise | 25 | 1 | 5.8869 | 6.1523 | -4.31 |
+| extracted | cell_fall | 25 | 1 | 7.8720 | 7.4537 | +5.61 |
+| extracted | rise_transition | 25 | 1 | 1.2058 | 1.0835 | +11.29 |
+| extracted | fall_transition | 25 | 1 | 0.6456 | 0.6864 | -5.94 |
+| extracted | cell_rise | 25 | 1.4 | 6.2155 | 6.4411 | -3.50 |
+| extracted | cell_fall | 25 | 1.4 | 8.0521 | 7.6466 | +5.30 |
+| extracted | rise_transition | 25 | 1.4 | 1.6606 | 1.4943 | +11.13 |
+| extracted | fall_transition | 25 | 1.4 | 0.8642 | 0.9250 | -6.58 |
+| plain | cell_rise | 0.1 | 0.01 | 0.7988 | 1.1732 | -31.91 |
+| plain | cell_fall | 0.1 | 0.01 | 0.9042 | 1.3350 | -32.27 |
+| plain | rise_transition | 0.1 | 0.01 | 0.0243 | 0.0748 | -67.59 |
+| plain | fall_transition | 0.1 | 0.01 | 0.0338 | 0.0884 | -61.72 |
+| plain | cell_rise | 0.1 | 0.05 | 0.8338 | 1.2057 | -30.85 |
+| plain | cell_fall | 0.1 | 0.05 | 0.9525 | 1.3736 | -30.66 |
+| plain | rise_transition | 0.1 | 0.05 | 0.0604 | 0.1138 | -46.95 |
+| plain | fall_transition | 0.1 | 0.05 | 0.0711 | 0.1206 | -41.06 |
+| plain | cell_rise | 0.1 | 0.1 | 0.8700 | 1.2431 | -30.02 |
+| plain | cell_fall | 0.1 | 0.1 | 0.9954 | 1.4137 | -29.59 |
+| plain | rise_transition | 0.1 | 0.1 | 0.1052 | 0.1637 | -35.74 |
+| plain | fall_transition | 0.1 | 0.1 | 0.1048 | 0.1543 | -32.10 |
+| plain | cell_rise | 0.1 | 0.5 | 1.1384 | 1.5341 | -25.79 |
+| plain | cell_fall | 0.1 | 0.5 | 1.2181 | 1.6452 | -25.96 |
+| plain | rise_transition | 0.1 | 0.5 | 0.4750 | 0.5713 | -16.84 |
+| plain | fall_transition | 0.1 | 0.5 | 0.3326 | 0.3876 | -14.19 |
+| plain | cell_rise | 0.1 | 1 | 1.4710 | 1.8956 | -22.40 |
+| plain | cell_fall | 0.1 | 1 | 1.4560 | 1.8876 | -22.86 |
+| plain | rise_transition | 0.1 | 1 | 0.9392 | 1.0840 | -13.36 |
+| plain | fall_transition | 0.1 | 1 | 0.6223 | 0.6820 | -8.75 |
+| plain | cell_rise | 0.1 | 1.4 | 1.7366 | 2.1847 | -20.51 |
+| plain | cell_fall | 0.1 | 1.4 | 1.6435 | 2.0769 | -20.87 |
+| plain | rise_transition | 0.1 | 1.4 | 1.3118 | 1.4941 | -12.21 |
+| plain | fall_transition | 0.1 | 1.4 | 0.8584 | 0.9194 | -6.64 |
+| plain | cell_rise | 25 | 0.01 | 5.0171 | 5.4306 | -7.61 |
+| plain | cell_fall | 25 | 0.01 | 6.0322 | 6.9048 | -12.64 |
+| plain | rise_transition | 25 | 0.01 | 0.0243 | 0.0752 | -67.75 |
+| plain | fall_transition | 25 | 0.01 | 0.0340 | 0.0889 | -61.74 |
+| plain | cell_rise | 25 | 0.05 | 5.0521 | 5.4622 | -7.51 |
+| plain | cell_fall | 25 | 0.05 | 6.0814 | 6.9473 | -12.46 |
+| plain | rise_transition | 25 | 0.05 | 0.0603 | 0.1140 | -47.08 |
+| plain | fall_transition | 25 | 0.05 | 0.0717 | 0.1218 | -41.15 |
+| plain | cell_rise | 25 | 0.1 | 5.0883 | 5.5000 | -7.49 |
+| plain | cell_fall | 25 | 0.1 | 6.1240 | 6.9845 | -12.32 |
+| plain | rise_transition | 25 | 0.1 | 0.1051 | 0.1637 | -35.79 |
+| plain | fall_transition | 25 | 0.1 | 0.1045 | 0.1562 | -33.05 |
+| plain | cell_rise | 25 | 0.5 | 5.3569 | 5.7908 | -7.49 |
+| plain | cell_fall | 25 | 0.5 | 6.3472 | 7.2048 | -11.90 |
+| plain | rise_transition | 25 | 0.5 | 0.4758 | 0.5704 | -16.59 |
+| plain | fall_transition | 25 | 0.5 | 0.3327 | 0.3908 | -14.88 |
+| plain | cell_rise | 25 | 1 | 5.6895 | 6.1523 | -7.52 |
+| plain | cell_fall | 25 | 1 | 6.5853 | 7.4537 | -11.65 |
+| plain | rise_transition | 25 | 1 | 0.9516 | 1.0835 | -12.17 |
+| plain | fall_transition | 25 | 1 | 0.6231 | 0.6864 | -9.22 |
+| plain | cell_rise | 25 | 1.4 | 5.9554 | 6.4411 | -7.54 |
+| plain | cell_fall | 25 | 1.4 | 6.7734 | 7.6466 | -11.42 |
+| plain | rise_transition | 25 | 1.4 | 1.3262 | 1.4943 | -11.25 |
+| plain | fall_transition | 25 | 1.4 | 0.8635 | 0.9250 | -6.66 |
 
 ## Disable at other shares of the on current
 

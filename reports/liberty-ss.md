@@ -1,14 +1,15 @@
 # Liberty at ss:125
 
-Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ss:125` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_ss_125.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 2.014 pF. The disable has no load axis.
+Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ss:125` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_ss_125.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 2.014 pF. The disable has no load axis. PAD to IN is indexed by PAD slew and the load on IN.
 
 The tables are not compared with the kit's, because sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib is characterised at 100 C, not at the corner's 125 C.
 
-| Arc | Input slew (ns) | Outside load (pF) |
+| Arc | Input slew (ns) | Load (pF) |
 |---|---|---|
 | OUT to PAD | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
 | OE_N to PAD, three_state_enable | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 12.5, 20, 35, 50 |
 | OE_N to PAD, three_state_disable | 0.02, 0.4, 1.5 | none |
+| PAD to IN | 0.02, 0.4, 1.5, 6, 25 | 0.01, 0.1, 0.5, 1.4 |
 
 ## OUT to PAD
 
@@ -40,6 +41,26 @@ The last round simulated 2 points between grid points, none of which the grid in
 |---|---|---|---|
 | cell_rise | 0.78 % (24.3 ps) | 0.95 | none |
 | cell_fall | 0.92 % (24.5 ps) | 0.95 | none |
+
+## PAD to IN
+
+The last round simulated 31 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Load on IN (pF) |
+|---|---|---|---|
+| cell_rise | 1.79 % (51.3 ps) | 3.75 | 0.01 |
+| cell_fall | 1.26 % (72.5 ps) | 15.5 | 0.01 |
+| rise_transition | 0.84 % (4.4 ps) | 25 | 0.3 |
+| fall_transition | 1.76 % (3.5 ps) | 25 | 0.055 |
+
+The same run also simulated one point in each of the 12 cells of the grid, a third of the way along the slew interval and two thirds along the load interval, where no round had simulated. Each table must meet them within 5 % or 2 ps, whichever is larger. The worst of them per table, with its error as a share of that bound:
+
+| Table | Table less ngspice (ps) | Share of the bound | Slew (ns) | Load on IN (pF) |
+|---|---|---|---|---|
+| cell_rise | -51.2 | 0.37 | 3 | 0.07 |
+| cell_fall | -52.3 | 0.32 | 3 | 0.366667 |
+| rise_transition | +0.7 | 0.07 | 12.3333 | 0.07 |
+| fall_transition | -3.1 | 0.29 | 12.3333 | 0.07 |
 
 ## Pin capacitance
 

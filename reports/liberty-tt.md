@@ -1,22 +1,24 @@
 # Liberty at tt:25
 
-Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_tt_25.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.96 pF. The disable has no load axis.
+Made by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25` (full grid) on the extracted netlist, written to lib/knownpad__top_gpiov2_tt_25.lib. The load index below is the outside load; the file's index_2 adds the PAD capacitance of 1.96 pF. The disable has no load axis. PAD to IN is indexed by PAD slew and the load on IN.
 
-Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, each plus the PAD capacitance of its own file, the tables are compared with the kit's (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib). The median error of each arc type is bounded by 10 %.
+Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, each plus the PAD capacitance of its own file, the tables are compared with the kit's (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib). The median error of each arc type is bounded by 10 %. PAD to IN is read at PAD slews of 0.1 and 25 ns and loads on IN of 0.01, 0.05, 0.1, 0.5, 1, 1.4 pF.
 
 | Arc | Median error | Within the bound |
 |---|---|---|
 | OUT to PAD | 7.33 % | yes |
 | OE_N to PAD, three_state_enable | 7.16 % | yes |
 | OE_N to PAD, three_state_disable | 21.02 % | no |
+| PAD to IN | 8.00 % | yes |
 
 OE_N to PAD, three_state_disable is left out of lib/knownpad__top_gpiov2_tt_25.lib, and the file with every arc is written to build/left_out/knownpad__top_gpiov2_tt_25.lib.
 
-| Arc | Input slew (ns) | Outside load (pF) |
+| Arc | Input slew (ns) | Load (pF) |
 |---|---|---|
 | OUT to PAD | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
 | OE_N to PAD, three_state_enable | 0.02, 0.4, 1.5 | 0.01, 1, 3, 5, 8.75, 12.5, 20, 35, 50 |
 | OE_N to PAD, three_state_disable | 0.02, 0.4, 1.5 | none |
+| PAD to IN | 0.02, 0.4, 1.5, 6, 25 | 0.01, 0.1, 0.5, 1.4 |
 
 ## OUT to PAD
 
@@ -48,6 +50,26 @@ The last round simulated 2 points between grid points, none of which the grid in
 |---|---|---|---|
 | cell_rise | 0.95 % (20.7 ps) | 0.95 | none |
 | cell_fall | 1.07 % (20.1 ps) | 0.95 | none |
+
+## PAD to IN
+
+The last round simulated 31 points between grid points, none of which the grid interpolates worse than half of 5 % or 2 ps. The worst of them per table:
+
+| Table | Error | Slew (ns) | Load on IN (pF) |
+|---|---|---|---|
+| cell_rise | 1.62 % (34.5 ps) | 3.75 | 0.01 |
+| cell_fall | 1.30 % (19.4 ps) | 0.21 | 0.01 |
+| rise_transition | 0.73 % (3.0 ps) | 6 | 0.3 |
+| fall_transition | 1.85 % (2.4 ps) | 25 | 0.055 |
+
+The same run also simulated one point in each of the 12 cells of the grid, a third of the way along the slew interval and two thirds along the load interval, where no round had simulated. Each table must meet them within 5 % or 2 ps, whichever is larger. The worst of them per table, with its error as a share of that bound:
+
+| Table | Table less ngspice (ps) | Share of the bound | Slew (ns) | Load on IN (pF) |
+|---|---|---|---|---|
+| cell_rise | -35.8 | 0.35 | 3 | 0.07 |
+| cell_fall | -64.8 | 0.27 | 12.3333 | 0.366667 |
+| rise_transition | -2.3 | 0.09 | 12.3333 | 0.366667 |
+| fall_transition | -2.2 | 0.31 | 12.3333 | 0.07 |
 
 ## Pin capacitance
 
