@@ -22,25 +22,25 @@ STEP_SHARE = 0.01
 OPTION = "trtol=0.5"
 
 
-def timing(point, header, step_share=STEP_SHARE):
+def timing(point, header):
     ramp = arcs.ramp_ns(point.slew_ns, header)
     width = SETTLE_NS + SETTLE_NS_PER_PF * point.load_pf
     stop = arcs.START_NS + 2 * (ramp + width)
-    step = max(STEP_NS * step_share / STEP_SHARE, step_share * ramp)
+    step = max(STEP_NS, STEP_SHARE * ramp)
     return {"delay_ns": f"{arcs.START_NS:g}", "ramp_ns": f"{ramp:.6g}", "width_ns": f"{width:.6g}",
             "stop_ns": f"{stop:.6g}", "step_ns": f"{step:.4g}", "fall_start": arcs.START_NS + ramp + width,
             "stop": stop}
 
 
-def entry(point, header, step_share=STEP_SHARE, low=0.0, high=None):
+def entry(point, header, low=0.0, high=None):
     """Timing, load and raw file of one point; with high given, also the ramp on PAD as PWL pairs."""
-    values = timing(point, header, step_share)
+    values = timing(point, header)
     values.update(load_pf=f"{point.load_pf:.6g}", raw=f"PAD_IN_{point.name}.raw")
     if high is not None:
         start, ramp, width = arcs.START_NS, float(values["ramp_ns"]), float(values["width_ns"])
-        corners = [(0, low), (start, low), (start + ramp, high), (start + ramp + width, high),
-                   (start + 2 * ramp + width, low)]
-        values["pwl"] = " ".join(f"{time:.6g}n {volts:g}" for time, volts in corners)
+        pairs = [(0, low), (start, low), (start + ramp, high), (start + ramp + width, high),
+                 (start + 2 * ramp + width, low)]
+        values["pwl"] = " ".join(f"{time:.6g}n {volts:g}" for time, volts in pairs)
     return values
 
 
@@ -55,12 +55,12 @@ def render(pad_bench, entries, options=None):
                             points=entries, mode=mode(pad_bench), options=options)
 
 
-def jobs(pad_bench, points, workers, folder, step_share=STEP_SHARE):
+def jobs(pad_bench, points, workers, folder):
     """One job a worker, each holding a share of the points in one ngspice session; PAD is the ramp."""
     folder = Path(folder)
     result = []
     for index, share in ngspice.shares(points, workers):
-        entries = [entry(point, pad_bench.header, step_share) for point in share]
+        entries = [entry(point, pad_bench.header) for point in share]
         deck = render(pad_bench, entries)
         name = f"PAD_IN_{pad_bench.netlist_class}_{index}"
         result.append((share, ngspice.Job(name, folder / name, deck, [item["raw"] for item in entries])))
@@ -72,8 +72,8 @@ def measure_point(path, point, pad_bench):
                               fall_start=timing(point, pad_bench.header)["fall_start"])
 
 
-def simulate(pad_bench, points, workers, folder, step_share=STEP_SHARE):
-    planned = jobs(pad_bench, points, workers, folder, step_share)
+def simulate(pad_bench, points, workers, folder):
+    planned = jobs(pad_bench, points, workers, folder)
     results = ngspice.run_all([job for _, job in planned], workers)
     return {point: measure_point(path, point, pad_bench)
             for share, job in planned for point, path in zip(share, results[job.name])}

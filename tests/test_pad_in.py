@@ -5,6 +5,7 @@ import pytest
 
 from knownpad import arcs, bench, corners, flow, kit, measure, pad_in, tables
 from knownpad.arcs import ArcError, Grid, Point
+from test_kit_gate import held
 from test_library import LIBRARY, committed
 from test_resimulate import within
 
@@ -24,19 +25,11 @@ def table(corner, kind):
     return kit.kit_table(committed(corner), "IN", "PAD", "", kind)
 
 
-def holds_pad_in(corner):
-    try:
-        table(corner, "cell_rise")
-    except kit.KitError:
-        return False
-    return True
-
-
 @pytest.mark.parametrize("corner", LIBRARY)
 def test_every_pad_to_in_of_the_library_is_simulated_again_or_listed(corner):
     rows = (ROOT / "signoff" / "pending").read_text().splitlines()
     listed = any(row.startswith(f"arc:PAD-IN/{corner.split(':')[0]} ") for row in rows)
-    if holds_pad_in(corner):
+    if held(committed(corner), "PAD-IN"):
         assert PAD_IN_POINTS.get(corner) and not listed
     else:
         assert not PAD_IN_POINTS.get(corner) and listed

@@ -29,7 +29,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 CI runs .ci/run with N the number of cores. It first builds the netlists, the CI sample and the gate-net deck (`make -j 2 sample gatenet`), which the tests and the sign-off both read. It then starts `signoff run signoff/knownpad.toml -j N` and runs `make test` beside it, which finds those three up to date, so the sign-off's checks and the tests share the cores. It prints the sign-off's output, signoff/pending and its own wall time, and fails when either the tests fail or the sign-off's verdict is neither PASS nor OPEN. The netlists, the sample and the deck are files that make remakes when the package, its decks and templates, pyproject.toml or the sign-off configuration change.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. Nor does it reach PAD to IN, because it drives only inputs and its `vectors` key refuses PAD, so tests/test_pad_in.py simulates that table again at three points (see Input receiver). At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
 
 The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
 
