@@ -23,7 +23,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | Command | Action |
 |---|---|
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/. It exits 1 after writing both, because the disable of tt:25 is left out (see Corners) |
-| `make test` | builds the netlists, rebuilds the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), and runs pytest |
+| `make test` | builds the netlists, the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), each where it is missing or older than the package's sources, and runs pytest |
 
 `make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
@@ -223,6 +223,6 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/templates/gate_rc.tcl.j2 | Magic script of the extraction with resistance |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets, the time step of PAD to IN and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
