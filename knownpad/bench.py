@@ -23,9 +23,12 @@ OE_N_WHEN = "DM[2] & DM[1] & !DM[0] & !SLOW"
 MODE_WHEN = "!OE_N & " + OE_N_WHEN
 INPUT_WHEN = "!IB_MODE_SEL & !VTRIP_SEL"
 
+# every deck names KLU as its matrix solver: ngspice 45 has it built in but starts on Sparse 1.3, and KLU gives
+# the same values in about half the analysis time (reports/solver.md)
+SOLVER = "klu"
 # the combined models need rshunt to reach an operating point: the isolated p-wells of the
 # deep n-well devices (nets w_*) have no tie in the extraction
-OPTIONS = "rshunt=1e12"
+OPTIONS = f"{SOLVER} rshunt=1e12"
 
 
 class BenchError(Exception):
@@ -40,6 +43,7 @@ def environment():
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     env.filters["node"] = node
+    env.globals["solver"] = SOLVER
     return env
 
 
@@ -59,6 +63,7 @@ class Bench:
     netlist: Path
     netlist_class: str
     ports: list = field(default_factory=list)
+    options: str = OPTIONS
 
     @classmethod
     def load(cls, corner, netlist, netlist_class):
@@ -100,7 +105,7 @@ class Bench:
             "process": self.corner.process,
             "netlist": self.netlist,
             "temp": self.corner.temp,
-            "options": OPTIONS,
+            "options": self.options,
             "supplies": self.supplies,
             "ports": self.ports,
         }

@@ -523,7 +523,7 @@ def disable_shares(path, point, pad_bench):
     found = {}
     for share in DISABLE_SHARES:
         try:
-            found[f"{share:g}"] = oe_n.measure_disable(path, point, pad_bench, off_share=share)
+            found[f"{share:g}"] = oe_n.measure_disable(path, point, pad_bench, share=share)
         except arcs.ArcError as error:
             found[f"{share:g}"] = str(error).rsplit(": ", 1)[-1]
     return found
@@ -588,13 +588,14 @@ def compare_record(record_path, reports, run_name=None, corner=None):
     shares = json.loads(Path(record_path).read_text()).get("disable_shares")
     if shares:
         with open(Path(reports) / f"{name}.md", "a") as report:
-            report.write("\n".join(share_lines(shares, rows)) + "\n")
+            share = oe_n.off_share(kit.read_header(corners.header_file(corner)))
+            report.write("\n".join(share_lines(shares, rows, share)) + "\n")
     print(f"wrote {Path(reports) / name}.md, .csv and .png")
     reference.gate(rows)
     return rows
 
 
-def share_lines(shares, rows):
+def share_lines(shares, rows, table_share):
     """The disable read at other shares of its on current, beside the kit's disable at the lightest load."""
     kit_values = {}
     for row in rows:
@@ -602,9 +603,9 @@ def share_lines(shares, rows):
             kit_values[row.kind] = row.kit_ns
     lines = ["", "## Disable at other shares of the on current", "",
              f"The same disable run of each netlist, read where the current has fallen to each share of its on "
-             f"value (ns). The disable tables use {oe_n.OFF_SHARE:g}. The kit's disable at the lightest load is "
-             f"{kit_values.get('cell_rise', float('nan')):.4f} ns (cell_rise) and "
-             f"{kit_values.get('cell_fall', float('nan')):.4f} ns (cell_fall).", "",
+             f"value (ns). The disable tables use {table_share:g} (the kit header's zstate_leak_threshold_pct). "
+             f"The kit's disable at the lightest load is "
+             f"{kit_values.get('cell_rise', float('nan')):.4f} ns (cell_rise) and {kit_values.get('cell_fall', float('nan')):.4f} ns (cell_fall).", "",
              "| Netlist class | Share | cell_rise (ns) | cell_fall (ns) |", "|---|---|---|---|"]
     for netlist_class, found in shares.items():
         for share, values in found.items():

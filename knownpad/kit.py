@@ -104,6 +104,7 @@ class KitHeader:
     slew_lower_threshold_pct_fall: float
     slew_upper_threshold_pct_rise: float
     slew_upper_threshold_pct_fall: float
+    zstate_leak_threshold_pct: float
     slew_derate_from_library: float
     nom_process: float
     nom_temperature: float
@@ -234,6 +235,12 @@ def read_header(path, pad=PAD):
     def number(key):
         return _number(path, key, _single(path, library, key, "library"))
 
+    def share_pct(key):
+        value = number(key)
+        if not 0.0 < value < 100.0:
+            raise KitError(f"{path}: {key} is {value:g}, not a share between 0 and 100 %")
+        return value
+
     time_unit = text("time_unit")
     _time_scale_ns(path, time_unit)
 
@@ -316,6 +323,7 @@ def read_header(path, pad=PAD):
         slew_lower_threshold_pct_fall=number("slew_lower_threshold_pct_fall"),
         slew_upper_threshold_pct_rise=number("slew_upper_threshold_pct_rise"),
         slew_upper_threshold_pct_fall=number("slew_upper_threshold_pct_fall"),
+        zstate_leak_threshold_pct=share_pct("zstate_leak_threshold_pct"),
         slew_derate_from_library=number("slew_derate_from_library"),
         nom_process=number("nom_process"),
         nom_temperature=number("nom_temperature"),

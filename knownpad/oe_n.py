@@ -12,7 +12,6 @@ DISABLE_KINDS = ("cell_rise", "cell_fall")
 
 PULL_OHM = 10e3
 ON_CURRENT_A = 1e-3
-OFF_SHARE = 0.10
 
 # OE_N stays high this long between the two enables, with OUT switched halfway in a fast edge. The
 # driver's turn-off kicks PAD past VDDIO by about 0.15 V at the lightest load, which the 10 kohm pull would
@@ -161,35 +160,53 @@ def measure_enable(path, point, bench):
     return values
 
 
-def current_off(time, current, edge_ns, on_at, path, label, off_share=OFF_SHARE):
-    """Delay from the input's crossing at edge_ns until the current falls to off_share of its on value.
+def current_off(time, current, edge_ns, on_at, path, label, off_share):
+    """Delay from the input's crossing at edge_ns until the magnitude of the current falls to off_share of its
+    on value.
 
-    The on value is the current at on_at, before the edge, and must be at least ON_CURRENT_A; after its fall
-    the current must stay at or below the share to the end of the run.
+    The on value is the current at on_at, before the edge, and must be at least ON_CURRENT_A. After the edge
+    the current must keep the sign of its on value wherever it is above the share, and after its fall it must
+    stay at or below the share to the end of the run.
     """
     on = float(numpy.interp(on_at, time, current))
     if not abs(on) >= ON_CURRENT_A:
         raise ArcError(f"{path}: the on current {label} is {abs(on) * 1e3:.4g} mA, under "
                        f"{ON_CURRENT_A * 1e3:g} mA")
     share = current / on
+    after = time > edge_ns
+    if numpy.any(share[after] < -off_share):
+        reversed_peak = float(-numpy.min(share[after]))
+        raise ArcError(f"{path}: the current {label} changes sign after the edge and reaches {reversed_peak:.3g} "
+                       f"of its on value ({abs(on) * 1e3:.4g} mA) the other way, past the share of {off_share:.3g}")
     try:
-        end = measure.crossing(time, share, off_share, "fall", after=edge_ns)
+        end = measure.crossing(time, numpy.abs(share), off_share, "fall", after=edge_ns)
     except measure.MeasureError:
-        raise ArcError(f"{path}: the current {label} never falls to {off_share:.2g} of its on value "
+        raise ArcError(f"{path}: the current {label} never falls to {off_share:.3g} of its on value "
                        f"({abs(on) * 1e3:.4g} mA)") from None
     if numpy.any(share[time > end] > off_share):
         peak = float(numpy.max(share[time > end]))
         raise ArcError(f"{path}: the current {label} rises again to {peak:.3g} of its on value after falling "
-                       f"to {off_share:.2g}")
+                       f"to {off_share:.3g}")
     return end - edge_ns
 
 
-def measure_disable(paths, point, bench, hold="VHOLD", off_share=OFF_SHARE):
-    """cell_rise from the run with a driven 0 and cell_fall from the run with a driven 1, in DRIVEN's order."""
+def off_share(header):
+    """The share of the on current at which the disable ends, from the kit header."""
+    return header.zstate_leak_threshold_pct / 100.0
+
+
+def measure_disable(paths, point, bench, hold="VHOLD", share=None):
+    """cell_rise from the run with a driven 0 and cell_fall from the run with a driven 1, in DRIVEN's order,
+    each ended at share of the on current (the kit header's by default)."""
     levels = _thresholds(bench)
     timing = disable_timing(point, bench.header)
+    share = off_share(bench.header) if share is None else share
+    paths = list(paths)
+    if len(paths) != len(DRIVEN):
+        raise ArcError(f"the disable at {point.slew_ns:g} ns takes one raw file for each driven level, "
+                       f"{len(DRIVEN)} in all, not {len(paths)}: {', '.join(map(str, paths)) or 'none'}")
     values = {}
-    for (kind, level), path in zip(DRIVEN.items(), paths):
+    for (kind, level), path in zip(DRIVEN.items(), paths, strict=True):
         waves = raw.read(path, ["v(OE_N)", f"i({hold})"])
         time = waves["time"] * 1e9
         try:
@@ -197,7 +214,7 @@ def measure_disable(paths, point, bench, hold="VHOLD", off_share=OFF_SHARE):
         except measure.MeasureError as error:
             raise ArcError(f"{path}: {error}") from None
         values[kind] = current_off(time, waves[f"i({hold})"], edge, timing["start"], path,
-                                   f"from a driven {level}", off_share)
+                                   f"from a driven {level}", share)
     return values
 
 

@@ -79,6 +79,7 @@ def test_read_header_case():
     ("\t\ttemperature : 25.000000;", "operating_conditions tiny_1p80v_x_3p30v_025C has no temperature"),
     ('related_ground_pin : "VSSIO";', "related_ground_pin"),
     ('capacitive_load_unit(1.000000, "pf");', "capacitive_load_unit"),
+    ('zstate_leak_threshold_pct : "0.1";', "has no zstate_leak_threshold_pct"),
 ])
 def test_read_header_missing_item(tmp_path, line, item):
     text = TINY.read_text()
@@ -104,6 +105,35 @@ def test_read_header_garbled(tmp_path):
 
     with pytest.raises(KitError, match="absent.lib"):
         read_header(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("corner", [Corner("tt", 25.0), Corner("ss", 125.0), Corner("ff", -40.0)])
+def test_disable_share_of_each_corner_header(corner):
+    assert read_header(header_file(corner)).zstate_leak_threshold_pct == 0.1
+
+
+@pytest.mark.parametrize("value", ['"0.0001"', '"99.9999"', "0.1"])
+def test_disable_share_just_inside_each_end(tmp_path, value):
+    case = tmp_path / "share.lib"
+    case.write_text(TINY.read_text().replace('zstate_leak_threshold_pct : "0.1";',
+                                             f"zstate_leak_threshold_pct : {value};"))
+    assert read_header(case).zstate_leak_threshold_pct == float(value.strip('"'))
+
+
+@pytest.mark.parametrize("value, reason", [
+    ('"0"', "is 0, not a share between 0 and 100 %"),
+    ('"100"', "is 100, not a share between 0 and 100 %"),
+    ('"-0.1"', "is -0.1, not a share"),
+    ('"100.5"', "is 100.5, not a share"),
+    ('"low"', "is not a number"),
+    ('"nan"', "is not finite"),
+])
+def test_disable_share_outside_or_garbled_fails(tmp_path, value, reason):
+    case = tmp_path / "share.lib"
+    case.write_text(TINY.read_text().replace('zstate_leak_threshold_pct : "0.1";',
+                                             f"zstate_leak_threshold_pct : {value};"))
+    with pytest.raises(KitError, match=f"share.lib: zstate_leak_threshold_pct {re.escape(reason)}"):
+        read_header(case)
 
 
 def test_supplies_missing_voltage(tmp_path):

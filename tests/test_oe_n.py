@@ -1,3 +1,4 @@
+import re
 from types import SimpleNamespace
 
 import numpy
@@ -11,7 +12,9 @@ HEADER = SimpleNamespace(
     input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
     output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
     slew_lower_threshold_pct_rise=20.0, slew_lower_threshold_pct_fall=20.0,
-    slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0)
+    slew_upper_threshold_pct_rise=80.0, slew_upper_threshold_pct_fall=80.0, zstate_leak_threshold_pct=0.1)
+# the share of the on current at which the disable ends, as the header gives it
+SHARE = 0.001
 
 SLEWS = [0.02, 0.4, 1.5]
 LOADS = [0.01, 50.0]
@@ -90,11 +93,15 @@ def current_wave(on, floor=0.0, peak=None):
 
 
 def current_off(time, current):
-    return oe_n.current_off(time, current, EDGE_NS, START_NS, "bench.raw", "from a driven 0")
+    return oe_n.current_off(time, current, EDGE_NS, START_NS, "bench.raw", "from a driven 0", SHARE)
 
 
 def fall_delay(floor):
-    return FALL_NS[0] - EDGE_NS + (FALL_NS[1] - FALL_NS[0]) * (1 - oe_n.OFF_SHARE) / (1 - floor)
+    return FALL_NS[0] - EDGE_NS + (FALL_NS[1] - FALL_NS[0]) * (1 - SHARE) / (1 - floor)
+
+
+def test_share_is_the_header_percentage():
+    assert oe_n.off_share(HEADER) == pytest.approx(SHARE, rel=1e-12)
 
 
 # current_off
@@ -103,20 +110,20 @@ def test_crossing_between_unequal_samples():
     time = numpy.array([0.0, 1.0, 2.6, 3.3, 4.1, 5.0])
     current = -2e-3 * numpy.array([1.0, 1.0, 1.0, 0.4, 0.02, 0.0])
 
-    # the share crosses in the drop from 40 % to 2 % over the 0.8 ns from 3.3 ns
-    expected = 0.8 + 0.8 * (0.4 - oe_n.OFF_SHARE) / (0.4 - 0.02)
-    measured = oe_n.current_off(time, current, 2.5, 1.5, "bench.raw", "edge")
+    # the share crosses in the drop from 2 % to 0 over the 0.9 ns from 4.1 ns
+    expected = 1.6 + 0.9 * (0.02 - SHARE) / 0.02
+    measured = oe_n.current_off(time, current, 2.5, 1.5, "bench.raw", "edge", SHARE)
     assert measured == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("floor", [1.0, 1.01 * oe_n.OFF_SHARE])
+@pytest.mark.parametrize("floor", [1.0, 1.01 * SHARE])
 def test_current_that_stays_on_fails(floor):
-    with pytest.raises(ArcError, match=f"never falls to {oe_n.OFF_SHARE:.2g} of its on value"):
+    with pytest.raises(ArcError, match=f"never falls to {SHARE:.3g} of its on value"):
         current_off(*current_wave(-3e-3, floor=floor))
 
 
 def test_current_just_under_share_passes():
-    floor = 0.99 * oe_n.OFF_SHARE
+    floor = 0.99 * SHARE
     assert current_off(*current_wave(-3e-3, floor=floor)) == pytest.approx(fall_delay(floor), rel=1e-9)
 
 
@@ -134,18 +141,38 @@ def test_on_current_just_over_limit_passes(sign):
 
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_current_rising_again_fails(sign):
-    with pytest.raises(ArcError, match=f"rises again to .* of its on value after falling to {oe_n.OFF_SHARE:.2g}"):
-        current_off(*current_wave(sign * 3e-3, peak=1.01 * oe_n.OFF_SHARE))
+    with pytest.raises(ArcError, match=f"rises again to .* of its on value after falling to {SHARE:.3g}"):
+        current_off(*current_wave(sign * 3e-3, peak=1.01 * SHARE))
 
 
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_current_rising_below_share_passes(sign):
-    assert current_off(*current_wave(sign * 3e-3, peak=0.99 * oe_n.OFF_SHARE)) == pytest.approx(fall_delay(0.0))
+    assert current_off(*current_wave(sign * 3e-3, peak=0.99 * SHARE)) == pytest.approx(fall_delay(0.0))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_current_reversed_past_share_fails(sign):
+    with pytest.raises(ArcError, match=r"bench\.raw: the current from a driven 0 changes sign after the edge and "
+                                       r"reaches 0\.00101 of its on value \(3 mA\) the other way"):
+        current_off(*current_wave(sign * 3e-3, peak=-1.01 * SHARE))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_current_reversed_under_share_passes(sign):
+    assert current_off(*current_wave(sign * 3e-3, peak=-0.99 * SHARE)) == pytest.approx(fall_delay(0.0))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_current_that_falls_through_zero_fails(sign):
+    # a signed share would cross the share on the way down and pass this wave
+    time, share = sampled([(0.0, 1.0), (FALL_NS[0], 1.0), (FALL_NS[1], -0.5), (END_NS, -0.5)], END_NS, step=0.01)
+    with pytest.raises(ArcError, match="changes sign after the edge and reaches 0.5 of its on value"):
+        current_off(time, sign * 3e-3 * share)
 
 
 def test_other_share_moves_the_end():
     time, current = current_wave(-3e-3)
-    half = oe_n.current_off(time, current, EDGE_NS, START_NS, "bench.raw", "from a driven 0", off_share=0.5)
+    half = oe_n.current_off(time, current, EDGE_NS, START_NS, "bench.raw", "from a driven 0", 0.5)
     assert half == pytest.approx(FALL_NS[0] - EDGE_NS + 0.5 * (FALL_NS[1] - FALL_NS[0]), rel=1e-9)
 
 
@@ -157,8 +184,11 @@ def disable_raw(path, entry, timing, on, after, fall):
     oe_n_knots = pwl_pairs(entry["oe_n"]) + [(timing["stop"], 1.8)]
     [(begin, finish)] = ramps(oe_n_knots)
     edge = 0.5 * (begin + finish)
+    current_knots = [(0.0, on), (edge + after, on), (edge + after + fall, 0.0), (timing["stop"], 0.0)]
     time, wave = sampled(oe_n_knots, timing["stop"])
-    current = numpy.interp(time, [0.0, edge + after, edge + after + fall, timing["stop"]], [on, on, 0.0, 0.0])
+    time = numpy.union1d(time, [knot for knot, _ in current_knots])
+    wave = numpy.interp(time, *zip(*oe_n_knots))
+    current = numpy.interp(time, *zip(*current_knots))
     return write_raw(path, {"time": ("time", time * 1e-9), "v(OE_N)": ("voltage", wave),
                             "i(VHOLD)": ("current", current)})
 
@@ -176,8 +206,8 @@ def test_disable_runs_from_raw(tmp_path, disable_case):
     paths = [disable_raw(tmp_path / "from0.raw", entry, timing, -3e-3, 0.3, 0.5),
              disable_raw(tmp_path / "from1.raw", entry, timing, 5e-3, 0.2, 1.0)]
     values = oe_n.measure_disable(paths, point, Bench())
-    assert values["cell_rise"] == pytest.approx(0.3 + 0.9 * 0.5, abs=1e-6)
-    assert values["cell_fall"] == pytest.approx(0.2 + 0.9 * 1.0, abs=1e-6)
+    assert values["cell_rise"] == pytest.approx(0.3 + (1 - SHARE) * 0.5, abs=1e-6)
+    assert values["cell_fall"] == pytest.approx(0.2 + (1 - SHARE) * 1.0, abs=1e-6)
 
     swapped = oe_n.measure_disable(paths[::-1], point, Bench())
     assert (swapped["cell_rise"], swapped["cell_fall"]) == pytest.approx((values["cell_fall"], values["cell_rise"]))
@@ -189,6 +219,25 @@ def test_disable_names_the_run_that_misses(tmp_path, disable_case):
              disable_raw(tmp_path / "from1.raw", entry, timing, 0.5e-3, 0.2, 1.0)]
     with pytest.raises(ArcError, match=r"from1\.raw: the on current from a driven 1 is 0\.5 mA"):
         oe_n.measure_disable(paths, point, Bench())
+
+
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_disable_takes_one_raw_for_each_driven_level(tmp_path, disable_case, count):
+    point, timing, entry = disable_case
+    paths = [disable_raw(tmp_path / f"run{index}.raw", entry, timing, -3e-3, 0.3, 0.5) for index in range(count)]
+    with pytest.raises(ArcError, match=f"takes one raw file for each driven level, 2 in all, not {count}"):
+        oe_n.measure_disable(paths, point, Bench())
+
+
+@pytest.mark.parametrize("missing", ["i(VHOLD)", "v(OE_N)"])
+def test_disable_raw_without_a_wave_fails(tmp_path, disable_case, missing):
+    point, timing, entry = disable_case
+    good = disable_raw(tmp_path / "from0.raw", entry, timing, -3e-3, 0.3, 0.5)
+    rename = {"i(VHOLD)": "i(VOTHER)", "v(OE_N)": "v(OUT)"}[missing]
+    broken = tmp_path / "from1.raw"
+    broken.write_text(good.read_text().replace(f"\t{missing}\t", f"\t{rename}\t"))
+    with pytest.raises(RawError, match=re.escape(missing)):
+        oe_n.measure_disable([good, broken], point, Bench())
 
 
 # measure_enable

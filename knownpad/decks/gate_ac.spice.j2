@@ -2,6 +2,7 @@
 * those nets, by AC runs, {{ corner }}; written by knownpad.gatenet
 .lib "{{ models }}" {{ process }}
 .temp {{ temp }}
+.option {{ solver }}
 
 * each gate is swept over the swing; drain, source and bulk rest on their rail, which the device
 * pulls its drain to when it is on

@@ -1,6 +1,7 @@
 * gate charge of one device over a slow ramp of its gate across the swing, {{ corner }}; written by knownpad.gatenet
 .lib "{{ models }}" {{ process }}
 .temp {{ temp }}
+.option {{ solver }}
 
 VG g 0 PWL(0 0 {{ "%.6e" % ramp }} {{ swing }})
 VR r 0 DC {{ rest }}

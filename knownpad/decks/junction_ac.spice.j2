@@ -1,6 +1,7 @@
 * {{ case.name }} junction capacitance by AC runs, {{ corner }}
 .lib "{{ models }}" {{ process }}
 .temp {{ temp }}
+.option {{ solver }}
 
 * the swept terminal carries the bias and the drive, and the sensed source holds the far side of the junction
 VSWEEP sweep 0 DC {{ bias[0] }} AC 1

@@ -1,5 +1,6 @@
 * {{ net.name }}: driving-point admittance and transfer to every sink by an AC sweep
 .include "{{ deck }}"
+.option {{ solver }}
 
 * the drive holds the driving point, so its current is the admittance and each sink voltage a transfer
 VDRIVE drive 0 DC 0 AC 1

@@ -1,5 +1,6 @@
 * {{ net.name }}: full net and its reduced model, each driven through {{ "%g" % source_ohm }} ohm by one ramp
 .include "{{ deck }}"
+.option {{ solver }}
 
 VIN in 0 PWL(0 0 {{ "%.6e" % rise }} 1)
 

@@ -1,6 +1,7 @@
 * metal tie resistance, {{ corner }}: each distinct tie across its own 1 V source
 .lib "{{ models }}" {{ process }}
 .temp {{ temp }}
+.option {{ solver }}
 
 {% for tie in ties -%}
 VT{{ loop.index0 }} t{{ loop.index0 }} 0 DC 0 AC 1

@@ -9,10 +9,12 @@
 {% endif %}
 {% if disable %}
    three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
-   source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
+   source, has fallen to {{ "%g" % header.zstate_leak_threshold_pct }} % of its on value (the header's zstate_leak_threshold_pct).
+   PAD does not move in that bench, so the disable's
    transitions are scalar zeros, which no check judges. */
 {% endif %}
 library ("{{ library }}") {
+  define (zstate_leak_threshold_pct, library, string);
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "{{ header.time_unit }}";
@@ -30,6 +32,7 @@ library ("{{ library }}") {
   slew_upper_threshold_pct_rise : {{ header.slew_upper_threshold_pct_rise | num }};
   slew_upper_threshold_pct_fall : {{ header.slew_upper_threshold_pct_fall | num }};
   slew_derate_from_library : {{ header.slew_derate_from_library | num }};
+  zstate_leak_threshold_pct : "{{ "%g" % header.zstate_leak_threshold_pct }}";
   nom_process : {{ header.nom_process | num }};
   nom_temperature : {{ temperature | num }};
   nom_voltage : {{ voltage | num }};

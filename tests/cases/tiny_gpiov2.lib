@@ -14,6 +14,7 @@ library ("tiny_gpiov2_case") {
 	slew_lower_threshold_pct_rise : 20.000000;
 	slew_upper_threshold_pct_fall : 80.000000;
 	slew_upper_threshold_pct_rise : 80.000000;
+	zstate_leak_threshold_pct : "0.1";
 	slew_derate_from_library : 1.000000;
 	nom_process : 1.000000;
 	nom_temperature : 25.000000;
