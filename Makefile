@@ -9,7 +9,7 @@ SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
 .DELETE_ON_ERROR:
-.PHONY: models test netlists sample compare compare-ff offset copycheck cv ladders gatenet gatenet-report pad-in-step
+.PHONY: models test netlists sample compare compare-ff offset copycheck solver cv ladders gatenet gatenet-report pad-in-step
 
 # what the netlists, the CI sample and the gate-net deck are made from; each is remade when one of these changes
 SOURCES := pyproject.toml signoff/knownpad.toml $(wildcard knownpad/*.py knownpad/*.csv knownpad/decks/* knownpad/templates/*)
@@ -66,6 +66,10 @@ gatenet-report: netlists
 
 copycheck: netlists
 	time $(BIN)/knownpad copycheck --corner tt:25 --workers $(WORKERS)
+
+# every figure on KLU against the default matrix solver, one session an item (reports/solver.md)
+solver: netlists
+	time $(BIN)/python -m knownpad.solver reports/solver.md --corner tt:25 --workers $(WORKERS)
 
 sample: $(SAMPLE)
 

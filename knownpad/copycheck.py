@@ -1,13 +1,11 @@
 """The characterised copy against the unreduced extraction at one corner."""
 
-import hashlib
-import itertools
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from knownpad import arcs, bench, corners, flow, kit, ngspice, pincap, reference
+from knownpad import arcs, bench, committed, corners, flow, ngspice, pincap, reference
 from knownpad.bench import node
 
 BOUND_PCT = 0.5
@@ -30,8 +28,6 @@ MADE_BY = re.compile(r"Made by `(?P<command>knownpad copycheck [^`]+)`\.")
 FIGURES_HEADING = "| Figure | Unreduced | Reduced | Difference | Within bound |"
 FIGURE_ROW = re.compile(r"\| (?P<figure>[^|]+?) \| (?P<unreduced>\S+) (?P<unreduced_unit>\S+) "
                         r"\| (?P<reduced>\S+) (?P<reduced_unit>\S+) \| [-+]?\d+\.\d+ % \| (?:yes|no) \|")
-DIGESTS_HEADING = "| Input | File | SHA-256 |"
-DIGEST_ROW = re.compile(r"\| (?P<input>[^|]+?) \| (?P<file>[^|]+?) \| (?P<digest>[0-9a-f]{64}) \|")
 
 
 # a comparison error, so the command line reports it with the flow's other errors
@@ -153,38 +149,19 @@ def simulate(planned, workers):
 
 # input digests
 
-def file_digest(path):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as error:
-        raise CopyCheckError(f"cannot read {path}: {error.strerror}") from None
-
-
-def deck_digest(job, pad_bench):
-    # the deck names the netlist and the models by absolute path, which differs between clones, so each
-    # path is reduced to its file name before the digest
-    text = job.deck
-    for path in (pad_bench.netlist, kit.models()):
-        quoted = f'"{path}"'
-        if quoted not in text:
-            raise CopyCheckError(f"deck {job.name} does not name {path}")
-        text = text.replace(quoted, f'"{path.name}"')
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
 def digests(corner, out, planned):
     """Each input of the check by name, with its file and SHA-256 digest."""
     files = flow.paths(out)
     result = {
-        "unreduced copy": (files["unreduced"].name, file_digest(files["unreduced"])),
-        "characterised copy": (files["extracted"].name, file_digest(files["extracted"])),
+        "unreduced copy": (files["unreduced"].name, committed.file_digest(files["unreduced"], CopyCheckError)),
+        "characterised copy": (files["extracted"].name, committed.file_digest(files["extracted"], CopyCheckError)),
     }
     for copy in COPIES:
         pad_bench, transient, _, capacitance = planned[copy]
         for job in (transient, capacitance):
-            result[f"deck {job.name}"] = (f"{job.name}/{ngspice.DECK}", deck_digest(job, pad_bench))
-    for name, path in (("model library", kit.models()), ("kit header", corners.header_file(corner))):
-        result[name] = (path.name, file_digest(path))
+            result[f"deck {job.name}"] = (f"{job.name}/{ngspice.DECK}",
+                                          committed.deck_digest(job, pad_bench, CopyCheckError))
+    result.update(committed.kit_digests(corner, CopyCheckError))
     return result
 
 
@@ -254,32 +231,21 @@ def report(label, files, table, seconds, inputs, workers, command):
         "the file name. The model library is digested as the one file that the decks name, without the files "
         "that it includes.",
         "",
-        DIGESTS_HEADING,
-        "|---|---|---|",
     ]
-    for name, (file_name, digest) in inputs.items():
-        lines.append(f"| {name} | {file_name} | {digest} |")
-    lines += ["", f"Made by `{command}`."]
+    lines += committed.digest_lines(inputs, command)
     return "\n".join(lines) + "\n"
 
 
 def run(corner, out, reports, workers):
     label = f"{corner.process}:{corner.temp:g}"
-    command = f"knownpad copycheck --corner {label}"
-    if Path(out) != Path("build"):
-        command += f" --out {out}"
-    if Path(reports) != Path("reports"):
-        command += f" --reports {reports}"
-    command += f" --workers {workers}"
+    reports_option = [f"--reports {reports}"] if Path(reports) != Path("reports") else []
+    command = committed.command(f"knownpad copycheck --corner {label}", out, workers, reports_option)
 
     planned = plan(corner, out)
     inputs = digests(corner, out, planned)
     values, seconds = simulate(planned, workers)
     table = rows(values["unreduced"], values["extracted"])
-    path = Path(reports) / REPORT
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(label, flow.paths(out), table, seconds, inputs, workers, command))
-    print(f"wrote {path}")
+    committed.write(Path(reports) / REPORT, report(label, flow.paths(out), table, seconds, inputs, workers, command))
 
     # the report stands even when a figure misses, so the miss can be read there
     gate(table)
@@ -289,86 +255,29 @@ def run(corner, out, reports, workers):
 # the report read back, with no session run
 
 @dataclass
-class Record:
-    path: Path
-    label: str
-    command: str
+class Record(committed.Record):
     unreduced: dict
     reduced: dict
-    digests: dict
-
-
-def _table(path, lines, heading, pattern, what):
-    """The rows under a table heading, each matched by pattern and named by its first cell."""
-    if heading not in lines:
-        raise CopyCheckError(f"{path} has no {what} table")
-    start = lines.index(heading) + 1
-    body = list(itertools.takewhile(lambda line: line.startswith("|"), lines[start:]))
-    if not body or not re.fullmatch(r"\|(?:---\|)+", body[0]):
-        raise CopyCheckError(f"{path}: the {what} table has no separator line under its heading")
-    found = {}
-    for line in body[1:]:
-        match = pattern.fullmatch(line)
-        if match is None:
-            raise CopyCheckError(f"{path}: {what} row {line!r} is garbled")
-        key = match.group(1)
-        if key in found:
-            raise CopyCheckError(f"{path}: the {what} table holds {key} twice")
-        found[key] = match
-    if not found:
-        raise CopyCheckError(f"{path}: the {what} table is empty")
-    return found
 
 
 def _value(path, match, copy):
-    figure, text, given = match["figure"], match[copy], match[f"{copy}_unit"]
-    if given != unit(figure):
-        raise CopyCheckError(f"{path}: {figure} is given in {given}, not {unit(figure)}")
-    try:
-        return float(text)
-    except ValueError:
-        raise CopyCheckError(f"{path}: {figure} on the {copy} copy is {text!r}, not a number") from None
+    figure = match["figure"]
+    return committed.figure_value(path, match, copy, unit(figure), figure, f"on the {copy} copy", CopyCheckError)
 
 
 def read_report(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CopyCheckError(f"cannot read {path}: {error.strerror}") from None
-
-    title = TITLE.fullmatch(lines[0]) if lines else None
-    if title is None:
-        raise CopyCheckError(f"{path} does not begin with the title '# Reduced netlist at <corner>'")
-    made = [match for match in map(MADE_BY.fullmatch, lines) if match]
-    if len(made) != 1:
-        raise CopyCheckError(f"{path} names the command that made it {len(made)} times, not once")
-
-    figures = _table(path, lines, FIGURES_HEADING, FIGURE_ROW, "figures")
-    inputs = _table(path, lines, DIGESTS_HEADING, DIGEST_ROW, "input digest")
-    return Record(path, title["label"], made[0]["command"],
-                  {figure: _value(path, match, "unreduced") for figure, match in figures.items()},
-                  {figure: _value(path, match, "reduced") for figure, match in figures.items()},
-                  {name: (match["file"], match["digest"]) for name, match in inputs.items()})
+    lines, head = committed.read_record(path, TITLE, "# Reduced netlist at <corner>", MADE_BY, CopyCheckError)
+    figures = committed.table(head.path, lines, FIGURES_HEADING, FIGURE_ROW, "figures", CopyCheckError)
+    return Record(**vars(head),
+                  unreduced={figure: _value(head.path, match, "unreduced") for figure, match in figures.items()},
+                  reduced={figure: _value(head.path, match, "reduced") for figure, match in figures.items()})
 
 
 def check_digests(record, out):
     """The report's input digests against the build in out; returns the planned sessions."""
     corner = corners.parse_corners(record.label)[0]
     planned = plan(corner, out)
-    current = digests(corner, out, planned)
-    changed = []
-    for name, (file_name, digest) in current.items():
-        if name not in record.digests:
-            changed.append(f"{name} has no digest")
-            continue
-        recorded_name, recorded = record.digests[name]
-        if (recorded_name, recorded) != (file_name, digest):
-            changed.append(f"{name} is {recorded_name} {recorded[:12]} in the report and "
-                           f"{file_name} {digest[:12]} in {out}")
-    changed += [f"{name} is no input of the check" for name in record.digests if name not in current]
-    if changed:
-        raise CopyCheckError(f"{record.path}: {'; '.join(changed)}; run `{record.command}` again")
+    committed.check_digests(record, digests(corner, out, planned), out, CopyCheckError)
     return planned
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import arcs, copycheck, corners, flow, kit
+from knownpad import arcs, committed, copycheck, corners, flow, kit
 from knownpad.copycheck import CopyCheckError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,8 +213,8 @@ def other_unit(cells):
 GARBLED = {
     "no title": (lambda lines: lines[1:], r"does not begin with the title"),
     "no command": (lambda lines: without(lines, "Made by"), r"names the command that made it 0 times, not once"),
-    "no digest table": (lambda lines: without(lines, copycheck.DIGESTS_HEADING), r"has no input digest table$"),
-    "empty digest table": (lambda lines: [line for line in lines if not copycheck.DIGEST_ROW.fullmatch(line)],
+    "no digest table": (lambda lines: without(lines, committed.DIGESTS_HEADING), r"has no input digest table$"),
+    "empty digest table": (lambda lines: [line for line in lines if not committed.DIGEST_ROW.fullmatch(line)],
                            r"the input digest table is empty$"),
     "short digest": (lambda lines: replace_row(lines, "characterised copy", half_digest),
                      r"input digest row '\| characterised copy \| .*' is garbled$"),
