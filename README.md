@@ -25,7 +25,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/. It exits 1 after writing both, because the disable of tt:25 is left out (see Corners) |
 | `make test` | builds the netlists, the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), each where it is missing or older than the package's sources, and runs pytest |
 
-`make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make solver` compares the two matrix solvers and writes reports/solver.md, and `make copycheck` compares the characterised copy with the unreduced one and writes reports/netlist-reduction.md (see Data flow). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
 
 CI runs .ci/run with N the number of cores. It first builds the netlists, the CI sample and the gate-net deck (`make -j 2 sample gatenet`), which the tests and the sign-off both read. It then starts `signoff run signoff/knownpad.toml -j N` and runs `make test` beside it, which finds those three up to date, so the sign-off's checks and the tests share the cores. It prints the sign-off's output, signoff/pending and its own wall time, and fails when either the tests fail or the sign-off's verdict is neither PASS nor OPEN. The netlists, the sample and the deck are files that make remakes when the package, its decks and templates, pyproject.toml or the sign-off configuration change.
 
@@ -184,9 +184,11 @@ The pad is biased for a strong push-pull output with the CMOS input threshold. A
 
 The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`, and PAD to IN with the kit's table of IN for `!IB_MODE_SEL & !VTRIP_SEL`.
 
-## Operating point
+## Matrix solver and operating point
 
-Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the same in `[spice] options`. The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
+Every deck names KLU as ngspice's matrix solver, and every deck of the pad sets `.option klu rshunt=1e12`. The sign-off configuration sets the same in `[spice] options`. ngspice 45 has KLU built in but uses Sparse 1.3 when a deck names no solver. `make solver` simulates, at tt:25 on the characterised copy, four OUT to PAD points at the ends of the full grid's slews and loads, two enable points, both disable edges at a 0.1 ns slew and PAD's capacitance at two biases, each on both solvers in a session of its own, and writes reports/solver.md. Every figure must agree between the solvers within 0.01 % or 0.01 ps, whichever is larger. In that run the largest difference of a delay or slew was 0.0007 ps and of a capacitance 0.0012 %, and the eight sessions spent 229 s in analysis on KLU against 469 s on Sparse 1.3, with the same set-up of about 64 s a session. The report carries the SHA-256 digests of its inputs (the characterised copy, every deck with its paths reduced to file names, the model library and the kit header), and tests/test_solver.py recomputes them from the build and holds the committed figures to the bound without simulating.
+
+The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
 
 ## Layout
 
@@ -199,7 +201,9 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/tables.py | tables of slew by load and of slew alone, and their lookup, for the kit's tables and the project's own |
 | knownpad/netlist.py | schematic cut and corrections, plain netlist, unreduced copy of the extraction |
 | knownpad/characterised.py | characterised copy: metal ties shorted, parallel devices merged |
-| knownpad/copycheck.py | the characterised copy against the unreduced one, and the digests of its report |
+| knownpad/copycheck.py | the characterised copy against the unreduced one |
+| knownpad/solver.py | `make solver`: Sparse 1.3 against KLU on the characterised copy |
+| knownpad/committed.py | developer reports read back without simulating: their tables and the digests of their inputs |
 | knownpad/drawn_sizes.csv | metal tokens, metal shorts and the two local ESD clamps of the input buffer, drawn at other sizes than the kit gives |
 | knownpad/bench.py | operating mode, supplies and options of every deck |
 | knownpad/decks/ | ngspice deck templates |
@@ -223,6 +227,6 @@ Every deck sets `.option rshunt=1e12`, and the sign-off configuration sets the s
 | knownpad/templates/gate_rc.tcl.j2 | Magic script of the extraction with resistance |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets, the time step of PAD to IN and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, matrix solvers, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets, the time step of PAD to IN and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |

@@ -8,19 +8,19 @@ The OUT to PAD point has an input slew of 0.1 ns and an outside load of 5 pF, an
 |---|---|---|---|---|
 | cell_rise | 4.32108 ns | 4.32137 ns | +0.007 % | yes |
 | rise_transition | 1.50093 ns | 1.50101 ns | +0.005 % | yes |
-| cell_fall | 4.50446 ns | 4.50872 ns | +0.095 % | yes |
-| fall_transition | 1.41654 ns | 1.41879 ns | +0.159 % | yes |
-| PAD capacitance at 0.825 V | 1.92765 pF | 1.9277 pF | +0.002 % | yes |
-| PAD capacitance at 2.475 V | 1.96958 pF | 1.96959 pF | +0.000 % | yes |
+| cell_fall | 4.50446 ns | 4.50872 ns | +0.094 % | yes |
+| fall_transition | 1.41654 ns | 1.41879 ns | +0.158 % | yes |
+| PAD capacitance at 0.825 V | 1.92763 pF | 1.92767 pF | +0.002 % | yes |
+| PAD capacitance at 2.475 V | 1.96955 pF | 1.96956 pF | +0.001 % | yes |
 
 ## Sessions
 
-Each session is one ngspice process, and 4 ran at once. Its wall time runs from the write of its deck to its last output file.
+Each session is one ngspice process, and 2 ran at once. Its wall time runs from the write of its deck to its last output file.
 
 | Session | Unreduced (s) | Reduced (s) |
 |---|---|---|
-| OUT to PAD point | 300 | 159 |
-| PAD capacitance at both biases | 124 | 63 |
+| OUT to PAD point | 260 | 140 |
+| PAD capacitance at both biases | 124 | 51 |
 
 ## Inputs
 
@@ -30,11 +30,11 @@ The tests simulate neither copy. They read the figures above back and hold them 
 |---|---|---|
 | unreduced copy | sky130_fd_io__top_gpiov2.unreduced.spice | bdeb9bbb22cc6579cb628a9dfa94eb9860cd62a6fbc568c5e8dd48031424bab8 |
 | characterised copy | sky130_fd_io__top_gpiov2.extracted.spice | c8c3e42cefb67735abce6c9fb8341dcfe89409e6ffc97730076bfd67818506de |
-| deck OUT_PAD_unreduced_0 | OUT_PAD_unreduced_0/deck.spice | d21357a6d041cd3117fbe69dafd05fff825412e393db2d89773860557dd59b39 |
-| deck pincap_PAD_unreduced | pincap_PAD_unreduced/deck.spice | 902547ec95b06a95ea1911b37af15532d7c7a97f53e49c7ba30a76d867977371 |
-| deck OUT_PAD_extracted_0 | OUT_PAD_extracted_0/deck.spice | 57794df40bde8d7bc14d90eef074113e6359bf0e7dc9aba45655c646ff81cb5e |
-| deck pincap_PAD_extracted | pincap_PAD_extracted/deck.spice | ce1a61362b75df26028938f1dcb3015c5e3785c6550f871960a7d19582b55d87 |
+| deck OUT_PAD_unreduced_0 | OUT_PAD_unreduced_0/deck.spice | 68347f9ed09ba470cfdf86b7dce98acdc6a55804b551fa7280f3902ae5231262 |
+| deck pincap_PAD_unreduced | pincap_PAD_unreduced/deck.spice | e75b080d10564a10f1f6630042e9f8702eb53073d05a183c9d5813cff869888d |
+| deck OUT_PAD_extracted_0 | OUT_PAD_extracted_0/deck.spice | 5cc6d2fbbb8a9f024c3e543af306840ca598cb21055dfb472ecb96d2441181a1 |
+| deck pincap_PAD_extracted | pincap_PAD_extracted/deck.spice | d6a6ff92850ed23b5358475dd5bde4029b9035a53a66fc87af5d8cc536673f9b |
 | model library | sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | kit header | sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib | 1e08ef30d2b94db7648fe33c4c2cfa65a151307a01a3d1dcfd61a0021b452694 |
 
-Made by `knownpad copycheck --corner tt:25 --workers 4`.
+Made by `knownpad copycheck --corner tt:25 --workers 2`.
