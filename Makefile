@@ -28,8 +28,7 @@ netlists: $(NETLIST)
 $(NETLIST): $(BIN)/knownpad $(SOURCES)
 	time $(BIN)/knownpad netlist --workers $(WORKERS)
 
-# the corners of the library; ff:-40 misses the kit's median and is left out, and the tt:25 disable is left
-# out of its file, so this exits 1 after writing both (signoff/pending)
+# the corners of the library; ff:-40 misses the kit's median and is left out (signoff/pending)
 models: netlists
 	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25,ss:125 --workers $(WORKERS)
 

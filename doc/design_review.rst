@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, and of the findings R8 to R12 of the second round of the design review. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, of the findings R8 to R12 of the second round of the design review, and of finding R18 of its fourth round. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - R6
      - medium
      - A disable delay that ends when PAD has moved 10 % towards a pull includes the time constant of the pull and the load. With 1 kohm at 90 pF this adds 9.5 ns.
-     - The disable delay ends when the driver's current has fallen to 10 % of its on value, with PAD held at 50 % of VDDIO by an ideal source, so neither a pull nor the load enters it.
-     - knownpad/oe_n.py and knownpad/decks/disable_tran.spice.j2; tests/test_oe_n.py; the disable rows of reports/kit-comparison-tt.md for each kit load, where the disable misses the kit's by a median of 20.78 % and is left out of the tt:25 file (signoff/pending); tests/test_disable.py simulates the committed disable tables of ss:125 again. ff:-40 is left out of the library, so its disable is not compared.
+     - The disable delay ends when the driver's current has fallen to a share of its on value (R18), with PAD held at 50 % of VDDIO by an ideal source, so neither a pull nor the load enters it.
+     - knownpad/oe_n.py and knownpad/decks/disable_tran.spice.j2; tests/test_oe_n.py; the disable rows of reports/kit-comparison-tt.md for each kit load; tests/test_disable.py simulates the committed disable tables of tt:25 and ss:125 again. ff:-40 is left out of the library, so its disable is not compared.
    * - R7
      - high
      - The CI time was never added up from its runs. Added up, it comes to about 63 minutes on 2 cores.
@@ -55,8 +55,8 @@ This table is the project's record of the findings R1 to R7 of the design review
    * - C2
      - high
      - A disable delay that ends when the driver's current falls to a share of its on current has no value when the load holds PAD at the driven rail, because there is then no on current.
-     - PAD is held at 50 % of VDDIO by an ideal source, so the driver that is on gives its whole current through it. Each edge starts from its own operating point, so the on current is the settled one. The share is 10 %, an on current under 1 mA, a current that never falls to 10 % and one that rises past it again are errors that name the run folder, and the disable tables are held to the 10 % kit median like the other arcs.
-     - tests/test_oe_n.py (a crossing between samples, a current that stays on, on currents just under and over 1 mA, a late rise, both edges from a raw file); tests/test_kit_gate.py; tests/test_disable.py.
+     - PAD is held at 50 % of VDDIO by an ideal source, so the driver that is on gives its whole current through it. Each edge starts from its own operating point, so the on current is the settled one. The share is the kit header's (R18). An on current under 1 mA, a current that never falls to the share, one that changes sign after the edge and passes the share the other way, and one that rises past it again are errors that name the run folder, and the disable tables are held to the 10 % kit median like the other arcs.
+     - tests/test_oe_n.py (a crossing between samples, a current that stays on, on currents just under and over 1 mA, a late rise, a reversed current just past and just under the share and one that falls through zero, each with an on current of each sign, both edges from a raw file, one raw file too few or too many, a raw without the hold current or OE_N); tests/test_kit_gate.py; tests/test_disable.py.
    * - C3
      - medium
      - SDF INTERCONNECT delays taken from the gate net inside the pad give board or core wires the delay of an unrelated internal net.
@@ -92,3 +92,8 @@ This table is the project's record of the findings R1 to R7 of the design review
      - A reader that matched ``when`` by substring could take the DM = 010 group, whose text holds the configured condition, and the kit's enable and disable groups from OE_N share one ``when``.
      - The kit reader matches ``when`` exactly after removing spaces and outer parentheses, then selects by timing_type where one is given, and refuses a match of more than one group.
      - tests/test_kit.py reads the DM = 010 group apart from the configured one, refuses the two OE_N groups under one ``when`` without a timing_type, and tells the enable from the disable by it.
+   * - R18
+     - high
+     - The disable ended at 10 % of the driver's on current, a share the plan chose, while the kit header states its own (``zstate_leak_threshold_pct : "0.1"``), and the tt:25 disable missed the kit by a median of 21 %.
+     - The share is the header's ``zstate_leak_threshold_pct``, read by the kit header reader with the other thresholds, and a header without it, with a value that is not a number, or with a value outside (0, 100) is an error. The written Liberty states the same share in its header. The bench keeps PAD held by an ideal source, because with the kit's pull PAD moves and its own capacitance's current hides the driver's at 0.1 %.
+     - tests/test_kit.py (a header without the attribute, with a value that is not a number or not finite, with 0, 100 and values past them, values just inside each end, and the real headers of tt:25, ss:125 and ff:-40). ``knownpad liberty --corners tt:25`` on KLU judged the tt:25 disable at a median of 4.54 % for the tables (4.86 % in ``knownpad compare``, reports/kit-comparison-tt.md), so it is in lib/knownpad__top_gpiov2_tt_25.lib.

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from knownpad import arcs, bench, committed, copycheck, corners, flow, ngspice, oe_n, pincap, reference
+from knownpad import arcs, bench, committed, copycheck, corners, flow, ngspice, oe_n, pad_in, pincap, reference
 from knownpad.arcs import Point
 
 REPORT = "solver.md"
@@ -31,6 +31,13 @@ LOADS_PF = (min(FULL["loads"]), max(FULL["loads"]))
 OUT_PAD_POINTS = tuple(Point(slew, load) for slew in SLEWS_NS for load in LOADS_PF)
 ENABLE_POINTS = (Point(SLEWS_NS[0], LOADS_PF[0]), Point(SLEWS_NS[1], LOADS_PF[1]))
 DISABLE_SLEW_NS = 0.1
+PAD_IN = FULL["pad_in"]
+PAD_IN_POINTS = tuple(Point(slew, load) for slew in (min(PAD_IN["slews"]), max(PAD_IN["slews"]))
+                      for load in (min(PAD_IN["loads"]), max(PAD_IN["loads"])))
+
+# a figure past the bound stands in signoff/pending under its key
+PENDING = Path("signoff/pending")
+MISS_PREFIX = "solver:"
 
 # the session's own figures as `rusage all` prints them at its end
 SOLVER_LINE = re.compile(r"^Using (?P<solver>.+?) as Direct Linear Solver\s*$", re.M)
@@ -93,6 +100,19 @@ class Row:
     def bound_text(self):
         return f"{self.allowed * 1e3:.4f} ps" if self.unit == "ns" else f"{BOUND_PCT:.4f} %"
 
+    @property
+    def key(self):
+        return f"{MISS_PREFIX}{self.session.replace(' ', '_')}/{self.figure.replace(' ', '_')}"
+
+
+def listed_misses(path=PENDING):
+    """The keys of the figures past the bound that signoff/pending lists."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SolverError(f"cannot read {path}: {error.strerror}") from None
+    return {line.split()[0] for line in lines if line.startswith(MISS_PREFIX)}
+
 
 def rows(expected, values):
     """One row a (session, figure) of expected, in its order; every figure must be a positive number on both
@@ -117,8 +137,13 @@ def rows(expected, values):
     return result
 
 
-def gate(table):
-    past = [row for row in table if not row.within]
+def gate(table, listed=frozenset()):
+    """Every figure within the bound, or past it and listed; a listed key must name a figure past the bound."""
+    keys = {row.key for row in table if not row.within}
+    stale = sorted(set(listed) - keys)
+    if stale:
+        raise SolverError(f"signoff/pending lists {', '.join(stale)}, which is no figure past the bound")
+    past = [row for row in table if not row.within and row.key not in listed]
     if past:
         worst = max(past, key=lambda row: abs(row.difference) / row.allowed)
         others = f"; {len(past)} figures are past their bound" if len(past) > 1 else ""
@@ -127,9 +152,9 @@ def gate(table):
                           f"{worst.unit}), past its bound of {worst.bound_text()}{others}")
 
 
-def compare(expected, values):
+def compare(expected, values, listed=frozenset()):
     table = rows(expected, values)
-    gate(table)
+    gate(table, listed)
     return table
 
 
@@ -175,6 +200,11 @@ def enable(pad_bench, folder, point):
     return job, oe_n.ENABLE_KINDS, lambda folder, paths: oe_n.measure_enable(paths[0], point, pad_bench)
 
 
+def receiver(pad_bench, folder, point):
+    [(_, job)] = pad_in.jobs(pad_bench, [point], 1, folder)
+    return job, pad_in.KINDS, lambda folder, paths: pad_in.measure_point(paths[0], point, pad_bench)
+
+
 def disable(pad_bench, folder, point):
     [(_, job)] = oe_n.disable_jobs(pad_bench, [point], 1, folder)
     return job, oe_n.DISABLE_KINDS, lambda folder, paths: oe_n.measure_disable(paths, point, pad_bench)
@@ -201,6 +231,8 @@ def items():
     point = oe_n.disable_point(DISABLE_SLEW_NS)
     found.append((f"disable at {DISABLE_SLEW_NS:g} ns", f"disable_{point.name}",
                   functools.partial(disable, point=point)))
+    found += [(f"PAD to IN at {point.slew_ns:g} ns and {point.load_pf:g} pF", f"PAD_IN_{point.name}",
+               functools.partial(receiver, point=point)) for point in PAD_IN_POINTS]
     found.append(("PAD capacitance at both biases", "pincap_PAD", capacitance))
     return found
 
@@ -313,7 +345,11 @@ def report(label, table, seconds, inputs, workers, command):
         f"and outside loads ({LOADS_PF[0]:g} and {LOADS_PF[1]:g} pF) and are simulated with the decks and time "
         "step of the characterisation. The enable is simulated at two opposite corners of the same grid, and the "
         f"disable from both driven levels at a {DISABLE_SLEW_NS:g} ns slew. The capacitance of PAD is read with "
-        "the driver off at 25 % and 75 % of the PAD swing, as in the check of the characterised copy.",
+        "the driver off at 25 % and 75 % of the PAD swing, as in the check of the characterised copy. PAD to IN "
+        f"is simulated at the ends of its full grid's PAD slews ({PAD_IN_POINTS[0].slew_ns:g} and "
+        f"{PAD_IN_POINTS[-1].slew_ns:g} ns) and loads on IN ({PAD_IN_POINTS[0].load_pf:g} and "
+        f"{PAD_IN_POINTS[-1].load_pf:g} pF), with the decks, time step and `{pad_in.OPTION}` of its "
+        "characterisation.",
         "",
         FIGURES_HEADING,
         "|---|---|---|---|---|---|---|",
@@ -322,6 +358,10 @@ def report(label, table, seconds, inputs, workers, command):
         lines.append(f"| {row.session} | {row.figure} | {value_text(row.default, row.unit)} "
                      f"| {value_text(row.klu, row.unit)} | {row.difference_text()} | {row.bound_text()} "
                      f"| {'yes' if row.within else 'no'} |")
+    past = [row.key for row in table if not row.within]
+    if past:
+        lines += ["", f"{len(past)} of the {len(table)} figures are past the bound. Each must stand in "
+                  f"signoff/pending under its key ({', '.join(past)}), or the command and the tests fail."]
     lines += [
         "",
         "## Sessions",
@@ -399,7 +439,7 @@ def check_digests(record, out):
     return planned
 
 
-def check_figures(record, planned):
+def check_figures(record, planned, listed=frozenset()):
     """The report's sessions and figures, which must be exactly the planned ones, held to the bound."""
     labels = [session.label for session in planned] + [TOTAL]
     missing = [label for label in labels if label not in record.sessions]
@@ -409,7 +449,7 @@ def check_figures(record, planned):
     if extra:
         raise SolverError(f"{record.path}: the sessions table holds {', '.join(extra)}, which the check does not run")
     try:
-        return compare(expected_figures(planned), record.values)
+        return compare(expected_figures(planned), record.values, listed)
     except SolverError as error:
         raise SolverError(f"{record.path}: {error}") from None
 
@@ -420,12 +460,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt:25")
     parser.add_argument("--out", default=Path("build"), type=Path)
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--pending", default=PENDING, type=Path)
     args = parser.parse_args(argv)
     try:
+        listed = listed_misses(args.pending)
         table = run(corners.parse_corners(args.corner)[0], args.out, args.report, args.workers)
 
         # the report stands even when a figure misses, so the miss can be read there
-        gate(table)
+        gate(table, listed)
     except flow.FLOW_ERRORS as error:
         print(f"knownpad solver: {error}", file=sys.stderr)
         return 1

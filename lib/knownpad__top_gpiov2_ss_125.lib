@@ -6,9 +6,11 @@
    The table of IN from PAD is indexed by the load on IN alone, and PAD is driven by an ideal ramp in its
    bench.
    three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
-   source, has fallen to 10 % of its on value. PAD does not move in that bench, so the disable's
+   source, has fallen to 0.1 % of its on value (the header's zstate_leak_threshold_pct).
+   PAD does not move in that bench, so the disable's
    transitions are scalar zeros, which no check judges. */
 library ("knownpad__top_gpiov2_ss_125") {
+  define (zstate_leak_threshold_pct, library, string);
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -26,6 +28,7 @@ library ("knownpad__top_gpiov2_ss_125") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.6;
@@ -50,13 +53,13 @@ library ("knownpad__top_gpiov2_ss_125") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
-    index_2 ("2.0238, 3.0138, 5.0138, 7.0138, 10.7638, 14.5138, 22.0138, 37.0138, 52.0138");
+    index_2 ("2.02384, 3.01384, 5.01384, 7.01384, 10.76384, 14.51384, 22.01384, 37.01384, 52.01384");
   }
   lu_table_template ("oe_n_enable_3x8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
-    index_2 ("2.0238, 3.0138, 5.0138, 7.0138, 14.5138, 22.0138, 37.0138, 52.0138");
+    index_2 ("2.02384, 3.01384, 5.01384, 7.01384, 14.51384, 22.01384, 37.01384, 52.01384");
   }
   lu_table_template ("oe_n_disable_3") {
     variable_1 : input_net_transition;
@@ -128,7 +131,7 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0383078;
+      capacitance : 0.0383075;
     }
     pin ("ANALOG_POL") {
       direction : input;
@@ -164,13 +167,13 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0189061;
+      capacitance : 0.0188935;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0117699;
+      capacitance : 0.0117688;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
@@ -182,7 +185,7 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0644981;
+      capacitance : 0.0644982;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
@@ -228,7 +231,7 @@ library ("knownpad__top_gpiov2_ss_125") {
         rise_transition ("pad_in_5x4") {
           values ("0.122316, 0.242375, 0.800687, 2.06536", \
                   "0.122618, 0.242086, 0.80089, 2.06537", \
-                  "0.122322, 0.242371, 0.800793, 2.06554", \
+                  "0.122321, 0.242371, 0.800793, 2.06554", \
                   "0.122603, 0.2421, 0.801476, 2.06565", \
                   "0.122601, 0.242376, 0.803761, 2.0819");
         }
@@ -277,7 +280,7 @@ library ("knownpad__top_gpiov2_ss_125") {
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 2.0138;
+      capacitance : 2.01384;
       function : "OUT";
       three_state : "OE_N";
       timing () {
@@ -335,13 +338,13 @@ library ("knownpad__top_gpiov2_ss_125") {
         timing_type : three_state_disable;
         timing_sense : positive_unate;
         cell_rise ("oe_n_disable_3") {
-          values ("2.80012, 2.95601, 3.2006");
+          values ("3.39804, 3.554, 3.79864");
         }
         rise_transition ("scalar") {
           values ("0");
         }
         cell_fall ("oe_n_disable_3") {
-          values ("2.36754, 2.52321, 2.76825");
+          values ("3.37285, 3.52751, 3.77281");
         }
         fall_transition ("scalar") {
           values ("0");

@@ -4,8 +4,13 @@
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
    The load index is the net total: the outside load plus the capacitance of PAD given below.
    The table of IN from PAD is indexed by the load on IN alone, and PAD is driven by an ideal ramp in its
-   bench. */
+   bench.
+   three_state_disable ends when the current that the driver gives PAD, held at half of VDDIO by an ideal
+   source, has fallen to 0.1 % of its on value (the header's zstate_leak_threshold_pct).
+   PAD does not move in that bench, so the disable's
+   transitions are scalar zeros, which no check judges. */
 library ("knownpad__top_gpiov2_tt_25") {
+  define (zstate_leak_threshold_pct, library, string);
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -23,6 +28,7 @@ library ("knownpad__top_gpiov2_tt_25") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.8;
@@ -47,13 +53,17 @@ library ("knownpad__top_gpiov2_tt_25") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
-    index_2 ("1.96987, 2.95987, 4.95987, 6.95987, 10.70987, 14.45987, 21.95987, 36.95987, 51.95987");
+    index_2 ("1.96979, 2.95979, 4.95979, 6.95979, 10.70979, 14.45979, 21.95979, 36.95979, 51.95979");
   }
   lu_table_template ("oe_n_enable_3x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.4, 1.5");
-    index_2 ("1.96987, 2.95987, 4.95987, 6.95987, 10.70987, 14.45987, 21.95987, 36.95987, 51.95987");
+    index_2 ("1.96979, 2.95979, 4.95979, 6.95979, 10.70979, 14.45979, 21.95979, 36.95979, 51.95979");
+  }
+  lu_table_template ("oe_n_disable_3") {
+    variable_1 : input_net_transition;
+    index_1 ("0.02, 0.4, 1.5");
   }
   lu_table_template ("pad_in_5x4") {
     variable_1 : input_net_transition;
@@ -121,7 +131,7 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0385527;
+      capacitance : 0.0385524;
     }
     pin ("ANALOG_POL") {
       direction : input;
@@ -157,25 +167,25 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0191421;
+      capacitance : 0.0191401;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0118408;
+      capacitance : 0.0118355;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.0419656;
+      capacitance : 0.0419655;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0635935;
+      capacitance : 0.0635937;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
@@ -213,31 +223,31 @@ library ("knownpad__top_gpiov2_tt_25") {
         timing_sense : positive_unate;
         cell_rise ("pad_in_5x4") {
           values ("1.29211, 1.36991, 1.7015, 2.44064", \
-                  "1.40363, 1.48154, 1.81313, 2.55232", \
+                  "1.40363, 1.48154, 1.81313, 2.55231", \
                   "1.68427, 1.76219, 2.09366, 2.83291", \
                   "2.48741, 2.56529, 2.89691, 3.63597", \
-                  "5.06604, 5.14396, 5.47557, 6.21554");
+                  "5.06604, 5.14396, 5.47558, 6.21554");
         }
         rise_transition ("pad_in_5x4") {
-          values ("0.0905022, 0.187857, 0.635201, 1.64395", \
-                  "0.0903806, 0.187913, 0.63603, 1.64412", \
-                  "0.0904181, 0.187813, 0.636874, 1.64398", \
-                  "0.0903406, 0.187892, 0.634889, 1.64415", \
-                  "0.0903439, 0.187917, 0.641684, 1.66059");
+          values ("0.0905022, 0.187857, 0.635202, 1.64395", \
+                  "0.0903843, 0.187911, 0.636141, 1.64407", \
+                  "0.0904175, 0.187815, 0.636874, 1.64398", \
+                  "0.0903406, 0.187892, 0.634888, 1.64415", \
+                  "0.0903439, 0.187917, 0.641684, 1.6606");
         }
         cell_fall ("pad_in_5x4") {
-          values ("1.47036, 1.54617, 1.77478, 2.18937", \
-                  "1.54897, 1.62457, 1.85389, 2.26809", \
-                  "1.93543, 2.0113, 2.24036, 2.65447", \
-                  "3.10175, 3.17765, 3.40717, 3.82139", \
-                  "7.3297, 7.40719, 7.63739, 8.05205");
+          values ("1.47036, 1.54613, 1.77478, 2.18937", \
+                  "1.54888, 1.62464, 1.85386, 2.26816", \
+                  "1.93543, 2.01129, 2.24036, 2.65431", \
+                  "3.10175, 3.17767, 3.40717, 3.82139", \
+                  "7.3297, 7.40719, 7.63717, 8.05208");
         }
         fall_transition ("pad_in_5x4") {
-          values ("0.0972421, 0.157385, 0.376557, 0.861452", \
-                  "0.0974818, 0.157456, 0.376728, 0.861569", \
-                  "0.0973566, 0.157804, 0.376639, 0.861577", \
-                  "0.0977401, 0.158231, 0.377299, 0.861375", \
-                  "0.0978771, 0.158806, 0.377519, 0.864198");
+          values ("0.0972421, 0.157972, 0.376557, 0.861452", \
+                  "0.0974873, 0.157577, 0.376696, 0.861566", \
+                  "0.0973554, 0.157803, 0.376587, 0.86137", \
+                  "0.0977401, 0.158164, 0.377299, 0.861375", \
+                  "0.0978771, 0.158806, 0.376985, 0.863271");
         }
       }
     }
@@ -270,7 +280,7 @@ library ("knownpad__top_gpiov2_tt_25") {
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 1.95987;
+      capacitance : 1.95979;
       function : "OUT";
       three_state : "OE_N";
       timing () {
@@ -293,7 +303,7 @@ library ("knownpad__top_gpiov2_tt_25") {
                   "4.21376, 4.48672, 4.84103, 5.1214, 5.57392, 6.00464, 6.7857, 8.09275, 9.08997");
         }
         fall_transition ("out_pad_3x9") {
-          values ("0.973168, 1.07211, 1.22522, 1.41962, 1.85314, 2.32355, 3.15438, 4.07359, 4.62264", \
+          values ("0.973169, 1.07211, 1.22522, 1.41962, 1.85314, 2.32355, 3.15438, 4.07359, 4.62264", \
                   "0.973117, 1.07204, 1.22516, 1.41952, 1.85306, 2.32347, 3.15424, 4.06817, 4.61956", \
                   "0.972951, 1.07171, 1.22473, 1.41921, 1.85288, 2.3232, 3.15366, 4.06283, 4.62129");
         }
@@ -318,9 +328,26 @@ library ("knownpad__top_gpiov2_tt_25") {
                   "4.52051, 4.83446, 5.2062, 5.49196, 5.94909, 6.38217, 7.16816, 8.50329, 9.4913");
         }
         fall_transition ("oe_n_enable_3x9") {
-          values ("1.06061, 1.17111, 1.3221, 1.48127, 1.88639, 2.34513, 3.17626, 4.09927, 4.64644", \
+          values ("1.06061, 1.17111, 1.32211, 1.48127, 1.88639, 2.34513, 3.17626, 4.09927, 4.64644", \
                   "1.06062, 1.17106, 1.32206, 1.4813, 1.88645, 2.34543, 3.17712, 4.1033, 4.65198", \
                   "1.06061, 1.17109, 1.3221, 1.4812, 1.88646, 2.34548, 3.17716, 4.09775, 4.65179");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        cell_rise ("oe_n_disable_3") {
+          values ("2.36438, 2.49573, 2.63535");
+        }
+        rise_transition ("scalar") {
+          values ("0");
+        }
+        cell_fall ("oe_n_disable_3") {
+          values ("2.441, 2.57266, 2.71032");
+        }
+        fall_transition ("scalar") {
+          values ("0");
         }
       }
     }

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # and one grid point. A corner whose file leaves the disable out has none, and its row stands in
 # signoff/pending
 DISABLE_SLEWS = {
+    "tt:25": (0.1, 0.4, 1.2),
     "ss:125": (0.1, 0.4, 1.2),
 }
 

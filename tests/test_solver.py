@@ -10,6 +10,7 @@ from test_copycheck import build_copy, edit_one_digit, replace_row, without
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 REPORT = ROOT / "reports" / solver.REPORT
+LISTED = solver.listed_misses(ROOT / "signoff" / "pending")
 
 SESSION = "OUT to PAD at 0.02 ns and 0.01 pF"
 CAPACITANCE = copycheck.capacitance_figure(0.825)
@@ -55,6 +56,36 @@ def test_just_past_the_bound_fails(unit, order):
     figure, smaller, larger, reason = PAST[unit]
     with pytest.raises(SolverError, match=rf"^{re.escape(figure)} of {SESSION} differs by {reason}"):
         solver.compare(*pair(figure, *ordered(smaller, larger, order)))
+
+
+KEY = "solver:OUT_to_PAD_at_0.02_ns_and_0.01_pF/cell_rise"
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_listed_miss_passes_and_stays_a_miss(order):
+    figure, smaller, larger, _ = PAST["ps"]
+    [row] = solver.compare(*pair(figure, *ordered(smaller, larger, order)), listed={KEY})
+    assert row.key == KEY and not row.within
+
+
+def test_listed_figure_within_the_bound_fails():
+    figure, smaller, larger = INSIDE["ps"]
+    with pytest.raises(SolverError, match=rf"signoff/pending lists {re.escape(KEY)}, which is no figure past"):
+        solver.compare(*pair(figure, smaller, larger), listed={KEY})
+
+
+def test_miss_listed_under_another_key_fails():
+    figure, smaller, larger, _ = PAST["ps"]
+    with pytest.raises(SolverError, match=r"lists solver:OUT_to_PAD_at_0\.02_ns_and_0\.01_pF/cell_fall, which is"):
+        solver.compare(*pair(figure, smaller, larger), listed={KEY.replace("cell_rise", "cell_fall")})
+
+
+def test_listed_misses_come_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# comment\n{KEY}   the reason\nreduce:other  another row\n")
+    assert solver.listed_misses(pending) == {KEY}
+    with pytest.raises(SolverError, match="cannot read .*absent"):
+        solver.listed_misses(tmp_path / "absent")
 
 
 def test_figure_missing_on_one_solver_fails():
@@ -132,9 +163,9 @@ def test_report_digests_match_the_build(planned):
     assert [session.label for session in planned] == [label for label, _, _ in solver.items()]
 
 
-def test_report_figures_within_bound(record, planned):
-    table = solver.check_figures(record, planned)
-    assert len(table) == sum(len(session.figures) for session in planned) == 28
+def test_report_figures_within_bound_or_listed(record, planned):
+    table = solver.check_figures(record, planned, LISTED)
+    assert len(table) == sum(len(session.figures) for session in planned) == 44
 
 
 def test_build_in_another_folder_passes(record, build_copy):
@@ -234,7 +265,7 @@ def test_missing_figure_fails(tmp_path, planned):
     last = planned[-1]
     path = edited(tmp_path, lambda lines: without(lines, f"| {last.label} | {last.figures[-1]} |"))
     with pytest.raises(SolverError, match=rf"{re.escape(last.figures[-1])} of {last.label} is missing on Sparse 1\.3$"):
-        solver.check_figures(solver.read_report(path), planned)
+        solver.check_figures(solver.read_report(path), planned, LISTED)
 
 
 def test_missing_session_fails(tmp_path, planned):
@@ -247,7 +278,7 @@ def test_missing_session_fails(tmp_path, planned):
 
     path = edited(tmp_path, drop_session_row)
     with pytest.raises(SolverError, match=rf"the sessions table lacks {first}$"):
-        solver.check_figures(solver.read_report(path), planned)
+        solver.check_figures(solver.read_report(path), planned, LISTED)
 
 
 def shifted(share):
@@ -264,7 +295,7 @@ def test_report_figure_past_the_bound_fails(tmp_path, planned, share):
     path = edited(tmp_path, lambda lines: replace_row(lines, label, shifted(share)))
     with pytest.raises(SolverError, match=rf"^{re.escape(str(path))}: PAD capacitance at \S+ V of {label} differs "
                                           r"by [-+]0\.0200 %"):
-        solver.check_figures(solver.read_report(path), planned)
+        solver.check_figures(solver.read_report(path), planned, LISTED)
 
 
 def test_report_stands_when_a_figure_misses(tmp_path, monkeypatch, capsys):
@@ -278,7 +309,9 @@ def test_report_stands_when_a_figure_misses(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(solver, "simulate", simulate)
     path = tmp_path / solver.REPORT
-    assert solver.main([str(path), "--out", str(BUILD), "--workers", "2"]) == 1
+    pending = tmp_path / "pending"
+    pending.write_text("# no figure listed\n")
+    assert solver.main([str(path), "--out", str(BUILD), "--workers", "2", "--pending", str(pending)]) == 1
     assert "differs by +1.0000 ps" in capsys.readouterr().err
     record = solver.read_report(path)
     assert record.command.endswith(f"--out {BUILD} --workers 2")

@@ -4,6 +4,7 @@
    The capacitance of PAD is the bias average of its junction law with the driver off (knownpad cv).
    The load index is the net total: the outside load plus the capacitance of PAD given below. */
 library ("knownpad__top_gpiov2_tt_25") {
+  define (zstate_leak_threshold_pct, library, string);
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -21,6 +22,7 @@ library ("knownpad__top_gpiov2_tt_25") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.8;
@@ -45,7 +47,7 @@ library ("knownpad__top_gpiov2_tt_25") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1");
-    index_2 ("2.95987, 11.95987");
+    index_2 ("2.95979, 11.95979");
   }
 
   cell ("sky130_fd_io__top_gpiov2") {
@@ -107,7 +109,7 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      capacitance : 0.0375097;
+      capacitance : 0.0375094;
     }
     pin ("ANALOG_POL") {
       direction : input;
@@ -143,31 +145,31 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0162816;
+      capacitance : 0.0162707;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
-      capacitance : 0.0111373;
+      capacitance : 0.0111199;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
-      capacitance : 0.0374972;
+      capacitance : 0.0374971;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
-      capacitance : 0.0635995;
+      capacitance : 0.0636014;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
       related_power_pin : VSWITCH;
       related_ground_pin : VSSA;
-      capacitance : 0.0303136;
+      capacitance : 0.0303135;
     }
     pin ("HLD_H_N") {
       direction : input;
@@ -222,7 +224,7 @@ library ("knownpad__top_gpiov2_tt_25") {
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
       is_pad : true;
-      capacitance : 1.95987;
+      capacitance : 1.95979;
       function : "OUT";
       three_state : "OE_N";
       timing () {

@@ -1,6 +1,6 @@
 # knownpad
 
-knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib. Each contains the OUT to PAD arc, the three_state_enable arc from OE_N, the PAD to IN arc of the input receiver and the capacitance of PAD and of every input pin. The three_state_disable arc from OE_N is in the ss:125 file, and is left out at tt:25 because it misses the kit's tables by more than the median bound (see Corners). The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25 and ss:125, lib/knownpad__top_gpiov2_tt_25.lib and lib/knownpad__top_gpiov2_ss_125.lib. Each contains the OUT to PAD arc, the three_state_enable and three_state_disable arcs from OE_N, the PAD to IN arc of the input receiver and the capacitance of PAD and of every input pin. The third corner of the specification, ff:-40, is characterised but left out of the library, because its tables miss the kit's by more than the median bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools the project needs
 
@@ -22,7 +22,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | Command | Action |
 |---|---|
-| `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/. It exits 1 after writing both, because the disable of tt:25 is left out (see Corners) |
+| `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125`, which writes the Liberty file of each corner to lib/ and its report to reports/ |
 | `make test` | builds the netlists, the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), each where it is missing or older than the package's sources, and runs pytest |
 
 `make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make solver` compares the two matrix solvers and writes reports/solver.md, and `make copycheck` compares the characterised copy with the unreduced one and writes reports/netlist-reduction.md (see Data flow). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, which exits 1 while that corner misses, and `make offset` writes reports/kit-offset-ff.md from the left-out Liberty of ff:-40 (build/left_out, written by `knownpad liberty --corners ff:-40`). Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
@@ -39,13 +39,13 @@ A corner is named process:temperature. The model section of the combined models 
 
 | Corner | Kit header | VCCD, VCCHIB (V) | VDDIO (V) | Kit tables compared | In the library |
 |---|---|---|---|---|---|
-| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, medians 7.47 % (OUT to PAD), 7.15 % (enable), 20.78 % (disable) and 7.38 % (PAD to IN) in reports/kit-comparison-tt.md | yes, without the disable |
+| tt:25 | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | yes, medians 7.47 % (OUT to PAD), 7.15 % (enable), 4.86 % (disable) and 7.38 % (PAD to IN) in reports/kit-comparison-tt.md | yes |
 | ss:125 | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | no, the kit has no table at 125 C | yes |
 | ff:-40 | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | yes, median 15.18 % (reports/kit-comparison-ff.md) | no |
 
 `knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). Each arc type (OUT to PAD, enable, disable, PAD to IN) is judged apart. The tables of PAD are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. The disable has no load axis, so its one value is compared with the kit's disable at each of the seven loads. PAD to IN is read at PAD slews of 0.1 and 25 ns, where the receiver's thresholds set the delay, and at loads on IN of 0.01, 0.05, 0.1, 0.5, 1 and 1.4 pF, in the kit's table of IN for `!IB_MODE_SEL & !VTRIP_SEL`. A median error above 10 % on OUT to PAD leaves the whole file out of lib/ (it is written to build/left_out/). A median above 10 % on any other arc type leaves that arc out of the file in lib/, and the file with every arc is written to build/left_out/. Either way the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written in every case and gives each arc type's median. tests/test_kit_gate.py applies the same medians to the committed file of every comparable corner in CI, and requires every arc type that a file leaves out to stand in signoff/pending.
 
-At tt:25 PAD to IN meets the bound with a median of 8.00 % for the tables (7.38 % in `knownpad compare`, 18.68 % on the plain netlist). At a 0.1 ns slew the project's cell_rise lies 11 to 12 % and its cell_fall 6 to 10 % above the kit's, and at every slew its rise_transition lies 10 to 21 % above, most at the lightest loads; at 25 ns the delays lie within 7 %. The disable misses, with a median of 21.02 % for the tables (20.78 % in `knownpad compare`), so lib/knownpad__top_gpiov2_tt_25.lib holds OUT to PAD and the enable only. The project's disable is 15 to 27 % shorter than the kit's at every load. reports/kit-comparison-tt.md reads the same compare runs at other shares of the on current, and the kit's disable at the lightest load (2.34 and 2.31 ns) lies between the delays to 1 % and to 0.1 % of the on current (2.12 to 2.48 ns), where the definition's 10 % gives 1.99 and 1.70 ns. The kit's own share and bench are not known here.
+At tt:25 PAD to IN meets the bound with a median of 8.00 % for the tables (7.38 % in `knownpad compare`, 18.68 % on the plain netlist). At a 0.1 ns slew the project's cell_rise lies 11 to 12 % and its cell_fall 6 to 10 % above the kit's, and at every slew its rise_transition lies 10 to 21 % above, most at the lightest loads; at 25 ns the delays lie within 7 %. The disable ends at the kit header's share of 0.1 % of the on current and meets the bound with a median of 4.54 % for the tables (4.86 % in `knownpad compare`, 33.47 % on the plain netlist). At a 0.1 ns slew it is 2.40 ns from a driven 0 and 2.48 ns from a driven 1, 2.6 % and 7.1 % above the kit's 2.34 and 2.31 ns at every compared load. reports/kit-comparison-tt.md also reads the same runs at 50 %, 10 % and 1 % of the on current, and at 10 %, the share that the disable used before it was read from the header, the delays are 1.99 and 1.70 ns, which missed the kit by a median of 20.78 %.
 
 At ff:-40 the median error of the extracted netlist is 15.18 % (`knownpad compare --corner ff:-40`, reports/kit-comparison-ff.md), and 15.14 % for the tables of its Liberty, so ff:-40 is left out and stands in signoff/pending. The runs of reports/kit-offset-ff.md (`make offset`) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. None of the other candidates accounts for the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The netlist and models with which the kit's tables were made are not on this machine, so the comparison goes no further than these parts.
 
@@ -62,7 +62,7 @@ knownpad writes two copies of the extraction. The unreduced copy, build/netlist/
 
 Each session of the pad spends most of its set-up expanding the model subcircuits of every instance, so the reduction shortens every run. `knownpad copycheck` (`make copycheck`) runs one OUT to PAD point and PAD's capacitance at two biases on both copies, which must agree within 0.5 %, and writes reports/netlist-reduction.md. It is a developer run, and its report carries the SHA-256 digests of its inputs: both copies, the four rendered decks, the combined model library (without the files it includes) and the kit header. tests/test_copycheck.py simulates neither copy. It recomputes every digest from the build, with the decks rendered again but not run, and holds the report's figures to the bound, so a change to either copy or to the extraction fails CI until the report is made again and committed. Every deck includes the characterised copy, and the sign-off configuration names it with `netlist`, so the characterisation and the sign-off checks simulate the same netlist.
 
-The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs OUT to PAD, the enable, the disable and PAD to IN on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables, and the disable read again at 50 %, 1 % and 0.1 % of its on current. The median error of each arc type of the extracted netlist must be within 10 %, so the command exits 1 at tt:25 while the disable misses. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
+The plain netlist (the schematic with the same substitution) is kept for comparison only. `knownpad compare` runs OUT to PAD, the enable, the disable and PAD to IN on both netlists and writes reports/kit-comparison-tt.md with the error of every point against the kit's tables, and the disable read again at 50 %, 10 %, 1 % and 0.1 % of its on current. The median error of each arc type of the extracted netlist must be within 10 %, and at tt:25 every arc type meets it. The measured values are written to build/runs/compare_tt_25/record.json before the kit's tables are read, and `knownpad compare --from-record build/runs/compare_tt_25/record.json` repeats the comparison and its report from them without simulating.
 
 A table of PAD is read at the measured input slew and at the outside load plus the PAD capacitance of the same header, and the table of IN at the PAD slew and the load on IN. A point past an axis end by no more than the end's written precision is read at that end, and any point further out is refused. The written precision is half a unit of the last written digit, but at most half a unit of the sixth significant digit, because the kit writes six significant digits and drops trailing zeros (0.01 is read as 0.0100000). At ff:-40, for example, the first load index is written 1.05777 pF, while 0.01 pF plus the header's PAD capacitance of 1.047768 pF is 1.057768 pF.
 
@@ -157,7 +157,7 @@ The load index of the timing tables (index_2) is the total net capacitance, whic
 | Settling | PAD must lie within 2 % of its swing of the expected rail before each edge and at the end of the run |
 | Pin capacitance | average over the pin's swing, in bias steps of at most 0.1 V, of Im(Y)/(2 pi f) from AC runs, which equals the charge over the swing divided by the swing. Each bias point is read at the lowest of 1 kHz, 10 kHz, 100 kHz and 1 MHz whose value the next decade confirms within 1 %, and a point where no two neighbouring decades agree is an error |
 | Enable | OE_N falls with OUT set so that PAD leaves its rail. Before the edge a 10 kohm pull holds PAD at the other rail, and its conductance ramps to zero while OE_N moves. cell_rise and rise_transition are the enable to 1, cell_fall and fall_transition the enable to 0, both in one transient with OE_N raised between them |
-| Disable | PAD is held at 50 % of VDDIO by an ideal source. OE_N rises with OUT at 0 (cell_rise) and, in a second transient, at 1 (cell_fall), each from its own operating point. The delay ends when the source's current has fallen to 10 % of its value before the edge. An on current under 1 mA, a current that never falls to 10 %, or one that rises past it again before the end of the run, is an error that names the run folder |
+| Disable | PAD is held at 50 % of VDDIO by an ideal source. OE_N rises with OUT at 0 (cell_rise) and, in a second transient, at 1 (cell_fall), each from its own operating point. The delay ends when the magnitude of the source's current has fallen to the share of its value before the edge that the kit header gives as `zstate_leak_threshold_pct` (0.1 % in every header of the pad). A header without that attribute, or with a value that is not a number between 0 and 100, is an error. So is an on current under 1 mA, a current that never falls to the share, one that changes sign after the edge and passes the share the other way, and one that rises past it again before the end of the run, and each error names the run folder. The kit header also names 1 kohm pulls for its own three-state bench, which are not used, because a pull lets PAD move and the current into PAD's own capacitance then hides the driver's at that share |
 | PAD capacitance | the bias average of PAD's junction law and its measured receiver term, with the driver off (OE_N = 1) |
 | PAD to IN | OE_N at 1 and OUT at 0, PAD driven by an ideal ramp between VSSIO and VDDIO, IN loaded by a capacitor to ground. The delay runs from PAD at 50 % of VDDIO to IN at 50 % of VCCHIB, both edges in one transient, and IN must be settled as PAD is above |
 | Load on IN | a capacitor from IN to ground. It is the whole index_2 of the IN table, because IN has no capacitance of its own in the file |
@@ -186,7 +186,9 @@ The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] &
 
 ## Matrix solver and operating point
 
-Every deck names KLU as ngspice's matrix solver, and every deck of the pad sets `.option klu rshunt=1e12`. The sign-off configuration sets the same in `[spice] options`. ngspice 45 has KLU built in but uses Sparse 1.3 when a deck names no solver. `make solver` simulates, at tt:25 on the characterised copy, four OUT to PAD points at the ends of the full grid's slews and loads, two enable points, both disable edges at a 0.1 ns slew and PAD's capacitance at two biases, each on both solvers in a session of its own, and writes reports/solver.md. Every figure must agree between the solvers within 0.01 % or 0.01 ps, whichever is larger. In that run the largest difference of a delay or slew was 0.0007 ps and of a capacitance 0.0012 %, and the eight sessions spent 229 s in analysis on KLU against 469 s on Sparse 1.3, with the same set-up of about 64 s a session. The report carries the SHA-256 digests of its inputs (the characterised copy, every deck with its paths reduced to file names, the model library and the kit header), and tests/test_solver.py recomputes them from the build and holds the committed figures to the bound without simulating.
+Every deck names KLU as ngspice's matrix solver, and every deck of the pad sets `.option klu rshunt=1e12`. The sign-off configuration sets the same in `[spice] options`. ngspice 45 has KLU built in but uses Sparse 1.3 when a deck names no solver. `make solver` simulates, at tt:25 on the characterised copy, four OUT to PAD points at the ends of the full grid's slews and loads, two enable points, both disable edges at a 0.1 ns slew, four PAD to IN points at the ends of its full grid and PAD's capacitance at two biases, each on both solvers in a session of its own, and writes reports/solver.md. Every figure must agree between the solvers within 0.01 % or 0.01 ps, whichever is larger. In that run 43 of the 44 figures did, with a largest difference of 0.024 ps in a delay or slew and 0.0012 % in a capacitance. The fall_transition of PAD to IN at a 25 ns slew into 1.4 pF differed by 0.93 ps (0.11 %), because those runs set `trtol=0.5` and take steps of up to 0.42 ns, and it stands in signoff/pending. The twelve sessions spent 258 s in analysis on KLU against 543 s on Sparse 1.3, and about a minute each in set-up on either solver. The report carries the SHA-256 digests of its inputs (the characterised copy, every deck with its paths reduced to file names, the model library and the kit header), and tests/test_solver.py recomputes them from the build and holds the committed figures to the bound without simulating, except those that signoff/pending lists, and fails on a listed row whose figure is within the bound.
+
+The library at tt:25 and ss:125 was characterised again on KLU (reports/liberty-tt.md and reports/liberty-ss.md). Against the files of the earlier run on Sparse 1.3, every OUT to PAD and enable value and PAD's capacitance moved by less than 0.005 %, the other pin capacitances by at most 0.013 fF (0.067 %), and the PAD to IN tables by at most 0.93 ps (0.37 %, in a fall_transition at 25 ns). On the plain netlist the solvers differ more. The rise_transition of OUT to PAD at 0.1 ns and 50 pF moved by 1.06 % (52 ps) between the plain rows of reports/kit-comparison-tt.md on Sparse 1.3 and on KLU, and a session of its own on each solver gave the same two values. reports/liberty-tt.md, reports/liberty-ss.md, reports/kit-comparison-tt.md, reports/netlist-reduction.md and reports/solver.md come from runs on KLU. The other reports were made on Sparse 1.3 and were not made again.
 
 The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
 

@@ -21,8 +21,8 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | OUT-PAD | plain | 28 | 33.43 | 25 | no |
 | enable | extracted | 28 | 7.15 | 10 | yes |
 | enable | plain | 28 | 34.91 | 25 | no |
-| disable | extracted | 14 | 20.78 | 10 | no |
-| disable | plain | 14 | 44.49 | 25 | no |
+| disable | extracted | 14 | 4.86 | 10 | yes |
+| disable | plain | 14 | 33.47 | 25 | no |
 | PAD-IN | extracted | 48 | 7.38 | 10 | yes |
 | PAD-IN | plain | 48 | 18.68 | 25 | yes |
 
@@ -66,10 +66,10 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | plain | cell_fall | 0.1 | 0.1 | 1.9168 | 3.3837 | -43.35 |
 | plain | rise_transition | 0.1 | 0.1 | 0.6309 | 1.2144 | -48.05 |
 | plain | fall_transition | 0.1 | 0.1 | 0.5765 | 0.8527 | -32.40 |
-| plain | cell_rise | 0.1 | 0.5 | 2.0385 | 3.3310 | -38.80 |
+| plain | cell_rise | 0.1 | 0.5 | 2.0383 | 3.3310 | -38.81 |
 | plain | cell_fall | 0.1 | 0.5 | 2.1173 | 3.4764 | -39.10 |
 | plain | rise_transition | 0.1 | 0.5 | 0.7120 | 1.2507 | -43.08 |
-| plain | fall_transition | 0.1 | 0.5 | 0.6567 | 0.8814 | -25.49 |
+| plain | fall_transition | 0.1 | 0.5 | 0.6568 | 0.8814 | -25.49 |
 | plain | cell_rise | 0.1 | 1 | 2.2582 | 3.4460 | -34.47 |
 | plain | cell_fall | 0.1 | 1 | 2.3195 | 3.5692 | -35.02 |
 | plain | rise_transition | 0.1 | 1 | 0.7775 | 1.2694 | -38.75 |
@@ -82,10 +82,10 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | plain | cell_fall | 0.1 | 20 | 4.5124 | 5.6442 | -20.05 |
 | plain | rise_transition | 0.1 | 20 | 2.1098 | 2.6103 | -19.17 |
 | plain | fall_transition | 0.1 | 20 | 2.6132 | 2.7282 | -4.22 |
-| plain | cell_rise | 0.1 | 50 | 5.8634 | 7.5201 | -22.03 |
-| plain | cell_fall | 0.1 | 50 | 6.3425 | 7.4260 | -14.59 |
-| plain | rise_transition | 0.1 | 50 | 4.8940 | 5.7485 | -14.86 |
-| plain | fall_transition | 0.1 | 50 | 3.5527 | 3.8270 | -7.17 |
+| plain | cell_rise | 0.1 | 50 | 5.8891 | 7.5201 | -21.69 |
+| plain | cell_fall | 0.1 | 50 | 6.3417 | 7.4260 | -14.60 |
+| plain | rise_transition | 0.1 | 50 | 4.9458 | 5.7485 | -13.96 |
+| plain | fall_transition | 0.1 | 50 | 3.5528 | 3.8270 | -7.17 |
 
 ## OE_N to PAD, three_state_enable
 
@@ -144,7 +144,7 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | plain | rise_transition | 0.1 | 20 | 2.1190 | 2.6211 | -19.16 |
 | plain | fall_transition | 0.1 | 20 | 2.6322 | 2.7449 | -4.11 |
 | plain | cell_rise | 0.1 | 50 | 5.9151 | 7.6108 | -22.28 |
-| plain | cell_fall | 0.1 | 50 | 6.6253 | 7.7300 | -14.29 |
+| plain | cell_fall | 0.1 | 50 | 6.6254 | 7.7300 | -14.29 |
 | plain | rise_transition | 0.1 | 50 | 4.9416 | 5.7527 | -14.10 |
 | plain | fall_transition | 0.1 | 50 | 3.5730 | 3.8416 | -6.99 |
 
@@ -152,34 +152,34 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 
 | Netlist class | Kind | Slew (ns) | Outside load (pF) | Measured (ns) | Kit (ns) | Error (%) |
 |---|---|---|---|---|---|---|
-| extracted | cell_rise | 0.1 | 0.01 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 0.01 | 1.6972 | 2.3131 | -26.63 |
-| extracted | cell_rise | 0.1 | 0.1 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 0.1 | 1.6972 | 2.3132 | -26.63 |
-| extracted | cell_rise | 0.1 | 0.5 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 0.5 | 1.6972 | 2.3132 | -26.63 |
-| extracted | cell_rise | 0.1 | 1 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 1 | 1.6972 | 2.3132 | -26.63 |
-| extracted | cell_rise | 0.1 | 5 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 5 | 1.6972 | 2.3132 | -26.63 |
-| extracted | cell_rise | 0.1 | 20 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 20 | 1.6972 | 2.3132 | -26.63 |
-| extracted | cell_rise | 0.1 | 50 | 1.9883 | 2.3371 | -14.92 |
-| extracted | cell_fall | 0.1 | 50 | 1.6972 | 2.3132 | -26.63 |
-| plain | cell_rise | 0.1 | 0.01 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 0.01 | 1.1801 | 2.3131 | -48.98 |
-| plain | cell_rise | 0.1 | 0.1 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 0.1 | 1.1801 | 2.3132 | -48.99 |
-| plain | cell_rise | 0.1 | 0.5 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 0.5 | 1.1801 | 2.3132 | -48.99 |
-| plain | cell_rise | 0.1 | 1 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 1 | 1.1801 | 2.3132 | -48.99 |
-| plain | cell_rise | 0.1 | 5 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 5 | 1.1801 | 2.3132 | -48.99 |
-| plain | cell_rise | 0.1 | 20 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 20 | 1.1801 | 2.3132 | -48.99 |
-| plain | cell_rise | 0.1 | 50 | 1.4022 | 2.3371 | -40.00 |
-| plain | cell_fall | 0.1 | 50 | 1.1801 | 2.3132 | -48.99 |
+| extracted | cell_rise | 0.1 | 0.01 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 0.01 | 2.4780 | 2.3131 | +7.13 |
+| extracted | cell_rise | 0.1 | 0.1 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 0.1 | 2.4780 | 2.3132 | +7.13 |
+| extracted | cell_rise | 0.1 | 0.5 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 0.5 | 2.4780 | 2.3132 | +7.13 |
+| extracted | cell_rise | 0.1 | 1 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 1 | 2.4780 | 2.3132 | +7.13 |
+| extracted | cell_rise | 0.1 | 5 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 5 | 2.4780 | 2.3132 | +7.13 |
+| extracted | cell_rise | 0.1 | 20 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 20 | 2.4780 | 2.3132 | +7.13 |
+| extracted | cell_rise | 0.1 | 50 | 2.3975 | 2.3371 | +2.59 |
+| extracted | cell_fall | 0.1 | 50 | 2.4780 | 2.3132 | +7.13 |
+| plain | cell_rise | 0.1 | 0.01 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 0.01 | 1.4853 | 2.3131 | -35.79 |
+| plain | cell_rise | 0.1 | 0.1 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 0.1 | 1.4853 | 2.3132 | -35.79 |
+| plain | cell_rise | 0.1 | 0.5 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 0.5 | 1.4853 | 2.3132 | -35.79 |
+| plain | cell_rise | 0.1 | 1 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 1 | 1.4853 | 2.3132 | -35.79 |
+| plain | cell_rise | 0.1 | 5 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 5 | 1.4853 | 2.3132 | -35.79 |
+| plain | cell_rise | 0.1 | 20 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 20 | 1.4853 | 2.3132 | -35.79 |
+| plain | cell_rise | 0.1 | 50 | 1.6089 | 2.3371 | -31.16 |
+| plain | cell_fall | 0.1 | 50 | 1.4853 | 2.3132 | -35.79 |
 
 ## PAD to IN
 
@@ -194,17 +194,17 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | extracted | rise_transition | 0.1 | 0.05 | 0.1333 | 0.1138 | +17.19 |
 | extracted | fall_transition | 0.1 | 0.05 | 0.1261 | 0.1206 | +4.60 |
 | extracted | cell_rise | 0.1 | 0.1 | 1.3835 | 1.2431 | +11.29 |
-| extracted | cell_fall | 0.1 | 0.1 | 1.5484 | 1.4137 | +9.53 |
+| extracted | cell_fall | 0.1 | 0.1 | 1.5483 | 1.4137 | +9.52 |
 | extracted | rise_transition | 0.1 | 0.1 | 0.1879 | 0.1637 | +14.80 |
-| extracted | fall_transition | 0.1 | 0.1 | 0.1575 | 0.1543 | +2.06 |
+| extracted | fall_transition | 0.1 | 0.1 | 0.1574 | 0.1543 | +1.97 |
 | extracted | cell_rise | 0.1 | 0.5 | 1.7149 | 1.5341 | +11.78 |
 | extracted | cell_fall | 0.1 | 0.5 | 1.7775 | 1.6452 | +8.05 |
 | extracted | rise_transition | 0.1 | 0.5 | 0.6373 | 0.5713 | +11.56 |
 | extracted | fall_transition | 0.1 | 0.5 | 0.3766 | 0.3876 | -2.85 |
 | extracted | cell_rise | 0.1 | 1 | 2.1257 | 1.8956 | +12.14 |
-| extracted | cell_fall | 0.1 | 1 | 2.0125 | 1.8876 | +6.61 |
+| extracted | cell_fall | 0.1 | 1 | 2.0125 | 1.8876 | +6.62 |
 | extracted | rise_transition | 0.1 | 1 | 1.1966 | 1.0840 | +10.39 |
-| extracted | fall_transition | 0.1 | 1 | 0.6437 | 0.6820 | -5.62 |
+| extracted | fall_transition | 0.1 | 1 | 0.6436 | 0.6820 | -5.63 |
 | extracted | cell_rise | 0.1 | 1.4 | 2.4541 | 2.1847 | +12.33 |
 | extracted | cell_fall | 0.1 | 1.4 | 2.1919 | 2.0769 | +5.54 |
 | extracted | rise_transition | 0.1 | 1.4 | 1.6435 | 1.4941 | +10.00 |
@@ -216,23 +216,23 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | extracted | cell_rise | 25 | 0.05 | 5.1015 | 5.4622 | -6.60 |
 | extracted | cell_fall | 25 | 0.05 | 7.3677 | 6.9473 | +6.05 |
 | extracted | rise_transition | 25 | 0.05 | 0.1333 | 0.1140 | +16.92 |
-| extracted | fall_transition | 25 | 0.05 | 0.1268 | 0.1218 | +4.10 |
+| extracted | fall_transition | 25 | 0.05 | 0.1269 | 0.1218 | +4.18 |
 | extracted | cell_rise | 25 | 0.1 | 5.1440 | 5.5000 | -6.47 |
 | extracted | cell_fall | 25 | 0.1 | 7.4072 | 6.9845 | +6.05 |
 | extracted | rise_transition | 25 | 0.1 | 0.1879 | 0.1637 | +14.77 |
 | extracted | fall_transition | 25 | 0.1 | 0.1588 | 0.1562 | +1.69 |
 | extracted | cell_rise | 25 | 0.5 | 5.4756 | 5.7908 | -5.44 |
-| extracted | cell_fall | 25 | 0.5 | 7.6374 | 7.2048 | +6.00 |
+| extracted | cell_fall | 25 | 0.5 | 7.6372 | 7.2048 | +6.00 |
 | extracted | rise_transition | 25 | 0.5 | 0.6417 | 0.5704 | +12.49 |
-| extracted | fall_transition | 25 | 0.5 | 0.3775 | 0.3908 | -3.40 |
+| extracted | fall_transition | 25 | 0.5 | 0.3770 | 0.3908 | -3.54 |
 | extracted | cell_rise | 25 | 1 | 5.8869 | 6.1523 | -4.31 |
 | extracted | cell_fall | 25 | 1 | 7.8720 | 7.4537 | +5.61 |
-| extracted | rise_transition | 25 | 1 | 1.2058 | 1.0835 | +11.29 |
+| extracted | rise_transition | 25 | 1 | 1.2057 | 1.0835 | +11.29 |
 | extracted | fall_transition | 25 | 1 | 0.6456 | 0.6864 | -5.94 |
 | extracted | cell_rise | 25 | 1.4 | 6.2155 | 6.4411 | -3.50 |
 | extracted | cell_fall | 25 | 1.4 | 8.0521 | 7.6466 | +5.30 |
 | extracted | rise_transition | 25 | 1.4 | 1.6606 | 1.4943 | +11.13 |
-| extracted | fall_transition | 25 | 1.4 | 0.8642 | 0.9250 | -6.58 |
+| extracted | fall_transition | 25 | 1.4 | 0.8633 | 0.9250 | -6.68 |
 | plain | cell_rise | 0.1 | 0.01 | 0.7988 | 1.1732 | -31.91 |
 | plain | cell_fall | 0.1 | 0.01 | 0.9042 | 1.3350 | -32.27 |
 | plain | rise_transition | 0.1 | 0.01 | 0.0243 | 0.0748 | -67.59 |
@@ -246,9 +246,9 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 | plain | rise_transition | 0.1 | 0.1 | 0.1052 | 0.1637 | -35.74 |
 | plain | fall_transition | 0.1 | 0.1 | 0.1048 | 0.1543 | -32.10 |
 | plain | cell_rise | 0.1 | 0.5 | 1.1384 | 1.5341 | -25.79 |
-| plain | cell_fall | 0.1 | 0.5 | 1.2181 | 1.6452 | -25.96 |
-| plain | rise_transition | 0.1 | 0.5 | 0.4750 | 0.5713 | -16.84 |
-| plain | fall_transition | 0.1 | 0.5 | 0.3326 | 0.3876 | -14.19 |
+| plain | cell_fall | 0.1 | 0.5 | 1.2182 | 1.6452 | -25.95 |
+| plain | rise_transition | 0.1 | 0.5 | 0.4751 | 0.5713 | -16.84 |
+| plain | fall_transition | 0.1 | 0.5 | 0.3327 | 0.3876 | -14.18 |
 | plain | cell_rise | 0.1 | 1 | 1.4710 | 1.8956 | -22.40 |
 | plain | cell_fall | 0.1 | 1 | 1.4560 | 1.8876 | -22.86 |
 | plain | rise_transition | 0.1 | 1 | 0.9392 | 1.0840 | -13.36 |
@@ -284,14 +284,14 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 
 ## Disable at other shares of the on current
 
-The same disable run of each netlist, read where the current has fallen to each share of its on value (ns). The disable tables use 0.1. The kit's disable at the lightest load is 2.3371 ns (cell_rise) and 2.3131 ns (cell_fall).
+The same disable run of each netlist, read where the current has fallen to each share of its on value (ns). The disable tables use 0.001 (the kit header's zstate_leak_threshold_pct). The kit's disable at the lightest load is 2.3371 ns (cell_rise) and 2.3131 ns (cell_fall).
 
 | Netlist class | Share | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|
 | extracted | 0.5 | 1.7873 | 1.5251 |
 | extracted | 0.1 | 1.9883 | 1.6972 |
 | extracted | 0.01 | 2.1232 | 1.9438 |
-| extracted | 0.001 | 2.3976 | 2.4780 |
+| extracted | 0.001 | 2.3975 | 2.4780 |
 | plain | 0.5 | 1.2682 | 1.0701 |
 | plain | 0.1 | 1.4022 | 1.1801 |
 | plain | 0.01 | 1.4964 | 1.3054 |

@@ -39,8 +39,8 @@ The last round simulated 2 points between grid points, none of which the grid in
 
 | Table | Error | Slew (ns) | Outside load (pF) |
 |---|---|---|---|
-| cell_rise | 0.78 % (24.3 ps) | 0.95 | none |
-| cell_fall | 0.92 % (24.5 ps) | 0.95 | none |
+| cell_rise | 0.66 % (24.3 ps) | 0.95 | none |
+| cell_fall | 0.67 % (24.5 ps) | 0.95 | none |
 
 ## PAD to IN
 
@@ -74,7 +74,7 @@ The average over the pin's swing, with the kit header's value for reference:
 | DM[0] | 0.009805 | 0.006148 |
 | DM[1] | 0.006314 | 0.004491 |
 | DM[2] | 0.00709 | 0.006253 |
-| ENABLE_H | 0.01891 | 0.01792 |
+| ENABLE_H | 0.01889 | 0.01792 |
 | ENABLE_INP_H | 0.01177 | 0.01211 |
 | ENABLE_VDDA_H | 0.04181 | 0.03314 |
 | ENABLE_VDDIO | 0.0645 | 0.05178 |
@@ -89,4 +89,4 @@ The average over the pin's swing, with the kit header's value for reference:
 | SLOW | 0.0175 | 0.01393 |
 | VTRIP_SEL | 0.00743 | 0.006543 |
 
-PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +6.71 fF (92.6 fF allowed), and the average differs from the charge over the swing by -0.0908 fF (101 fF allowed).
+PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +8.45 fF (92.6 fF allowed), and the average differs from the charge over the swing by -0.0796 fF (101 fF allowed).

@@ -8,10 +8,8 @@ Read at a 0.1 ns slew and the outside loads 0.01, 0.1, 0.5, 1, 5, 20, 50 pF, eac
 |---|---|---|
 | OUT to PAD | 7.33 % | yes |
 | OE_N to PAD, three_state_enable | 7.16 % | yes |
-| OE_N to PAD, three_state_disable | 21.02 % | no |
+| OE_N to PAD, three_state_disable | 4.54 % | yes |
 | PAD to IN | 8.00 % | yes |
-
-OE_N to PAD, three_state_disable is left out of lib/knownpad__top_gpiov2_tt_25.lib, and the file with every arc is written to build/left_out/knownpad__top_gpiov2_tt_25.lib.
 
 | Arc | Input slew (ns) | Load (pF) |
 |---|---|---|
@@ -48,8 +46,8 @@ The last round simulated 2 points between grid points, none of which the grid in
 
 | Table | Error | Slew (ns) | Outside load (pF) |
 |---|---|---|---|
-| cell_rise | 0.95 % (20.7 ps) | 0.95 | none |
-| cell_fall | 1.07 % (20.1 ps) | 0.95 | none |
+| cell_rise | 0.62 % (16.1 ps) | 0.95 | none |
+| cell_fall | 0.60 % (15.9 ps) | 0.95 | none |
 
 ## PAD to IN
 
@@ -58,9 +56,9 @@ The last round simulated 31 points between grid points, none of which the grid i
 | Table | Error | Slew (ns) | Load on IN (pF) |
 |---|---|---|---|
 | cell_rise | 1.62 % (34.5 ps) | 3.75 | 0.01 |
-| cell_fall | 1.30 % (19.4 ps) | 0.21 | 0.01 |
+| cell_fall | 1.32 % (19.7 ps) | 0.21 | 0.01 |
 | rise_transition | 0.73 % (3.0 ps) | 6 | 0.3 |
-| fall_transition | 1.85 % (2.4 ps) | 25 | 0.055 |
+| fall_transition | 1.56 % (2.0 ps) | 25 | 0.055 |
 
 The same run also simulated one point in each of the 12 cells of the grid, a third of the way along the slew interval and two thirds along the load interval, where no round had simulated. Each table must meet them within 5 % or 2 ps, whichever is larger. The worst of them per table, with its error as a share of that bound:
 
@@ -98,4 +96,4 @@ The average over the pin's swing, with the kit header's value for reference:
 | SLOW | 0.01755 | 0.01412 |
 | VTRIP_SEL | 0.007472 | 0.006725 |
 
-PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +1.88 fF (89.5 fF allowed), and the average differs from the charge over the swing by -0.0169 fF (98 fF allowed).
+PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +0.764 fF (89.7 fF allowed), and the average differs from the charge over the swing by -0.0248 fF (98 fF allowed).
