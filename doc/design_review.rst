@@ -94,6 +94,6 @@ This table is the project's record of the findings R1 to R7 of the design review
      - tests/test_kit.py reads the DM = 010 group apart from the configured one, refuses the two OE_N groups under one ``when`` without a timing_type, and tells the enable from the disable by it.
    * - R18
      - high
-     - The disable ended at 10 % of the driver's on current, a share the plan chose, while the kit header states its own (``zstate_leak_threshold_pct : "0.1"``), and the tt:25 disable missed the kit by a median of 21 %.
+     - The disable ended at 10 % of the driver's on current, a share of the project's own definition, while the kit header states its own (``zstate_leak_threshold_pct : "0.1"``), and the tt:25 disable missed the kit by a median of 21 %.
      - The share is the header's ``zstate_leak_threshold_pct``, read by the kit header reader with the other thresholds, and a header without it, with a value that is not a number, or with a value outside (0, 100) is an error. The written Liberty states the same share in its header. The bench keeps PAD held by an ideal source, because with the kit's pull PAD moves and its own capacitance's current hides the driver's at 0.1 %.
      - tests/test_kit.py (a header without the attribute, with a value that is not a number or not finite, with 0, 100 and values past them, values just inside each end, and the real headers of tt:25, ss:125 and ff:-40). ``knownpad liberty --corners tt:25`` on KLU judged the tt:25 disable at a median of 4.54 % for the tables (4.86 % in ``knownpad compare``, reports/kit-comparison-tt.md), so it is in lib/knownpad__top_gpiov2_tt_25.lib.

@@ -214,7 +214,7 @@ def capacitance(pad_bench, folder):
     probe, job = copycheck.capacitance_job(pad_bench, folder, flow.rest_levels(pad_bench))
     figures = [copycheck.capacitance_figure(bias) for bias in probe.bias]
 
-    # the session's folder is given at the read, because the plan moves every job to a folder of its own
+    # the folder is given at the read, because plan() moves every job to a folder of its own
     def read(folder, paths):
         _, farads, _ = pincap.measure_probe(folder, probe)
         return dict(zip(figures, farads))
