@@ -26,6 +26,11 @@ RESTORE_SHARE = 100.0
 # the settled one; the current must fall and stay off within HOLD_NS of the edge
 HOLD_NS = 8.0
 DISABLE_STEP_NS = 0.02
+# the trapezoidal rule leaves a point-to-point ripple on the hold source's current once the driver is off, which
+# at ff:-40 crossed the share of the on current again after falling through it, and damping the rule (xmu = 0.49)
+# did not remove it at a 0.4 ns slew. The disable runs therefore take Gear's second-order method, which does not
+# ring, and set the trapezoidal rule again after them
+DISABLE_METHOD = "gear"
 DRIVEN = {"cell_rise": 0, "cell_fall": 1}
 
 
@@ -79,7 +84,7 @@ def disable_entry(point, header, rails):
     for kind, level in DRIVEN.items():
         out = level * rails["out_high"]
         runs.append({"out": f"{out:g} {out:g} 1 1n 1n 1 2", "raw": f"disable_{point.name}_{kind}.raw"})
-    return {"oe_n": _pwl(oe_n), "runs": runs, "step_ns": f"{DISABLE_STEP_NS:g}",
+    return {"oe_n": _pwl(oe_n), "runs": runs, "step_ns": f"{DISABLE_STEP_NS:g}", "method": DISABLE_METHOD,
             "stop_ns": f"{timing['stop']:.6g}", "raws": [run["raw"] for run in runs]}
 
 

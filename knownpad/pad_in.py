@@ -15,21 +15,27 @@ SETTLE_NS_PER_PF = 2.0
 
 # the largest step: the delay of a slow ramp grows with the ramp, so the step is also a share of it. IN still
 # switches in about 0.1 ns however slowly PAD moves, and at the default truncation tolerance the steps of a
-# slow ramp passed over that edge and lengthened its transitions, so the tolerance is tightened. At trtol=0.3
-# a 0.02 ns slew into 1.4 pF stopped with a time step too small at the falling edge
+# slow ramp passed over that edge and lengthened its transitions, so the tolerance is tightened
 STEP_NS = 0.1
 STEP_SHARE = 0.01
 OPTION = "trtol=0.5"
+
+# a ramp shorter than the largest step is run at ngspice's own tolerance and a fixed fine step instead: with
+# trtol at 0.5, 0.7 or 1 a 0.02 ns slew at ff:-40 stopped with a time step too small where PAD's ramp ends,
+# whatever the step, and at tt:25 and ss:125 the two settings gave delays within 1.9 ps of each other
+FAST_STEP_NS = 0.01
+FAST_OPTION = "trtol=7"
 
 
 def timing(point, header):
     ramp = arcs.ramp_ns(point.slew_ns, header)
     width = SETTLE_NS + SETTLE_NS_PER_PF * point.load_pf
     stop = arcs.START_NS + 2 * (ramp + width)
-    step = max(STEP_NS, STEP_SHARE * ramp)
+    fast = ramp < STEP_NS
+    step = FAST_STEP_NS if fast else max(STEP_NS, STEP_SHARE * ramp)
     return {"delay_ns": f"{arcs.START_NS:g}", "ramp_ns": f"{ramp:.6g}", "width_ns": f"{width:.6g}",
             "stop_ns": f"{stop:.6g}", "step_ns": f"{step:.4g}", "fall_start": arcs.START_NS + ramp + width,
-            "stop": stop}
+            "stop": stop, "option": FAST_OPTION if fast else OPTION}
 
 
 def entry(point, header, low=0.0, high=None):
@@ -49,10 +55,10 @@ def mode(pad_bench):
     return pad_bench.mode(overrides={"OE_N": pad_bench.rail("OE_N", 1), "OUT": pad_bench.rail("OUT", 0)})
 
 
-def render(pad_bench, entries, options=None):
-    options = f"{pad_bench.context()['options']} {OPTION}" if options is None else options
+def render(pad_bench, entries):
+    """One session of PAD to IN points, each of which sets its own truncation tolerance."""
     return pad_bench.render("arc_tran.spice.j2", related="PAD", pin="IN", swing_in=f"{pad_bench.swing('PAD'):g}",
-                            points=entries, mode=mode(pad_bench), options=options)
+                            points=entries, mode=mode(pad_bench))
 
 
 def jobs(pad_bench, points, workers, folder):
@@ -128,11 +134,10 @@ def step_check(pad_bench, workers, folder):
     planned = []
     for point, fine in STEP_CHECK:
         project = entry(point, pad_bench.header)
-        reference = {**project, "step_ns": f"{fine:g}"}
-        for label, values, options in (("project", project, None),
-                                       ("fine", reference, pad_bench.context()["options"])):
+        reference = {**project, "step_ns": f"{fine:g}", "option": FAST_OPTION}
+        for label, values in (("project", project), ("fine", reference)):
             name = f"step_{label}_{point.name}"
-            planned.append((point, label, ngspice.Job(name, Path(folder) / name, render(pad_bench, [values], options),
+            planned.append((point, label, ngspice.Job(name, Path(folder) / name, render(pad_bench, [values]),
                                                       [values["raw"]])))
     results = ngspice.run_all([job for _, _, job in planned], workers)
     found = {}
@@ -163,7 +168,8 @@ def step_report(rows, corner, run_name):
     worst = worst_step(rows)
     lines = [f"# Time step of PAD to IN at {corner.process}:{corner.temp:g}", "",
              f"Made by `{run_name}`. Each point was run with the step and tolerance of the characterisation (the "
-             f"larger of {STEP_NS:g} ns and {STEP_SHARE:g} of the ramp, `{OPTION}`) and again at the fine step "
+             f"larger of {STEP_NS:g} ns and {STEP_SHARE:g} of the ramp with `{OPTION}`, or {FAST_STEP_NS:g} ns with "
+             f"ngspice's default tolerance for a ramp shorter than {STEP_NS:g} ns) and again at the fine step "
              f"given with ngspice's default tolerance. The difference may take up to {STEP_SHARE_OF_BOUND:g} of the "
              "bound of 5 % or 2 ps, whichever is larger, because the grid's refinement leaves the other half to "
              "interpolation.", "",

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from knownpad import oe_n
+from knownpad import bench, oe_n
 from knownpad.arcs import ArcError, Point
 from knownpad.raw import RawError
 
@@ -341,3 +341,13 @@ def test_disable_timing(slew):
         fields = run["out"].split()
         assert (float(fields[0]), float(fields[1])) == (level, level)
         assert float(fields[2]) * 1e9 > timing["stop"]
+
+
+def test_disable_runs_take_gear_and_restore_the_trapezoidal_rule():
+    point = oe_n.disable_point(0.02)
+    entry = oe_n.disable_entry(point, HEADER, oe_n.rails(Bench()))
+    template = bench.environment().from_string('{% import "oe_n.spice.j2" as oe_n %}{{ oe_n.disable(point, "VHOLD") }}')
+    lines = [line.strip() for line in template.render(point=entry).splitlines() if line.strip()]
+    damped, plain = lines.index("option method=gear"), lines.index("option method=trap")
+    runs = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2 and damped < min(runs) and max(runs) < plain == len(lines) - 1

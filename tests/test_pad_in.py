@@ -196,7 +196,23 @@ def test_timing_of_a_slow_and_a_fast_point():
     assert float(slow["width_ns"]) == pytest.approx(4.0 + 2.0 * 1.4, rel=1e-6)
     assert float(slow["step_ns"]) == pytest.approx(0.01 * 25.0 / 0.6, rel=1e-3)
     assert slow["fall_start"] == pytest.approx(1.0 + 25.0 / 0.6 + 6.8, rel=1e-12)
-    assert float(pad_in.timing(Point(0.02, 0.01), header)["step_ns"]) == pytest.approx(0.1, rel=1e-9)
+    assert slow["option"] == "trtol=0.5"
+
+    # a ramp just under the largest step of 0.1 ns takes the fine step at the default tolerance, one just over it
+    # the largest step at the tightened tolerance
+    for slew, step, option in ((0.02, 0.01, "trtol=7"), (0.0599, 0.01, "trtol=7"), (0.0601, 0.1, "trtol=0.5")):
+        values = pad_in.timing(Point(slew, 0.01), header)
+        assert float(values["ramp_ns"]) == pytest.approx(slew / 0.6, rel=1e-5)
+        assert (float(values["step_ns"]), values["option"]) == (pytest.approx(step, rel=1e-9), option)
+
+
+def test_each_point_sets_its_own_tolerance_before_its_run():
+    header = tt_bench().header
+    entries = [pad_in.entry(Point(slew, 0.5), header) for slew in (0.02, 25.0, 0.02)]
+    control = pad_in.render(tt_bench(), entries).split(".control", 1)[1]
+    runs = [line for line in control.splitlines() if line.startswith(("option ", "tran "))]
+    assert runs == ["option trtol=7", "tran 0.01n 11.0667n", "option trtol=0.5", "tran 0.4167n 94.3333n",
+                    "option trtol=7", "tran 0.01n 11.0667n"]
 
 
 def test_own_session_drives_pad_with_the_driver_off():
@@ -205,11 +221,11 @@ def test_own_session_drives_pad_with_the_driver_off():
                           ROOT / "signoff" / "knownpad.toml", ROOT / "build" / "unused")
     control = job.deck[job.deck.index(".control"):]
     section = control[control.index("* PAD to IN points"):]
-    assert f"option {pad_in.OPTION}" in section and "alter RPULL 0.001" in section
+    assert "alter RPULL 0.001" in section
     assert "alter @VOE_N[pwl] = [ 0 1.8 1 1.8 ]" in section and "alter RHOLD 1e+15" in section
     # the ramp of 41.67 ns rises from 1 ns, holds 6.8 ns and falls; the run holds both edges and their widths
     assert "alter @VPULL[pwl] = [ 0n 0 1n 0 42.6667n 3.3 49.4667n 3.3 91.1334n 0 ]" in section
-    assert "alter CIN 1.4p\ntran 0.4167n 97.9333n\n" in section
+    assert f"alter CIN 1.4p\noption {pad_in.OPTION}\ntran 0.4167n 97.9333n\n" in section
     assert "write PAD_IN_s25_c1.4.raw v(PAD) v(IN)" in section
     assert job.expect == ["PAD_IN_s25_c1.4.raw"]
 

@@ -10,6 +10,9 @@ set num_threads=1
 {% for point in points -%}
 alter @V{{ related }}[pulse] = [ 0 {{ swing_in }} {{ point.delay_ns }}n {{ point.ramp_ns }}n {{ point.ramp_ns }}n {{ point.width_ns }}n 1 ]
 alter CLOAD {{ point.load_pf }}p
+{% if point.option is defined -%}
+option {{ point.option }}
+{% endif -%}
 tran {{ point.step_ns }}n {{ point.stop_ns }}n
 write {{ point.raw }} v({{ related }}) v({{ pin }})
 destroy all

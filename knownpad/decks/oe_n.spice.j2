@@ -25,10 +25,12 @@ destroy all
 
 {% macro disable(point, hold) -%}
 alter @VOE_N[pwl] = [ {{ point.oe_n }} ]
+option method={{ point.method }}
 {% for run in point.runs -%}
 alter @VOUT[pulse] = [ {{ run.out }} ]
 tran {{ point.step_ns }}n {{ point.stop_ns }}n
 write {{ run.raw }} v(OE_N) i({{ hold }})
 destroy all
 {% endfor -%}
+option method=trap
 {%- endmacro %}

@@ -63,9 +63,8 @@ alter RHOLD {{ hold_ohm }}
 {% endif -%}
 {% if pad_in_points -%}
 
-* PAD to IN points: the driver off, the pull's source is the ramp on PAD through {{ hold_ohm }} ohm, and
-* the tighter truncation tolerance of the characterisation
-option {{ pad_in_option }}
+* PAD to IN points: the driver off, the pull's source is the ramp on PAD through {{ hold_ohm }} ohm, each
+* point with the truncation tolerance of the characterisation
 alter @VOE_N[pwl] = [ 0 {{ oe_n_high }} 1 {{ oe_n_high }} ]
 alter @VOUT[pulse] = [ 0 0 1 1n 1n 1 2 ]
 alter @VPULL_G[pwl] = [ 0 0 1 0 ]
@@ -75,6 +74,7 @@ alter RPULL {{ hold_ohm }}
 {% for point in pad_in_points -%}
 alter @VPULL[pwl] = [ {{ point.pwl }} ]
 alter CIN {{ point.load_pf }}p
+option {{ point.option }}
 tran {{ point.step_ns }}n {{ point.stop_ns }}n
 write {{ point.raw }} v(PAD) v(IN)
 destroy all

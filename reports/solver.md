@@ -30,16 +30,16 @@ The OUT to PAD points lie at the ends of the full grid's slews (0.02 and 1.5 ns)
 | enable at 1.5 ns and 50 pF | cell_fall | 9.491299 ns | 9.491299 ns | +0.0001 ps | 0.9491 ps | yes |
 | enable at 1.5 ns and 50 pF | rise_transition | 5.347743 ns | 5.347743 ns | -0.0000 ps | 0.5348 ps | yes |
 | enable at 1.5 ns and 50 pF | fall_transition | 4.651787 ns | 4.651787 ns | +0.0000 ps | 0.4652 ps | yes |
-| disable at 0.1 ns | cell_rise | 2.397550 ns | 2.397550 ns | -0.0001 ps | 0.2398 ps | yes |
-| disable at 0.1 ns | cell_fall | 2.478048 ns | 2.478049 ns | +0.0005 ps | 0.2478 ps | yes |
-| PAD to IN at 0.02 ns and 0.01 pF | cell_rise | 1.292111 ns | 1.292111 ns | -0.0000 ps | 0.1292 ps | yes |
-| PAD to IN at 0.02 ns and 0.01 pF | cell_fall | 1.470359 ns | 1.470359 ns | -0.0000 ps | 0.1470 ps | yes |
-| PAD to IN at 0.02 ns and 0.01 pF | rise_transition | 0.090502 ns | 0.090502 ns | +0.0000 ps | 0.0100 ps | yes |
-| PAD to IN at 0.02 ns and 0.01 pF | fall_transition | 0.097242 ns | 0.097242 ns | -0.0000 ps | 0.0100 ps | yes |
-| PAD to IN at 0.02 ns and 1.4 pF | cell_rise | 2.440638 ns | 2.440638 ns | +0.0000 ps | 0.2441 ps | yes |
-| PAD to IN at 0.02 ns and 1.4 pF | cell_fall | 2.189373 ns | 2.189375 ns | +0.0018 ps | 0.2189 ps | yes |
-| PAD to IN at 0.02 ns and 1.4 pF | rise_transition | 1.643953 ns | 1.643953 ns | -0.0000 ps | 0.1644 ps | yes |
-| PAD to IN at 0.02 ns and 1.4 pF | fall_transition | 0.861452 ns | 0.861452 ns | +0.0003 ps | 0.0861 ps | yes |
+| disable at 0.1 ns | cell_rise | 2.400088 ns | 2.400088 ns | -0.0000 ps | 0.2400 ps | yes |
+| disable at 0.1 ns | cell_fall | 2.477278 ns | 2.477278 ns | -0.0002 ps | 0.2477 ps | yes |
+| PAD to IN at 0.02 ns and 0.01 pF | cell_rise | 1.291039 ns | 1.291039 ns | +0.0000 ps | 0.1291 ps | yes |
+| PAD to IN at 0.02 ns and 0.01 pF | cell_fall | 1.470675 ns | 1.470675 ns | -0.0000 ps | 0.1471 ps | yes |
+| PAD to IN at 0.02 ns and 0.01 pF | rise_transition | 0.089603 ns | 0.089603 ns | -0.0000 ps | 0.0100 ps | yes |
+| PAD to IN at 0.02 ns and 0.01 pF | fall_transition | 0.095475 ns | 0.095475 ns | +0.0000 ps | 0.0100 ps | yes |
+| PAD to IN at 0.02 ns and 1.4 pF | cell_rise | 2.439744 ns | 2.439744 ns | +0.0000 ps | 0.2440 ps | yes |
+| PAD to IN at 0.02 ns and 1.4 pF | cell_fall | 2.188085 ns | 2.188085 ns | -0.0000 ps | 0.2188 ps | yes |
+| PAD to IN at 0.02 ns and 1.4 pF | rise_transition | 1.643123 ns | 1.643123 ns | -0.0000 ps | 0.1643 ps | yes |
+| PAD to IN at 0.02 ns and 1.4 pF | fall_transition | 0.858050 ns | 0.858050 ns | +0.0000 ps | 0.0858 ps | yes |
 | PAD to IN at 25 ns and 0.01 pF | cell_rise | 5.066043 ns | 5.066044 ns | +0.0013 ps | 0.5066 ps | yes |
 | PAD to IN at 25 ns and 0.01 pF | cell_fall | 7.329704 ns | 7.329704 ns | +0.0000 ps | 0.7330 ps | yes |
 | PAD to IN at 25 ns and 0.01 pF | rise_transition | 0.090344 ns | 0.090344 ns | +0.0001 ps | 0.0100 ps | yes |
@@ -55,23 +55,23 @@ The OUT to PAD points lie at the ends of the full grid's slews (0.02 and 1.5 ns)
 
 ## Sessions
 
-Each session is one ngspice process, and 5 ran at once. The set-up is the netlist loading, subcircuit and parameter expansion and netlist parsing, and the analysis is the total analysis time, each as `rusage all` prints it at the end of the session.
+Each session is one ngspice process, and 3 ran at once. The set-up is the netlist loading, subcircuit and parameter expansion and netlist parsing, and the analysis is the total analysis time, each as `rusage all` prints it at the end of the session.
 
 | Session | Sparse 1.3 set-up (s) | Sparse 1.3 analysis (s) | KLU set-up (s) | KLU analysis (s) |
 |---|---|---|---|---|
-| OUT to PAD at 0.02 ns and 0.01 pF | 55.3 | 66.1 | 55.4 | 35.5 |
-| OUT to PAD at 0.02 ns and 50 pF | 56.7 | 37.6 | 56.2 | 20.0 |
-| OUT to PAD at 1.5 ns and 0.01 pF | 55.5 | 82.0 | 68.2 | 33.6 |
-| OUT to PAD at 1.5 ns and 50 pF | 55.6 | 27.8 | 59.0 | 13.9 |
-| enable at 0.02 ns and 0.01 pF | 58.4 | 88.7 | 50.6 | 45.1 |
-| enable at 1.5 ns and 50 pF | 53.0 | 43.3 | 62.5 | 19.3 |
-| disable at 0.1 ns | 49.0 | 63.0 | 61.4 | 25.5 |
-| PAD to IN at 0.02 ns and 0.01 pF | 54.9 | 23.5 | 57.3 | 13.2 |
-| PAD to IN at 0.02 ns and 1.4 pF | 54.8 | 33.1 | 60.1 | 17.0 |
-| PAD to IN at 25 ns and 0.01 pF | 58.6 | 35.2 | 60.4 | 16.3 |
-| PAD to IN at 25 ns and 1.4 pF | 63.6 | 35.0 | 67.8 | 14.2 |
-| PAD capacitance at both biases | 55.7 | 7.2 | 49.8 | 4.0 |
-| Total | 671.1 | 542.5 | 708.5 | 257.6 |
+| OUT to PAD at 0.02 ns and 0.01 pF | 61.2 | 60.7 | 59.6 | 34.3 |
+| OUT to PAD at 0.02 ns and 50 pF | 60.2 | 34.9 | 55.8 | 15.8 |
+| OUT to PAD at 1.5 ns and 0.01 pF | 52.7 | 63.0 | 50.1 | 32.5 |
+| OUT to PAD at 1.5 ns and 50 pF | 54.1 | 24.0 | 48.6 | 15.1 |
+| enable at 0.02 ns and 0.01 pF | 50.0 | 91.0 | 50.9 | 37.0 |
+| enable at 1.5 ns and 50 pF | 51.5 | 37.1 | 56.8 | 12.3 |
+| disable at 0.1 ns | 50.4 | 52.7 | 55.8 | 23.3 |
+| PAD to IN at 0.02 ns and 0.01 pF | 43.5 | 52.5 | 54.2 | 25.7 |
+| PAD to IN at 0.02 ns and 1.4 pF | 63.6 | 83.9 | 55.1 | 36.9 |
+| PAD to IN at 25 ns and 0.01 pF | 56.3 | 31.6 | 46.2 | 11.6 |
+| PAD to IN at 25 ns and 1.4 pF | 49.1 | 33.4 | 40.1 | 11.8 |
+| PAD capacitance at both biases | 45.7 | 6.0 | 42.7 | 3.4 |
+| Total | 638.4 | 570.8 | 615.8 | 259.6 |
 
 ## Inputs
 
@@ -92,19 +92,19 @@ The tests simulate nothing. They read the figures above back and hold them to th
 | deck klu_enable_s0.02_c0.01 | klu_enable_s0.02_c0.01/deck.spice | d5545205bc0a03f6326a8742bbc91bef9d2b3de57bdf84f7ad0eafd26d565373 |
 | deck default_enable_s1.5_c50 | default_enable_s1.5_c50/deck.spice | 817bb6f9e87ae34e570a2bdf3b553117c530cf1e7f358c8225a85a864b174f37 |
 | deck klu_enable_s1.5_c50 | klu_enable_s1.5_c50/deck.spice | 82db10c0959e3e006d90ff6c7401af2a3935990271706b4c0cfed1df50be5ca0 |
-| deck default_disable_s0.1_c0 | default_disable_s0.1_c0/deck.spice | 8e2c6e9ba48853b0f965bc02d8300121ec04c616851ffbf72ec40f2c4b0d8942 |
-| deck klu_disable_s0.1_c0 | klu_disable_s0.1_c0/deck.spice | 6d5bf37c7371322357f7f9bd7cb13a2d22f63a2a72334fffaae8c51416be93b9 |
-| deck default_PAD_IN_s0.02_c0.01 | default_PAD_IN_s0.02_c0.01/deck.spice | c84866db5cff37a8293bf0f6baad4c4cd949a9424780d95f28dbac05c5e62156 |
-| deck klu_PAD_IN_s0.02_c0.01 | klu_PAD_IN_s0.02_c0.01/deck.spice | 7112f521d2b6438d03ff26c7d6bb8611b930b302e20b0ac6bbb712212ff2eb04 |
-| deck default_PAD_IN_s0.02_c1.4 | default_PAD_IN_s0.02_c1.4/deck.spice | 83a2e7c491e31f821b4583f290c3e8ae66b116b5b13967a785be0a69b663a0aa |
-| deck klu_PAD_IN_s0.02_c1.4 | klu_PAD_IN_s0.02_c1.4/deck.spice | 696de94239691a8b2609af43b3aa503fffeab8a8c3b7a842ca7edb64dc1d2da9 |
-| deck default_PAD_IN_s25_c0.01 | default_PAD_IN_s25_c0.01/deck.spice | 3186dae82856dc777ed7940245cc9a5b17bba4263e71ee3bc1e334b362e1a7f0 |
-| deck klu_PAD_IN_s25_c0.01 | klu_PAD_IN_s25_c0.01/deck.spice | f7e4d1719a28c843a3ab692d9efb05111dd31eaf9d1b1e306876add2dd785f11 |
-| deck default_PAD_IN_s25_c1.4 | default_PAD_IN_s25_c1.4/deck.spice | f9e19992849c9eaed408e5cba527762ffeebd66c08e649d4419421847da4e183 |
-| deck klu_PAD_IN_s25_c1.4 | klu_PAD_IN_s25_c1.4/deck.spice | cba99eb96b28e1188a9ad50267447ee84b560daf68d2f198f429d81feefa2304 |
+| deck default_disable_s0.1_c0 | default_disable_s0.1_c0/deck.spice | 531ff02cedf4b89707d9acff75711eebeefb90e9a08dd1bfcc143cc9b5e914dd |
+| deck klu_disable_s0.1_c0 | klu_disable_s0.1_c0/deck.spice | 6857358ad3e0226f2f64f93183d19694ee241f0320997681981947136ed54ad8 |
+| deck default_PAD_IN_s0.02_c0.01 | default_PAD_IN_s0.02_c0.01/deck.spice | c08c87f299a756fea0fdf072b89fbc6913fdce2316261735c496cea3496af476 |
+| deck klu_PAD_IN_s0.02_c0.01 | klu_PAD_IN_s0.02_c0.01/deck.spice | 965800be66466e2f5bdf64dc0b5c03a5eaeef61afe6e79c6ac8dee0718a28bed |
+| deck default_PAD_IN_s0.02_c1.4 | default_PAD_IN_s0.02_c1.4/deck.spice | 60abb386a9532d8ac19c5db4c59e502baae0514da5f07b6bf38099fafa3f0adc |
+| deck klu_PAD_IN_s0.02_c1.4 | klu_PAD_IN_s0.02_c1.4/deck.spice | 6b88c71cfe17679f0e5ec6ea15808aef87a571bac8e183404707e08a4c49d411 |
+| deck default_PAD_IN_s25_c0.01 | default_PAD_IN_s25_c0.01/deck.spice | c309171704649a8b41b96b92eed5ba3beb6ed36f35affb6289961352a6d055bb |
+| deck klu_PAD_IN_s25_c0.01 | klu_PAD_IN_s25_c0.01/deck.spice | eb0b345a1412781a6ab20024b750d45e5116b6a7397b3bfb21be169acad44380 |
+| deck default_PAD_IN_s25_c1.4 | default_PAD_IN_s25_c1.4/deck.spice | 6cd43cc09863be7e11cbb9c4535ce26d2e850b853f03ac6b41dcc8fc221b0fbd |
+| deck klu_PAD_IN_s25_c1.4 | klu_PAD_IN_s25_c1.4/deck.spice | 270137ba2dabaf6cf5619b10f4e665160b51a42e6ee9eb75fbf0fa00e66a182c |
 | deck default_pincap_PAD | default_pincap_PAD/deck.spice | 1a9f7726f8b03b0109dd193a7ffe0abc3a4c75d4f6dbd34e334b824ba0cda2f7 |
 | deck klu_pincap_PAD | klu_pincap_PAD/deck.spice | 0b388cb828f9824ae9451f567fc5bdbaf316346c5fdde5e410b0b82e1031343e |
 | model library | sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | kit header | sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib | 1e08ef30d2b94db7648fe33c4c2cfa65a151307a01a3d1dcfd61a0021b452694 |
 
-Made by `python -m knownpad.solver reports/solver.md --corner tt:25 --workers 5`.
+Made by `python -m knownpad.solver reports/solver.md --corner tt:25 --workers 3`.
