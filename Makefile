@@ -3,13 +3,16 @@ VENV := .venv
 BIN := $(VENV)/bin
 PAD := sky130_fd_io__top_gpiov2
 WORKERS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+# the kit's older model set, which its pad tables follow; compared with the kit for study, never made a view
+OLDER_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
 
 # every step prints its wall time and the processor time of all its processes
 SHELL := /bin/bash
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
 .DELETE_ON_ERROR:
-.PHONY: models test netlists sample compare compare-ff offset copycheck solver cv ladders gatenet gatenet-report pad-in-step
+.PHONY: models test netlists sample compare compare-ff compare-older model-sets offset copycheck solver cv ladders gatenet gatenet-report pad-in-step
 
 # what the netlists, the CI sample and the gate-net deck are made from; each is remade when one of these changes
 SOURCES := pyproject.toml signoff/knownpad.toml $(wildcard knownpad/*.py knownpad/*.csv knownpad/decks/* knownpad/templates/*)
@@ -28,16 +31,26 @@ netlists: $(NETLIST)
 $(NETLIST): $(BIN)/knownpad $(SOURCES)
 	time $(BIN)/knownpad netlist --workers $(WORKERS)
 
-# the corners of the library; ff:-40 misses the kit's median and is left out (signoff/pending)
+# the corners of the library, each arc type judged against its kit bound (reports/kit-model-sets.md)
 models: netlists
-	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25,ss:125 --workers $(WORKERS)
+	time $(BIN)/knownpad liberty --pad $(PAD) --corners tt:25,ss:125,ff:-40 --workers $(WORKERS)
 
 compare: netlists
 	time $(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --workers $(WORKERS)
 
-# ff:-40 against the kit, which exits 1 while its median misses, and where the delay goes at tt and ff
+# ff:-40 against the kit, each arc type within its bound from reports/kit-model-sets.md
 compare-ff: netlists
 	time $(BIN)/knownpad compare --pad $(PAD) --corner ff:-40 --workers $(WORKERS)
+
+# both compared corners on the older model set, which the model-set study reads beside the two above
+compare-older: netlists
+	time $(BIN)/knownpad compare --pad $(PAD) --corner tt:25 --models $(OLDER_MODELS) --workers $(WORKERS)
+	time $(BIN)/knownpad compare --pad $(PAD) --corner ff:-40 --models $(OLDER_MODELS) --workers $(WORKERS)
+
+# the shift and kit bound of each arc type at ff:-40 from the four comparisons' CSV files, and the hd inverter
+# and buffer on both sets
+model-sets: $(BIN)/knownpad
+	time $(BIN)/python -m knownpad.modelsets reports/kit-model-sets.md --corner ff:-40 --workers $(WORKERS)
 
 offset: netlists
 	time $(BIN)/python -m knownpad.offset reports/kit-offset-ff.md --workers $(WORKERS)

@@ -64,11 +64,15 @@ class Bench:
     netlist_class: str
     ports: list = field(default_factory=list)
     options: str = OPTIONS
+    models: Path = field(default_factory=lambda: kit.models())
 
     @classmethod
-    def load(cls, corner, netlist, netlist_class):
+    def load(cls, corner, netlist, netlist_class, models=None):
+        """The bench of one corner, on the kit's combined models unless a study names another library."""
         header = kit.read_header(corners.header_file(corner))
         bench = cls(corner, header, Path(netlist).resolve(), netlist_class)
+        if models is not None:
+            bench.models = corners.model_file(models, corner.process)
         bench.ports = subckt_ports(bench.netlist)
         missing = sorted(set(kit.supplies(header)) - set(bench.ports))
         if missing:
@@ -101,7 +105,7 @@ class Bench:
             "cell": kit.PAD,
             "corner": f"{self.corner.process}:{self.corner.temp:g}",
             "netlist_class": self.netlist_class,
-            "models": kit.models(),
+            "models": self.models,
             "process": self.corner.process,
             "netlist": self.netlist,
             "temp": self.corner.temp,

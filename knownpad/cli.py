@@ -50,13 +50,15 @@ def main(argv=None):
     liberty.add_argument("--config", default="signoff/knownpad.toml", type=Path)
     liberty.add_argument("--reports", default="reports", type=Path)
     liberty.add_argument("--from-record", type=Path, help="write from the measured values of an earlier run")
+    liberty.add_argument("--models", type=Path, help="the model library, which for a view must be the kit's combined set")
 
-    compare = commands.add_parser("compare", help="OUT to PAD on both netlists against the kit's tables")
+    compare = commands.add_parser("compare", help="every arc type on both netlists against the kit's tables")
     add_common(compare)
     compare.add_argument("--corner", help="process:temp; tt:25 unless given, or the record's with --from-record")
     compare.add_argument("--reports", default="reports", type=Path)
     compare.add_argument("--config", default="signoff/knownpad.toml", type=Path)
     compare.add_argument("--from-record", type=Path, help="compare the measured values of an earlier run")
+    compare.add_argument("--models", type=Path, help="another model library to compare, for study; no view is made from it")
 
     float_run = commands.add_parser("float", help="time constant of a three-stated PAD against a pull")
     add_common(float_run)
@@ -102,17 +104,20 @@ def main(argv=None):
             flow.build_netlists(args.out, args.config, args.workers)
         elif args.command == "liberty":
             chosen = corners.parse_corners(args.corners)
+            flow.view_models(args.models)
             if args.from_record:
                 flow.render_record(args.from_record, args.lib, args.reports, args.config, args.out)
                 return 0
             flow.write_liberty(chosen, args.grid, args.out, args.lib, args.workers, args.config, args.reports)
         elif args.command == "compare":
             if args.from_record:
+                if args.models:
+                    raise kit.KitError("a compare record names its own model library; leave out --models")
                 corner = corners.parse_corners(args.corner)[0] if args.corner else None
                 flow.compare_record(args.from_record, args.reports, corner=corner)
                 return 0
             corner = corners.parse_corners(args.corner or "tt:25")[0]
-            flow.compare(corner, args.out, args.reports, args.workers, args.config)
+            flow.compare(corner, args.out, args.reports, args.workers, args.config, args.models)
         elif args.command == "float":
             corner = corners.parse_corners(args.corner)[0]
             flow.float_constant(corner, args.pull_ohm, args.out, args.reports, args.config)

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from knownpad.kit import PAD, KitError, liberty_dir, models
+from knownpad.kit import PAD, KitError, kit_dir, liberty_dir, models
 
 
 @dataclass(frozen=True)
@@ -59,18 +59,37 @@ def header_names(pad=PAD, kit="sky130"):
     return names
 
 
-def model_sections(kit="sky130"):
-    path = models(kit)
+def model_sections(kit="sky130", path=None):
+    path = Path(path) if path else models(kit)
     if not path.is_file():
         raise KitError(f"model library {path} not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise KitError(f"model library {path} is not text") from None
     sections = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".lib":
             sections.append(fields[1])
     if not sections:
         raise KitError(f"no .lib sections in {path}")
     return sections
+
+
+def model_file(path, process, kit="sky130"):
+    """A model library given for a study, which must exist and hold the process's section."""
+    path = Path(path).resolve()
+    if process not in model_sections(kit, path):
+        raise KitError(f"model library {path} has no section {process}")
+    return path
+
+
+def model_set(path, kit="sky130"):
+    """The name of a model library: its folder under the kit's libs.tech, or its own path."""
+    path = Path(path).resolve()
+    tech = kit_dir(kit).resolve() / "libs.tech"
+    return path.parent.name if path.parent.parent == tech else str(path)
 
 
 def processes(pad=PAD, kit="sky130"):

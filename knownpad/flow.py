@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from knownpad import (arcs, bench, characterised, corners, cv, diffusion, gatenet, junction, kit, ladder, liberty,
-                      measure, moments, netlist, ngspice, oe_n, pad_in, pincap, raw, reference, spef, tables)
+                      measure, modelsets, moments, netlist, ngspice, oe_n, pad_in, pincap, raw, reference, spef,
+                      tables)
 
 FLOW_ERRORS = (kit.KitError, tables.TableError, netlist.NetlistError, bench.BenchError, ngspice.SimulationError,
                raw.RawError, measure.MeasureError, arcs.ArcError, pincap.PinCapError,
@@ -168,7 +169,16 @@ def cv_run(corner, pins, out, config, workers, to, summary=None):
     return results, missed
 
 
-def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="reports"):
+def view_models(models):
+    """The model library of a view, which is the kit's combined set and no other."""
+    views = kit.models().resolve()
+    if models is not None and Path(models).resolve() != views:
+        raise kit.KitError(f"views are made on {views} alone, not on {models}; knownpad compare studies other sets")
+    return views
+
+
+def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="reports", models=None):
+    view_models(models)
     files = ensure_netlists(out, config)
     directions = liberty.pininfo(files["schematic"])
     grid_settings = GRIDS[grid_name]
@@ -304,10 +314,10 @@ def render_record(record_path, lib_dir, reports, config, out, left_out=None):
 
     # the CI sample's grid does not reach the comparison's loads and is no part of the library
     if record["grid"] == "full":
-        judged = kit_judgement(corner, staged, list(grids))
+        judged = kit_judgement(corner, staged, list(grids), reports)
     else:
         judged = {"compared": False, "reason": f"the {record['grid']} grid is no part of the library", "arcs": {}}
-    reasons = {arc: f"median error against the kit {verdict['median_pct']:.3g} % is above {judged['bound_pct']:g} %"
+    reasons = {arc: f"median error against the kit {verdict['median_pct']:.3g} % is above {verdict['bound_pct']:.4g} %"
                for arc, verdict in judged["arcs"].items() if not verdict["within"]}
     unseen = None
     if "PAD-IN" in grids:
@@ -355,9 +365,9 @@ def liberty_compare_records(lib_path, arc):
     return records
 
 
-def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",)):
+def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",), reports="reports"):
     """The median error of each arc type of a written Liberty against the kit's tables, where the kit has
-    the corner."""
+    the corner, each within its bound at the corner from the model-set study in reports."""
     comparable, reason = corners.comparable(corner)
     if not comparable:
         return {"compared": False, "reason": reason, "arcs": {}}
@@ -365,10 +375,15 @@ def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",)):
     for arc in arc_types:
         records += liberty_compare_records(lib_path, arc)
     rows = reference.compare(records, corners.header_file(corner))
-    bound = reference.BOUNDS_PCT["extracted"]
-    verdicts = {arc: {"median_pct": median, "within": median <= bound}
-                for arc, median in reference.medians(rows).items()}
-    return {"compared": True, "arcs": verdicts, "bound_pct": bound, "header": corners.header_file(corner).name}
+    bounds = modelsets.bounds(corner, reports)
+    verdicts = {}
+    for arc, median in reference.medians(rows).items():
+        if arc not in bounds:
+            raise reference.ComparisonError(f"the model-set study in {reports} has no bound for {arc} at "
+                                            f"{corner.process}:{corner.temp:g}")
+        verdicts[arc] = {"median_pct": median, "bound_pct": bounds[arc], "within": median <= bounds[arc]}
+    return {"compared": True, "arcs": verdicts, "header": corners.header_file(corner).name,
+            "study": None if corner == modelsets.BASE else modelsets.study(corner, reports)}
 
 
 def probe_errors(grid, probes, kinds=arcs.KINDS):
@@ -457,16 +472,28 @@ def kit_sentence(judged, target, staged=None):
     """The kit judgement of a written file: a sentence, and a table of each arc type's median where compared."""
     if not judged["compared"]:
         return f"The tables are not compared with the kit's, because {judged['reason']}."
+    study = judged.get("study")
     lines = [f"Read at a {COMPARE_SLEW_NS:g} ns slew and the outside loads "
              f"{', '.join(f'{load:g}' for load in COMPARE_LOADS_PF)} pF, each plus the PAD capacitance of its own "
-             f"file, the tables are compared with the kit's ({judged['header']}). The median error of each arc type "
-             f"is bounded by {judged['bound_pct']:g} %.", "", "| Arc | Median error | Within the bound |", "|---|---|---|"]
+             f"file, the tables are compared with the kit's ({judged['header']})."]
     if "PAD-IN" in judged["arcs"]:
         slews = " and ".join(f"{slew:g}" for slew in PAD_IN_COMPARE_SLEWS_NS)
         loads = ", ".join(f"{load:g}" for load in PAD_IN_COMPARE_LOADS_PF)
         lines[0] += f" PAD to IN is read at PAD slews of {slews} ns and loads on IN of {loads} pF."
+    if study is None:
+        lines[0] += f" The median error of each arc type is bounded by {modelsets.BOUND_PCT:g} %."
+    else:
+        lines[0] += (f" The median error of each arc type is bounded by {modelsets.BOUND_PCT:g} %, or by "
+                     f"{modelsets.BOUND_PCT:g} % plus the size of its measured model-set shift (at most "
+                     f"{modelsets.CAP_PCT:g} %) where the kit comparison on {modelsets.OLDER_SET} models meets "
+                     f"{modelsets.BOUND_PCT:g} % at the corner and the shift has the sign of the offset "
+                     f"(reports/kit-model-sets.md, made by `make model-sets`).")
+    lines += ["", "| Arc | Median error | Model-set shift | Bound | Within the bound |", "|---|---|---|---|---|"]
     for arc, verdict in judged["arcs"].items():
-        lines.append(f"| {ARC_NAMES[arc]} | {verdict['median_pct']:.2f} % | {'yes' if verdict['within'] else 'no'} |")
+        shift = "none at tt:25" if study is None else (
+            f"{study[arc]['shift_pct']:+.2f} points" + ("" if study[arc]["stands"] else ", not taken"))
+        lines.append(f"| {ARC_NAMES[arc]} | {verdict['median_pct']:.2f} % | {shift} | {verdict['bound_pct']:.4g} % | "
+                     f"{'yes' if verdict['within'] else 'no'} |")
     missed = [ARC_NAMES[arc] for arc, verdict in judged["arcs"].items() if not verdict["within"]]
     if "OUT-PAD" in judged["arcs"] and not judged["arcs"]["OUT-PAD"]["within"]:
         lines += ["", f"The corner is left out of the library, and this file was written to {target} alone."]
@@ -476,15 +503,18 @@ def kit_sentence(judged, target, staged=None):
     return "\n".join(lines)
 
 
-def compare(corner, out, reports, workers, config):
-    # choose the header first, so a corner without one stops before any run
+def compare(corner, out, reports, workers, config, models=None):
+    """OUT to PAD, the enable, the disable and PAD to IN on both netlists against the kit's tables. A study may
+    name another model library, whose record and report carry its name; no view is made from it."""
+    # choose the header and the models first, so a corner without them stops before any run
     corners.header_file(corner)
+    models = corners.model_file(models or kit.models(), corner.process)
     files = ensure_netlists(out, config)
     records, shares = [], {}
     points = [arcs.Point(COMPARE_SLEW_NS, load) for load in COMPARE_LOADS_PF]
     for netlist_class in ("extracted", "plain"):
-        pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class)
-        folder = compare_folder(out, corner) / netlist_class
+        pad_bench = bench.Bench.load(corner, files[netlist_class], netlist_class, models)
+        folder = compare_folder(out, corner, models) / netlist_class
         inputs = [arcs.Point(slew, load) for slew, load in compare_points("PAD-IN")]
         for arc, measured in (("OUT-PAD", arcs.simulate(pad_bench, points, workers, folder / "out_pad")),
                               ("enable", oe_n.simulate_enable(pad_bench, points, workers, folder / "enable")),
@@ -504,14 +534,29 @@ def compare(corner, out, reports, workers, config):
         shares[netlist_class] = disable_shares(path, point, pad_bench)
 
     # the measured values are kept before the kit is read, so a comparison that stops can be redone
-    record_path = compare_folder(out, corner) / "record.json"
-    write_compare_record(record_path, corner, files, records, shares)
+    record_path = compare_folder(out, corner, models) / "record.json"
+    write_compare_record(record_path, corner, files, records, shares, models)
     print(f"wrote {record_path}")
-    compare_record(record_path, reports, f"knownpad compare --corner {corner.process}:{corner.temp:g}")
+    compare_record(record_path, reports, compare_run_name(corner, models))
 
 
-def compare_folder(out, corner):
-    return Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}"
+def compare_run_name(corner, models):
+    chosen = "" if models == kit.models().resolve() else f" --models {models}"
+    return f"knownpad compare --corner {corner.process}:{corner.temp:g}{chosen}"
+
+
+def set_suffix(models, separator):
+    """Nothing for the views' own model set, else the separator and the set's name."""
+    name = corners.model_set(models or kit.models())
+    return "" if name == modelsets.VIEW_SET else separator + bench.node(name)
+
+
+def compare_folder(out, corner, models=None):
+    return Path(out) / "runs" / f"compare_{corner.process}_{corner.temp:g}{set_suffix(models, '_')}"
+
+
+def comparison_name(corner, models=None):
+    return f"kit-comparison-{corner.process}{set_suffix(models, '-')}"
 
 
 # shares of the on current at which the compare run also reads its disable
@@ -529,10 +574,11 @@ def disable_shares(path, point, pad_bench):
     return found
 
 
-def write_compare_record(path, corner, files, records, shares=None):
+def write_compare_record(path, corner, files, records, shares=None, models=None):
     record = {
         "disable_shares": shares or {},
         "corner": f"{corner.process}:{corner.temp:g}",
+        "models": str(models or kit.models().resolve()),
         "netlists": {name: str(files[name]) for name in ("extracted", "plain")},
         "records": [{"arc": item.arc, "netlist_class": item.netlist_class, "load_pf": item.load_pf,
                      "slew_ns": item.slew_ns, "kind": item.kind, "value_ns": item.value_ns} for item in records],
@@ -558,11 +604,14 @@ def read_compare_record(path):
         raise reference.ComparisonError(f"compare record {path} names no corner")
     if not isinstance(record.get("records"), list):
         raise reference.ComparisonError(f"compare record {path} has no list of records")
+    if not isinstance(record.get("models"), str):
+        raise reference.ComparisonError(f"compare record {path} names no model library")
     try:
         found = corners.parse_corners(record["corner"])
         if len(found) != 1:
             raise reference.ComparisonError(f"corner {record['corner']!r} is not one corner")
-        return found[0], reference.checked_records(record["records"])
+        models = corners.model_file(record["models"], found[0].process)
+        return found[0], reference.checked_records(record["records"]), models
     except (kit.KitError, reference.ComparisonError) as error:
         raise reference.ComparisonError(f"compare record {path}: {error}") from None
 
@@ -570,7 +619,7 @@ def read_compare_record(path):
 def compare_record(record_path, reports, run_name=None, corner=None):
     """The kit comparison and its report from the measured values of a compare run, whose corner must be the
     given one if any."""
-    found, records = read_compare_record(record_path)
+    found, records, models = read_compare_record(record_path)
     if corner is not None and corner != found:
         raise reference.ComparisonError(f"compare record {record_path} is of corner {found.process}:{found.temp:g}, "
                                         f"not {corner.process}:{corner.temp:g}")
@@ -579,19 +628,25 @@ def compare_record(record_path, reports, run_name=None, corner=None):
     records = sorted(records, key=lambda item: (arc_types.index(item.arc), classes.index(item.netlist_class),
                                                 item.slew_ns, item.load_pf, arcs.KINDS.index(item.kind)))
     rows = reference.compare(records, corners.header_file(corner))
-    name = f"kit-comparison-{corner.process}"
+    name = comparison_name(corner, models)
+    model_set = corners.model_set(models)
     Path(reports).mkdir(parents=True, exist_ok=True)
-    run_name = run_name or f"knownpad compare --corner {corner.process}:{corner.temp:g} --from-record {record_path}"
-    reference.write_csv(rows, Path(reports) / f"{name}.csv")
+    run_name = run_name or f"{compare_run_name(corner, models)} --from-record {record_path}"
+    reference.write_csv(rows, Path(reports) / f"{name}.csv", model_set)
     reference.write_histogram_png(rows, Path(reports) / f"{name}.png")
-    reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name)
+
+    # another model set is a study of the kit's tables, judged by nothing; the views' own set meets the
+    # bound of each arc type at the corner
+    bounds = modelsets.bounds(corner, reports) if model_set == modelsets.VIEW_SET else None
+    reference.write_report_md(rows, Path(reports) / f"{name}.md", run_name, models, bounds)
     shares = json.loads(Path(record_path).read_text()).get("disable_shares")
     if shares:
         with open(Path(reports) / f"{name}.md", "a") as report:
             share = oe_n.off_share(kit.read_header(corners.header_file(corner)))
             report.write("\n".join(share_lines(shares, rows, share)) + "\n")
     print(f"wrote {Path(reports) / name}.md, .csv and .png")
-    reference.gate(rows)
+    if bounds is not None:
+        reference.gate(rows, bounds=bounds)
     return rows
 
 
@@ -687,7 +742,7 @@ def own_job(corner, request, out, config, folder=None):
                             off_ohm=f"{PULL_OFF_OHM:g}", swing_in=f"{pad_bench.swing('OUT'):g}",
                             pull=pull, points=entries, enable_points=enables, disable_points=disables,
                             enable_pull_ohm=f"{oe_n.PULL_OHM:g}", hold=f"{oe_n.hold_volts(pad_bench):g}",
-                            hold_ohm=f"{HOLD_OHM:g}", pad_in_points=inputs, pad_in_option=pad_in.OPTION)
+                            hold_ohm=f"{HOLD_OHM:g}", pad_in_points=inputs)
     folder = Path(folder) if folder else Path(out) / "runs" / f"own_{corner.process}_{corner.temp:g}"
     name = f"own_{corner.process}_{corner.temp:g}"
 

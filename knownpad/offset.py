@@ -255,7 +255,7 @@ def findings(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m knownpad.offset")
     parser.add_argument("report", type=Path)
-    parser.add_argument("--liberty", type=Path, default=Path("build/left_out/knownpad__top_gpiov2_ff_n40.lib"),
+    parser.add_argument("--liberty", type=Path, default=Path("lib/knownpad__top_gpiov2_ff_n40.lib"),
                         help="the project's Liberty at ff:-40, for the capacitance of PAD")
     parser.add_argument("--out", default=Path("build"), type=Path)
     parser.add_argument("--config", default=Path("signoff/knownpad.toml"), type=Path)

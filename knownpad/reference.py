@@ -218,15 +218,17 @@ def medians(rows, netlist_class="extracted"):
     return {arc: median_error(rows, netlist_class, arc) for arc in arcs_of(rows)}
 
 
-def gate(rows, bound_pct=10.0):
-    """Each arc type's median of the extracted netlist within the bound; returns the medians by arc type."""
+def gate(rows, bound_pct=BOUNDS_PCT["extracted"], bounds=None):
+    """Each arc type's median of the extracted netlist within its bound, bound_pct unless bounds names the arc
+    type; returns the medians by arc type."""
     found = medians(rows, "extracted")
     if not found:
         raise ComparisonError("no extracted rows to take a median of")
-    missed = [f"{arc} {median:.3f} %" for arc, median in found.items() if median > bound_pct]
+    bounds = {arc: (bounds or {}).get(arc, bound_pct) for arc in found}
+    missed = [f"{arc} {median:.3f} % (bound {bounds[arc]:.4g} %)" for arc, median in found.items()
+              if median > bounds[arc]]
     if missed:
-        raise ComparisonError(f"median error of the extracted netlist is above the {bound_pct:g} % bound for "
-                             f"{', '.join(missed)}")
+        raise ComparisonError(f"median error of the extracted netlist is above its bound for {', '.join(missed)}")
     return found
 
 
@@ -240,16 +242,17 @@ def _checked(rows):
 # outputs
 
 CSV_COLUMNS = ("arc", "netlist_class", "kind", "slew_ns", "load_pf", "value_ns", "kit_ns",
-               "error_pct", "header", "when")
+               "error_pct", "header", "when", "models")
 
 
-def write_csv(rows, path):
+def write_csv(rows, path, models):
+    """The rows, each with the name of the model set that measured it."""
     rows = _checked(rows)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(CSV_COLUMNS)
         for row in rows:
-            writer.writerow([getattr(row, column) for column in CSV_COLUMNS])
+            writer.writerow([getattr(row, column) for column in CSV_COLUMNS[:-1]] + [models])
 
 
 def _classes(rows):
@@ -292,7 +295,9 @@ ARC_TITLES = {"OUT-PAD": "OUT to PAD", "enable": "OE_N to PAD, three_state_enabl
               "disable": "OE_N to PAD, three_state_disable", "PAD-IN": "PAD to IN"}
 
 
-def write_report_md(rows, path, run_name):
+def write_report_md(rows, path, run_name, models, bounds=None):
+    """The report of one comparison on the model library models. bounds holds the extracted bound of each arc
+    type where the comparison judges its set; a study of another set gives none, and is judged by nothing."""
     rows = _checked(rows)
     if not str(run_name).strip():
         raise ComparisonError("the report needs the name of the run that made it")
@@ -301,7 +306,7 @@ def write_report_md(rows, path, run_name):
     lines = [
         "# Kit comparison of the pad's arcs",
         "",
-        f"This report was written by run `{run_name}`.",
+        f"This report was written by run `{run_name}` on the models of `{models}`.",
         "Every measured delay and slew is compared with the kit table of the same arc type,",
         "read at the measured input slew and at the outside load plus the pad capacitance",
         "of the same header, because the kit indexes its tables by total net capacitance.",
@@ -314,22 +319,28 @@ def write_report_md(rows, path, run_name):
     lines += ["The error is (measured - kit) / kit in percent.", ""]
     for header, when in sources:
         lines.append(f"Kit values are read from `{header}` for the condition `{when}`.")
+    if bounds is None:
+        lines += ["These models make no view, so no median below is judged. The bounds are those that the views'",
+                  "own models are held to at a corner without a measured model-set shift."]
     lines += [
         "",
         "## Median error",
         "",
-        "| Arc | Netlist class | Rows | Median of absolute error (%) | Bound (%) | Within bound |",
-        "|---|---|---|---|---|---|",
+        "| Arc | Netlist class | Rows | Median of absolute error (%) | Signed median (%) | Bound (%) | Within bound |",
+        "|---|---|---|---|---|---|---|",
     ]
     for arc in arcs_of(rows):
         for name, bound in BOUNDS_PCT.items():
+            if name == "extracted" and bounds is not None:
+                bound = bounds.get(arc, bound)
             count = sum(row.netlist_class == name and row.arc == arc for row in rows)
             if count:
                 median = median_error(rows, name, arc)
+                signed = statistics.median(row.error_pct for row in rows if row.netlist_class == name and row.arc == arc)
                 verdict = "yes" if median <= bound else "no"
-                lines.append(f"| {arc} | {name} | {count} | {median:.2f} | {bound:g} | {verdict} |")
+                lines.append(f"| {arc} | {name} | {count} | {median:.2f} | {signed:+.2f} | {bound:.3g} | {verdict} |")
             else:
-                lines.append(f"| {arc} | {name} | 0 | no rows | {bound:g} | no |")
+                lines.append(f"| {arc} | {name} | 0 | no rows | | {bound:.3g} | no |")
     for arc in arcs_of(rows):
         load = "Load on IN" if KIT_GROUPS[arc].pin != PAD_PIN else "Outside load"
         lines += [

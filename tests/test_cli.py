@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from knownpad import cli, flow, reference
-from test_compare_record import FF, kit_records
+from test_compare_record import FF, kit_records, write_study
 
 
 def test_unknown_pad_fails_and_writes_nothing(tmp_path, capsys):
@@ -33,6 +33,7 @@ def test_compare_from_record_writes_the_rows(tmp_path, capsys, no_simulation):
     record = tmp_path / "record.json"
     flow.write_compare_record(record, FF, {"extracted": "e", "plain": "p"},
                               kit_records(FF, {"extracted": -3.0, "plain": 15.0}))
+    write_study(tmp_path / "reports", FF, {"extracted": -3.0})
     status = cli.main(["compare", "--from-record", str(record), "--reports", str(tmp_path / "reports")])
     assert status == 0, capsys.readouterr().err
     with open(tmp_path / "reports" / "kit-comparison-ff.csv", newline="") as handle:
@@ -43,8 +44,10 @@ def test_compare_from_record_writes_the_rows(tmp_path, capsys, no_simulation):
     assert (first["arc"], first["netlist_class"], first["kind"], float(first["load_pf"])) == (
         "OUT-PAD", "extracted", "cell_rise", 0.01)
     assert float(first["error_pct"]) == pytest.approx(-3.0, rel=1e-9)
+    assert {first["models"], first["header"]} == {"combined", "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib"}
     assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [
-        "kit-comparison-ff.csv", "kit-comparison-ff.md", "kit-comparison-ff.png"]
+        "kit-comparison-ff-ngspice.csv", "kit-comparison-ff.csv", "kit-comparison-ff.md", "kit-comparison-ff.png",
+        "kit-comparison-tt-ngspice.csv", "kit-comparison-tt.csv"]
 
 
 @pytest.mark.parametrize("text, reason", [(None, "not found"), ("{corner: ff}", "is not JSON")])

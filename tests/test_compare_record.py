@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from knownpad import arcs, bench, corners, flow, kit, ngspice, oe_n, pad_in, reference, tables
+from knownpad import arcs, bench, corners, flow, kit, modelsets, ngspice, oe_n, pad_in, reference, tables
 
 FF = corners.Corner("ff", -40.0)
 
@@ -31,6 +31,17 @@ def kit_records(corner, errors_pct):
     return records
 
 
+def write_study(reports, corner, errors_pct):
+    """The kit comparisons that the model-set rule reads beside one of corner: tt:25 on both sets with no error,
+    and corner on the older set with the given errors, so that every shift is nought and every bound 10 %."""
+    reports.mkdir(parents=True, exist_ok=True)
+    for at, errors, model_set in ((modelsets.BASE, {"extracted": 0.0}, "combined"),
+                                  (modelsets.BASE, {"extracted": 0.0}, "ngspice"),
+                                  (corner, errors_pct, "ngspice")):
+        rows = reference.compare(kit_records(at, errors), corners.header_file(at))
+        reference.write_csv(rows, modelsets.csv_path(reports, at, model_set), model_set)
+
+
 def test_record_round_trip(tmp_path):
     records = kit_records(FF, {"extracted": 0.0, "plain": 10.0})
     path = tmp_path / "record.json"
@@ -42,7 +53,8 @@ def test_record_round_trip(tmp_path):
     assert written["netlists"]["plain"] == str(files["plain"])
     assert written["records"][0] == {"arc": "OUT-PAD", "netlist_class": "extracted", "load_pf": 0.01,
                                      "slew_ns": 0.1, "kind": "cell_rise", "value_ns": records[0].value_ns}
-    assert flow.read_compare_record(path) == (FF, records)
+    assert written["models"] == str(kit.models().resolve())
+    assert flow.read_compare_record(path) == (FF, records, kit.models().resolve())
 
 
 def test_record_written_before_the_oe_n_arcs_is_of_out_to_pad(tmp_path):
@@ -52,7 +64,7 @@ def test_record_written_before_the_oe_n_arcs_is_of_out_to_pad(tmp_path):
     for item in written["records"]:
         del item["arc"]
     path.write_text(json.dumps(written))
-    _, records = flow.read_compare_record(path)
+    _, records, _ = flow.read_compare_record(path)
     assert {item.arc for item in records} == {"OUT-PAD"}
 
 
@@ -60,6 +72,7 @@ def test_compare_from_record(tmp_path, no_simulation):
     path = tmp_path / "record.json"
     flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"},
                               kit_records(FF, {"extracted": 2.0, "plain": 20.0}))
+    write_study(tmp_path / "reports", FF, {"extracted": 2.0})
     rows = flow.compare_record(path, tmp_path / "reports")
     assert len(rows) == 2 * sum(len(group.kinds) * len(flow.compare_points(arc))
                                 for arc, group in reference.KIT_GROUPS.items())
@@ -80,7 +93,7 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
     # the stub measures past the kit's last load of 551.048 pF, so the comparison stops after the runs
     files = {"extracted": tmp_path / "pad.extracted.spice", "plain": tmp_path / "pad.plain.spice"}
     monkeypatch.setattr(flow, "ensure_netlists", lambda out, config: files)
-    monkeypatch.setattr(bench.Bench, "load", lambda corner, path, netlist_class: netlist_class)
+    monkeypatch.setattr(bench.Bench, "load", lambda corner, path, netlist_class, models: netlist_class)
     measured = {arcs.Point(0.1, 1.0): dict.fromkeys(kit.KINDS, 2.0),
                 arcs.Point(0.1, 600.0): dict.fromkeys(kit.KINDS, 30.0)}
     monkeypatch.setattr(arcs, "simulate", lambda pad_bench, points, workers, folder: measured)
@@ -97,8 +110,8 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
 
     path = tmp_path / "build" / "runs" / "compare_ff_-40" / "record.json"
     assert f"wrote {path}" in capsys.readouterr().out
-    corner, records = flow.read_compare_record(path)
-    assert corner == FF
+    corner, records, models = flow.read_compare_record(path)
+    assert (corner, models) == (FF, kit.models().resolve())
     assert len(records) == 2 * ((2 * 2 + 1) * len(kit.KINDS) + 2 * len(flow.COMPARE_LOADS_PF))
     assert {(item.netlist_class, item.load_pf, item.value_ns) for item in records if item.arc == "PAD-IN"} == {
         (name, 0.5, 1.5) for name in files}
@@ -116,20 +129,22 @@ def test_compare_keeps_its_record_when_the_kit_refuses(tmp_path, monkeypatch, ca
     ("[]", "is not a JSON object"),
     ('{"records": []}', "names no corner"),
     ('{"corner": "ff:-40"}', "has no list of records"),
-    ('{"corner": "ff:-40", "records": []}', "no measured records"),
-    ('{"corner": "xx:25", "records": []}', "unknown process 'xx'"),
-    ('{"corner": "ff:-40,tt:25", "records": []}', "is not one corner"),
-    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": 1.0, "slew_ns": 0.1, '
-     '"kind": "cell_rise"}]}', "lacks value_ns"),
-    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": "heavy", "slew_ns": 0.1, '
-     '"kind": "cell_rise", "value_ns": 2.0}]}', "load_pf is not a number"),
-    ('{"corner": "ff:-40", "records": [{"netlist_class": "plain", "load_pf": 1.0, "slew_ns": 0.1, '
-     '"kind": "cell_rise", "value_ns": NaN}]}', "value_ns is not finite"),
+    ('{"corner": "ff:-40", "records": []}', "names no model library"),
+    ('{"corner": "ff:-40", "records": [], "models": "/nokit/sky130.lib.spice"}', "not found"),
+    ('{"corner": "ff:-40", "records": [], "models": "MODELS"}', "no measured records"),
+    ('{"corner": "xx:25", "records": [], "models": "MODELS"}', "unknown process 'xx'"),
+    ('{"corner": "ff:-40,tt:25", "records": [], "models": "MODELS"}', "is not one corner"),
+    ('{"corner": "ff:-40", "models": "MODELS", "records": [{"netlist_class": "plain", "load_pf": 1.0, '
+     '"slew_ns": 0.1, "kind": "cell_rise"}]}', "lacks value_ns"),
+    ('{"corner": "ff:-40", "models": "MODELS", "records": [{"netlist_class": "plain", "load_pf": "heavy", '
+     '"slew_ns": 0.1, "kind": "cell_rise", "value_ns": 2.0}]}', "load_pf is not a number"),
+    ('{"corner": "ff:-40", "models": "MODELS", "records": [{"netlist_class": "plain", "load_pf": 1.0, '
+     '"slew_ns": 0.1, "kind": "cell_rise", "value_ns": NaN}]}', "value_ns is not finite"),
 ])
 def test_bad_record_fails_with_one_line(tmp_path, no_simulation, text, reason):
     path = tmp_path / "record.json"
     if text is not None:
-        path.write_text(text)
+        path.write_text(text.replace("MODELS", str(kit.models())))
     with pytest.raises(reference.ComparisonError) as error:
         flow.compare_record(path, tmp_path / "reports")
     message = str(error.value)

@@ -4,8 +4,8 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from knownpad import (arcs, bench, characterised, copycheck, corners, cv, diffusion, flow, gatenet, moments, ngspice,
-                      oe_n, offset, pad_in, pincap, reduction)
+from knownpad import (arcs, bench, characterised, copycheck, corners, cv, diffusion, flow, gatenet, hdcells, moments,
+                      ngspice, oe_n, offset, pad_in, pincap, reduction)
 from knownpad.arcs import Point
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,6 +130,10 @@ def net_tran(pad_bench, folder, monkeypatch):
     return [reduction.tran_job(net, LADDER, pi, sinks, 100.0, folder).deck]
 
 
+def hd_cells(pad_bench, folder, monkeypatch):
+    return [hdcells.session(hdcells.BASE, model_set, folder).job.deck for model_set in hdcells.MODEL_SETS]
+
+
 # each deck by the package's own code that renders it, as (template, renderer)
 RENDERED = {
     "OUT to PAD": ("arc_tran.spice.j2", out_pad),
@@ -148,6 +152,7 @@ RENDERED = {
     "metal ties": ("tie_ac.spice.j2", metal_ties),
     "net AC": ("net_ac.spice.j2", net_ac),
     "net transient": ("net_tran.spice.j2", net_tran),
+    "hd cells": ("hd_tran.spice.j2", hd_cells),
 }
 
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DISABLE_SLEWS = {
     "tt:25": (0.1, 0.4, 1.2),
     "ss:125": (0.1, 0.4, 1.2),
+    "ff:-40": (0.1, 0.4, 1.2),
 }
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import bench, corners, flow, kit, reference
+from knownpad import bench, corners, flow, kit, modelsets, reference
 from test_library import LIBRARY, committed
 
 COMMITTED = committed("tt:25")
@@ -48,9 +48,10 @@ def test_committed_liberty_within_kit_bound_at_every_comparable_corner(text, arc
     group = reference.KIT_GROUPS[arc]
     assert len(rows) == len(group.kinds) * len(flow.compare_points(arc))
     assert {row.when for row in rows} == {group.when}
-    medians = reference.gate(rows, reference.BOUNDS_PCT["extracted"])
+    bound = modelsets.bounds(corner, ROOT / "reports")[arc]
+    medians = reference.gate(rows, bounds={arc: bound})
     assert list(medians) == [arc]
-    assert 0 < medians[arc] <= reference.BOUNDS_PCT["extracted"]
+    assert 0 < medians[arc] <= bound <= modelsets.CAP_PCT
 
 
 def test_out_to_pad_is_judged_at_tt():

@@ -151,10 +151,12 @@ def test_corner_without_kit_table_is_written_uncompared(tmp_path):
     assert written == lib / "knownpad__top_gpiov2_ss_125.lib"
 
 
-def test_committed_tt_is_within_the_kit_bound():
-    judged = flow.kit_judgement(TT, committed("tt:25"))
-    assert judged["compared"] and list(judged["arcs"]) == ["OUT-PAD"]
+def test_committed_tt_is_within_the_kit_bound(tmp_path):
+    # tt:25 takes 10 % with no study, so an empty reports folder serves
+    judged = flow.kit_judgement(TT, committed("tt:25"), reports=tmp_path)
+    assert judged["compared"] and list(judged["arcs"]) == ["OUT-PAD"] and judged["study"] is None
     verdict = judged["arcs"]["OUT-PAD"]
+    assert verdict["bound_pct"] == reference.BOUNDS_PCT["extracted"]
     assert verdict["within"] and 0 < verdict["median_pct"] <= reference.BOUNDS_PCT["extracted"]
 
 
@@ -165,13 +167,14 @@ def test_kit_sentence_says_why_a_corner_is_not_compared():
 
 
 def test_kit_sentence_gives_each_arc_median():
-    judged = {"compared": True, "bound_pct": 10.0, "header": "kit.lib",
-              "arcs": {"OUT-PAD": {"median_pct": 7.331, "within": True},
-                       "enable": {"median_pct": 0.062, "within": True},
-                       "disable": {"median_pct": 21.5, "within": False}}}
+    judged = {"compared": True, "header": "kit.lib", "study": None,
+              "arcs": {"OUT-PAD": {"median_pct": 7.331, "bound_pct": 10.0, "within": True},
+                       "enable": {"median_pct": 0.062, "bound_pct": 10.0, "within": True},
+                       "disable": {"median_pct": 21.5, "bound_pct": 10.0, "within": False}}}
     sentence = flow.kit_sentence(judged, Path("lib/x.lib"), Path("left/x.lib"))
-    assert "| OUT to PAD | 7.33 % | yes |" in sentence
-    assert "| OE_N to PAD, three_state_enable | 0.06 % | yes |" in sentence
-    assert "| OE_N to PAD, three_state_disable | 21.50 % | no |" in sentence
+    assert "bounded by 10 %." in sentence
+    assert "| OUT to PAD | 7.33 % | none at tt:25 | 10 % | yes |" in sentence
+    assert "| OE_N to PAD, three_state_enable | 0.06 % | none at tt:25 | 10 % | yes |" in sentence
+    assert "| OE_N to PAD, three_state_disable | 21.50 % | none at tt:25 | 10 % | no |" in sentence
     assert sentence.endswith("OE_N to PAD, three_state_disable is left out of lib/x.lib, and the file with every "
                              "arc is written to left/x.lib.")

@@ -6,7 +6,7 @@ from knownpad import corners, liberty
 ROOT = Path(__file__).resolve().parents[1]
 
 # the corners that the written library holds; every other corner of the specification stands in signoff/pending
-LIBRARY = ("tt:25", "ss:125")
+LIBRARY = ("tt:25", "ss:125", "ff:-40")
 SPECIFIED = ("tt:25", "ss:125", "ff:-40")
 
 

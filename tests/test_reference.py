@@ -89,7 +89,7 @@ def test_median_error_empty_class():
 
 def test_gate_bound():
     assert gate([row("extracted", e) for e in (9.999, -9.999, 11.0)]) == {"OUT-PAD": pytest.approx(9.999)}
-    with pytest.raises(ComparisonError, match="above the 10 % bound"):
+    with pytest.raises(ComparisonError, match=r"above its bound for OUT-PAD 10\.001 % \(bound 10 %\)"):
         gate([row("extracted", e) for e in (10.001, -10.001, 9.0)])
     with pytest.raises(ComparisonError, match="no extracted OUT-PAD rows"):
         gate([row("plain", 1.0)])
@@ -118,8 +118,18 @@ def test_gate_bound_of_each_arc():
     rows = ([row("extracted", e, "enable") for e in (9.999, -9.999, 11.0)]
             + [row("extracted", e, "disable") for e in (10.001, -10.001, 9.0)])
     assert gate(rows[:3]) == {"enable": pytest.approx(9.999)}
-    with pytest.raises(ComparisonError, match=r"above the 10 % bound for disable 10\.001 %$"):
+    with pytest.raises(ComparisonError, match=r"above its bound for disable 10\.001 % \(bound 10 %\)$"):
         gate(rows)
+
+
+def test_gate_takes_the_bound_of_each_arc_type():
+    rows = ([row("extracted", e, "enable") for e in (12.0, -12.0, 9.0)]
+            + [row("extracted", e, "disable") for e in (12.0, -12.0, 9.0)])
+    assert gate(rows, bounds={"enable": 12.0, "disable": 12.0}) == {"enable": 12.0, "disable": 12.0}
+    with pytest.raises(ComparisonError, match=r"for disable 12\.000 % \(bound 11\.99 %\)$"):
+        gate(rows, bounds={"enable": 12.0, "disable": 11.99})
+    with pytest.raises(ComparisonError, match=r"for enable 12\.000 % \(bound 10 %\)$"):
+        gate(rows, bounds={"disable": 12.0})
 
 
 @pytest.mark.parametrize("measured, passes", [(2.1998, True), (2.2002, False)])
@@ -235,22 +245,25 @@ def test_outputs(tmp_path):
                record("plain", 1.0, 0.2, "cell_rise", 2.9)]
     rows = compare(records, TINY, TINY_GROUPS)
 
-    write_csv(rows, tmp_path / "reference.csv")
+    write_csv(rows, tmp_path / "reference.csv", "combined")
     with open(tmp_path / "reference.csv", newline="") as handle:
         table = list(csv.DictReader(handle))
     assert len(table) == 3
     assert float(table[0]["error_pct"]) == pytest.approx(rows[0].error_pct)
+    assert {line["models"] for line in table} == {"combined"}
 
     write_histogram_png(rows, tmp_path / "reference.png")
     assert (tmp_path / "reference.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
-    write_report_md(rows, tmp_path / "reference.md", "run-tt25-0001")
+    write_report_md(rows, tmp_path / "reference.md", "run-tt25-0001", "models.lib", {"OUT-PAD": 12.5})
     report = (tmp_path / "reference.md").read_text()
-    assert "run-tt25-0001" in report
+    assert "run `run-tt25-0001` on the models of `models.lib`" in report
     assert "tiny_gpiov2.lib" in report
-    for name, bound in BOUNDS_PCT.items():
-        assert f"| {name} | " in report
-        assert f"| {median_error(rows, name):.2f} | {bound:g} |" in report
+    assert "judged" not in report
+
+    # the extracted rows are 8 and 17.5 % under the kit, just past a bound of 12.5 %
+    assert "| OUT-PAD | extracted | 2 | 12.75 | -12.75 | 12.5 | no |" in report
+    assert f"| {median_error(rows, 'plain'):.2f} | {rows[2].error_pct:+.2f} | 25 |" in report
     for r in rows:
         assert f"| {r.error_pct:+.2f} |" in report
     assert report.count("| extracted | cell_rise |") == 2
@@ -267,7 +280,7 @@ def arc_rows(tt_header):
 
 
 def test_csv_names_the_arc(arc_rows, tmp_path):
-    write_csv(arc_rows, tmp_path / "reference.csv")
+    write_csv(arc_rows, tmp_path / "reference.csv", "ngspice")
     with open(tmp_path / "reference.csv", newline="") as handle:
         header, *lines = list(csv.reader(handle))
     assert header[0] == "arc"
@@ -275,8 +288,9 @@ def test_csv_names_the_arc(arc_rows, tmp_path):
 
 
 def test_report_has_a_section_per_arc(arc_rows, tmp_path):
-    write_report_md(arc_rows, tmp_path / "reference.md", "run")
+    write_report_md(arc_rows, tmp_path / "reference.md", "run", "models.lib")
     report = (tmp_path / "reference.md").read_text()
+    assert "no median below is judged" in report
     for arc in ("OUT-PAD", "enable", "disable"):
         assert f"| {arc} | extracted | " in report
     for title in ("OUT to PAD", "OE_N to PAD, three_state_enable", "OE_N to PAD, three_state_disable"):
@@ -305,15 +319,15 @@ def test_histogram_of_errors_that_differ_by_rounding(tmp_path):
 
 def test_outputs_refuse_empty(tmp_path):
     with pytest.raises(ComparisonError):
-        write_csv([], tmp_path / "empty.csv")
+        write_csv([], tmp_path / "empty.csv", "combined")
     with pytest.raises(ComparisonError):
         write_histogram_png([], tmp_path / "empty.png")
     with pytest.raises(ComparisonError):
-        write_report_md([], tmp_path / "empty.md", "run")
+        write_report_md([], tmp_path / "empty.md", "run", "models.lib")
     with pytest.raises(ComparisonError, match="name of the run"):
-        write_report_md([row("extracted", 1.0)], tmp_path / "unnamed.md", " ")
+        write_report_md([row("extracted", 1.0)], tmp_path / "unnamed.md", " ", "models.lib")
 
 
 def test_report_names_missing_class(tmp_path):
-    write_report_md([row("extracted", 1.0)], tmp_path / "partial.md", "run")
-    assert "| plain | 0 | no rows | 25 | no |" in (tmp_path / "partial.md").read_text()
+    write_report_md([row("extracted", 1.0)], tmp_path / "partial.md", "run", "models.lib", {})
+    assert "| plain | 0 | no rows | | 25 | no |" in (tmp_path / "partial.md").read_text()

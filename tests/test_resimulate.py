@@ -10,12 +10,14 @@ from test_library import LIBRARY, committed
 RESIMULATED = {
     "tt:25": [(0.02, 8.75), (0.21, 16.25)],
     "ss:125": [(0.02, 8.75), (0.95, 6.875), (0.02, 20.0)],
+    "ff:-40": [(0.02, 1.0), (0.02, 5.0), (0.21, 35.0)],
 }
 # by corner, the three_state_enable points simulated again with the table's outside load, because the
 # sign-off arcs check simulates no enable table: one grid point and one point between grid points in both axes
 ENABLE_POINTS = {
     "tt:25": [(0.02, 3.0), (0.95, 16.25)],
     "ss:125": [(0.4, 12.5), (0.21, 27.5)],
+    "ff:-40": [(0.4, 12.5), (0.21, 27.5)],
 }
 BOUND_PCT = 5.0
 BOUND_NS = 0.002

@@ -1,6 +1,6 @@
 # Kit comparison of the pad's arcs
 
-This report was written by run `knownpad compare --corner tt:25`.
+This report was written by run `knownpad compare --corner tt:25` on the models of `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`.
 Every measured delay and slew is compared with the kit table of the same arc type,
 read at the measured input slew and at the outside load plus the pad capacitance
 of the same header, because the kit indexes its tables by total net capacitance.
@@ -15,16 +15,16 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 
 ## Median error
 
-| Arc | Netlist class | Rows | Median of absolute error (%) | Bound (%) | Within bound |
-|---|---|---|---|---|---|
-| OUT-PAD | extracted | 28 | 7.47 | 10 | yes |
-| OUT-PAD | plain | 28 | 33.43 | 25 | no |
-| enable | extracted | 28 | 7.15 | 10 | yes |
-| enable | plain | 28 | 34.91 | 25 | no |
-| disable | extracted | 14 | 4.86 | 10 | yes |
-| disable | plain | 14 | 33.47 | 25 | no |
-| PAD-IN | extracted | 48 | 7.38 | 10 | yes |
-| PAD-IN | plain | 48 | 18.68 | 25 | yes |
+| Arc | Netlist class | Rows | Median of absolute error (%) | Signed median (%) | Bound (%) | Within bound |
+|---|---|---|---|---|---|---|
+| OUT-PAD | extracted | 28 | 7.47 | +7.31 | 10 | yes |
+| OUT-PAD | plain | 28 | 33.43 | -33.43 | 25 | no |
+| enable | extracted | 28 | 7.15 | +7.15 | 10 | yes |
+| enable | plain | 28 | 34.91 | -34.91 | 25 | no |
+| disable | extracted | 14 | 4.90 | +4.90 | 10 | yes |
+| disable | plain | 14 | 33.40 | -33.40 | 25 | no |
+| PAD-IN | extracted | 48 | 7.38 | +7.33 | 10 | yes |
+| PAD-IN | plain | 48 | 18.68 | -18.68 | 25 | yes |
 
 ## OUT to PAD
 
@@ -152,34 +152,34 @@ Kit values are read from `sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` for
 
 | Netlist class | Kind | Slew (ns) | Outside load (pF) | Measured (ns) | Kit (ns) | Error (%) |
 |---|---|---|---|---|---|---|
-| extracted | cell_rise | 0.1 | 0.01 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 0.01 | 2.4780 | 2.3131 | +7.13 |
-| extracted | cell_rise | 0.1 | 0.1 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 0.1 | 2.4780 | 2.3132 | +7.13 |
-| extracted | cell_rise | 0.1 | 0.5 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 0.5 | 2.4780 | 2.3132 | +7.13 |
-| extracted | cell_rise | 0.1 | 1 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 1 | 2.4780 | 2.3132 | +7.13 |
-| extracted | cell_rise | 0.1 | 5 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 5 | 2.4780 | 2.3132 | +7.13 |
-| extracted | cell_rise | 0.1 | 20 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 20 | 2.4780 | 2.3132 | +7.13 |
-| extracted | cell_rise | 0.1 | 50 | 2.3975 | 2.3371 | +2.59 |
-| extracted | cell_fall | 0.1 | 50 | 2.4780 | 2.3132 | +7.13 |
-| plain | cell_rise | 0.1 | 0.01 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 0.01 | 1.4853 | 2.3131 | -35.79 |
-| plain | cell_rise | 0.1 | 0.1 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 0.1 | 1.4853 | 2.3132 | -35.79 |
-| plain | cell_rise | 0.1 | 0.5 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 0.5 | 1.4853 | 2.3132 | -35.79 |
-| plain | cell_rise | 0.1 | 1 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 1 | 1.4853 | 2.3132 | -35.79 |
-| plain | cell_rise | 0.1 | 5 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 5 | 1.4853 | 2.3132 | -35.79 |
-| plain | cell_rise | 0.1 | 20 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 20 | 1.4853 | 2.3132 | -35.79 |
-| plain | cell_rise | 0.1 | 50 | 1.6089 | 2.3371 | -31.16 |
-| plain | cell_fall | 0.1 | 50 | 1.4853 | 2.3132 | -35.79 |
+| extracted | cell_rise | 0.1 | 0.01 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 0.01 | 2.4773 | 2.3131 | +7.10 |
+| extracted | cell_rise | 0.1 | 0.1 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 0.1 | 2.4773 | 2.3132 | +7.09 |
+| extracted | cell_rise | 0.1 | 0.5 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 0.5 | 2.4773 | 2.3132 | +7.09 |
+| extracted | cell_rise | 0.1 | 1 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 1 | 2.4773 | 2.3132 | +7.09 |
+| extracted | cell_rise | 0.1 | 5 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 5 | 2.4773 | 2.3132 | +7.09 |
+| extracted | cell_rise | 0.1 | 20 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 20 | 2.4773 | 2.3132 | +7.09 |
+| extracted | cell_rise | 0.1 | 50 | 2.4001 | 2.3371 | +2.70 |
+| extracted | cell_fall | 0.1 | 50 | 2.4773 | 2.3132 | +7.09 |
+| plain | cell_rise | 0.1 | 0.01 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 0.01 | 1.4861 | 2.3131 | -35.75 |
+| plain | cell_rise | 0.1 | 0.1 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 0.1 | 1.4861 | 2.3132 | -35.76 |
+| plain | cell_rise | 0.1 | 0.5 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 0.5 | 1.4861 | 2.3132 | -35.76 |
+| plain | cell_rise | 0.1 | 1 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 1 | 1.4861 | 2.3132 | -35.76 |
+| plain | cell_rise | 0.1 | 5 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 5 | 1.4861 | 2.3132 | -35.76 |
+| plain | cell_rise | 0.1 | 20 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 20 | 1.4861 | 2.3132 | -35.76 |
+| plain | cell_rise | 0.1 | 50 | 1.6114 | 2.3371 | -31.05 |
+| plain | cell_fall | 0.1 | 50 | 1.4861 | 2.3132 | -35.76 |
 
 ## PAD to IN
 
@@ -288,11 +288,11 @@ The same disable run of each netlist, read where the current has fallen to each 
 
 | Netlist class | Share | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|
-| extracted | 0.5 | 1.7873 | 1.5251 |
-| extracted | 0.1 | 1.9883 | 1.6972 |
-| extracted | 0.01 | 2.1232 | 1.9438 |
-| extracted | 0.001 | 2.3975 | 2.4780 |
-| plain | 0.5 | 1.2682 | 1.0701 |
-| plain | 0.1 | 1.4022 | 1.1801 |
-| plain | 0.01 | 1.4964 | 1.3054 |
-| plain | 0.001 | 1.6089 | 1.4853 |
+| extracted | 0.5 | 1.7894 | 1.5269 |
+| extracted | 0.1 | 1.9903 | 1.6990 |
+| extracted | 0.01 | 2.1258 | 1.9451 |
+| extracted | 0.001 | 2.4001 | 2.4773 |
+| plain | 0.5 | 1.2708 | 1.0724 |
+| plain | 0.1 | 1.4048 | 1.1824 |
+| plain | 0.01 | 1.5006 | 1.3064 |
+| plain | 0.001 | 1.6114 | 1.4861 |
