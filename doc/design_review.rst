@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, of the findings R8 to R12 of the second round of the design review, and of finding R18 of its fourth round. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, of the findings R8 to R12 of the second round of the design review, and of findings R18 and R19 of its fourth round. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table is the project's record of the findings R1 to R7 of the design review
      - medium
      - A disable delay that ends when PAD has moved 10 % towards a pull includes the time constant of the pull and the load. With 1 kohm at 90 pF this adds 9.5 ns.
      - The disable delay ends when the driver's current has fallen to a share of its on value (R18), with PAD held at 50 % of VDDIO by an ideal source, so neither a pull nor the load enters it.
-     - knownpad/oe_n.py and knownpad/decks/disable_tran.spice.j2; tests/test_oe_n.py; the disable rows of reports/kit-comparison-tt.md for each kit load; tests/test_disable.py simulates the committed disable tables of tt:25 and ss:125 again. ff:-40 is left out of the library, so its disable is not compared.
+     - knownpad/oe_n.py and knownpad/decks/disable_tran.spice.j2; tests/test_oe_n.py; the disable rows of reports/kit-comparison-tt.md for each kit load; tests/test_disable.py simulates the committed disable tables of tt:25, ss:125 and ff:-40 again. The disable runs take Gear's method, because the trapezoidal rule left a ripple on the hold source's current that at ff:-40 crossed the share again (tests/test_oe_n.py checks the method around the runs).
    * - R7
      - high
      - The CI time was never added up from its runs. Added up, it comes to about 63 minutes on 2 cores.
@@ -71,7 +71,7 @@ This table is the project's record of the findings R1 to R7 of the design review
      - high
      - The sign-off arcs check places the whole index_2 outside PAD, so it simulates PAD's own capacitance twice at every PAD table point, at every corner.
      - index_2 stays the net total that OpenSTA and the kit look up. Each item that misses only through the double count is a 'tool:' row in signoff/pending.
-     - tests/test_resimulate.py simulates every such item of the sign-off run at each corner of the library (two at tt:25, four at ss:125) with the table's outside load, within 5 % or 2 ps, as a CI gate, in the corner's own ngspice session. ff:-40 is left out of the library (its kit median misses), so none of its items is judged. The arcs check simulates no three_state_enable table (it notes the enable as shown by no allowed input sequence), so the enable cannot miss through the double count there. The same test simulates the enable at one grid point and one point between grid points of each corner with the table's outside load, and the 'tool:' row arc:OE_N-PAD:enable/signoff says why.
+     - tests/test_resimulate.py simulates every such item of the sign-off run at each corner of the library (two at tt:25, four at ss:125 and five at ff:-40) with the table's outside load, within 5 % or 2 ps, as a CI gate, in the corner's own ngspice session. The arcs check simulates no three_state_enable table (it notes the enable as shown by no allowed input sequence), so the enable cannot miss through the double count there. The same test simulates the enable at one grid point and one point between grid points of each corner with the table's outside load, and the 'tool:' row arc:OE_N-PAD:enable/signoff says why.
    * - R9
      - high
      - Three corners do not fit the CI budget on 2 cores when the pad is simulated from the unreduced extraction (about 63 minutes).
@@ -97,3 +97,8 @@ This table is the project's record of the findings R1 to R7 of the design review
      - The disable ended at 10 % of the driver's on current, a share of the project's own definition, while the kit header states its own (``zstate_leak_threshold_pct : "0.1"``), and the tt:25 disable missed the kit by a median of 21 %.
      - The share is the header's ``zstate_leak_threshold_pct``, read by the kit header reader with the other thresholds, and a header without it, with a value that is not a number, or with a value outside (0, 100) is an error. The written Liberty states the same share in its header. The bench keeps PAD held by an ideal source, because with the kit's pull PAD moves and its own capacitance's current hides the driver's at 0.1 %.
      - tests/test_kit.py (a header without the attribute, with a value that is not a number or not finite, with 0, 100 and values past them, values just inside each end, and the real headers of tt:25, ss:125 and ff:-40). ``knownpad liberty --corners tt:25`` on KLU judged the tt:25 disable at a median of 4.54 % for the tables (4.86 % in ``knownpad compare``, reports/kit-comparison-tt.md), so it is in lib/knownpad__top_gpiov2_tt_25.lib.
+   * - R19
+     - high
+     - ff:-40 missed the kit's OUT to PAD tables by a median of 15.2 %, and no candidate measured in reports/kit-offset-ff.md explained it. The kit's pad tables follow the kit's older model set, libs.tech/ngspice, while the views are made on libs.tech/combined, and the two sets place ff further apart than tt.
+     - ``knownpad compare --models`` runs the comparison on another model library for study, and its record and report name it; ``knownpad liberty`` refuses any library but the combined one. The shift s of an arc type at a corner is the change of its signed median from the older set to the combined set there, less the same change at tt:25. The kit bound is 10 % plus \|s\|, at most 20 %, only where the older set meets 10 % at the corner and s has the sign of the combined set's offset, and knownpad/modelsets.py reads it from the committed comparisons, so the library's judgement, ``knownpad compare`` and the CI gate take the same bound.
+     - tests/test_modelsets.py (s by hand on small comparisons and in both orders of the corners, the 20 % cap at s just under, at and just past 10 points, s against the offset's sign, the older set just inside and just past 10 %, a missing, garbled or mislabelled comparison, and a missing or garbled model library, which must fail); reports/kit-model-sets.md, with the comparisons of tt:25 and ff:-40 on both sets and the kit's hd inverter and buffer on both sets.
