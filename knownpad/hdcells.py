@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
 from knownpad import bench, kit, measure, modelsets, ngspice, raw
+from knownpad.kit import _number, _single, _text
 from knownpad.corners import Corner
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -41,16 +41,12 @@ SETTLED = 0.02
 # 0.1 ps it moved no measured value by more than 0.11 %, where a 1 ps step moved them by up to 0.4 %
 STEP_NS = 0.0005
 
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
-TIME_SCALE_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
-LOAD_SCALE_PF = {"ff": 1e-3, "pf": 1.0}
 
 TOKENS = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.S)
 FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 
 
-class HdCellError(Exception):
+class HdCellError(kit.KitError):
     pass
 
 
@@ -162,33 +158,6 @@ def _library(path, cell):
     return _parsed(str(path.resolve()), status.st_mtime_ns, status.st_size, cell)
 
 
-def _text(path, where, value):
-    if isinstance(value, EscapedString):
-        value = value.value
-    if isinstance(value, str) and value.strip():
-        return value.strip()
-    raise HdCellError(f"{path}: {where} is not a name ({value!r})")
-
-
-def _number(path, where, value):
-    if isinstance(value, EscapedString):
-        value = value.value
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise HdCellError(f"{path}: {where} holds {value!r}, not a number") from None
-    if isinstance(value, bool) or not math.isfinite(number):
-        raise HdCellError(f"{path}: {where} holds {value!r}, not a finite number")
-    return number
-
-
-def _single(path, group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise HdCellError(f"{path}: {where} has {len(values)} {key} attributes, not one")
-    return values[0]
-
-
 def _named(path, group, kind, name, where):
     found = [child for child in group.get_groups(kind) if child.args and _text(path, kind, child.args[0]) == name]
     if len(found) != 1:
@@ -233,21 +202,11 @@ def read_header(path, cell=CELLS[0].name):
     def pair(name):
         return {edge: share(name.format(edge=edge)) for edge in EDGES}
 
-    time_unit = _text(path, "time_unit", _single(path, library, "time_unit", "library")).lower()
-    match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([a-z]+)", time_unit)
-    if match is None or match[2] not in TIME_SCALE_NS:
-        raise HdCellError(f"{path}: time_unit {time_unit!r} is not understood")
-    load_unit = _single(path, library, "capacitive_load_unit", "library")
-    if not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise HdCellError(f"{path}: capacitive_load_unit is garbled ({load_unit!r})")
-    load_name = _text(path, "capacitive_load_unit", load_unit[1]).lower()
-    if load_name not in LOAD_SCALE_PF:
-        raise HdCellError(f"{path}: capacitive_load_unit {load_name!r} is not understood")
-
+    time_unit = _text(path, "time_unit", _single(path, library, "time_unit", "library"))
     header = Header(
         path=path,
-        time_ns=float(match[1]) * TIME_SCALE_NS[match[2]],
-        load_pf=_number(path, "capacitive_load_unit", load_unit[0]) * LOAD_SCALE_PF[load_name],
+        time_ns=kit._time_scale_ns(path, time_unit),
+        load_pf=kit._load_unit_pf(path, library),
         nom_voltage=number("nom_voltage"),
         nom_temperature=number("nom_temperature"),
         input_pct=pair("input_threshold_pct_{edge}"),
@@ -285,47 +244,14 @@ class Arc:
         return float(self.values[kind][slew_place, load_place])
 
 
-def _axis(path, where, table, template, key):
-    own = table.get_attributes(key)
-    if len(own) > 1:
-        raise HdCellError(f"{path}: {where} has {len(own)} {key} attributes")
-    strings = own[0] if own else template.get_attributes(key)
-    if not strings:
-        raise HdCellError(f"{path}: {where} has no {key}")
-    return _row(path, f"{where} {key}", strings)
-
-
-def _row(path, where, strings):
-    if not isinstance(strings, list):
-        strings = [strings]
-    fields = [field.strip() for item in strings for field in _text(path, where, item).split(",")]
-    return [_number(path, where, field) for field in fields]
-
-
 def _table(path, library, timing, where, kind, header):
-    tables = timing.get_groups(kind)
-    if len(tables) != 1:
-        raise HdCellError(f"{path}: {where} has {len(tables) or 'no'} {kind} table")
-    table = tables[0]
-    where = f"{where} {kind}"
-    if not table.args:
-        raise HdCellError(f"{path}: {where} names no template")
-    template = _named(path, library, "lu_table_template", _text(path, f"{where} template", table.args[0]),
-                      "library")
-    for key, expected in (("variable_1", SLEW_VARIABLE), ("variable_2", LOAD_VARIABLE)):
-        variable = _text(path, f"{where} {key}", _single(path, template, key, f"{where} template"))
-        if variable != expected:
-            raise HdCellError(f"{path}: {where} template {key} is {variable}, not {expected}")
-    if template.get_attributes("variable_3"):
-        raise HdCellError(f"{path}: {where} template has a third axis")
-
-    slews = numpy.array(_axis(path, where, table, template, "index_1")) * header.time_ns
-    loads = numpy.array(_axis(path, where, table, template, "index_2")) * header.load_pf
-    rows = table.get_attributes("values")
-    if len(rows) != 1:
-        raise HdCellError(f"{path}: {where} has {len(rows)} values attributes, not one")
-    rows = rows[0] if isinstance(rows[0], list) else [rows[0]]
-    values = [_row(path, f"{where} values", [row]) for row in rows]
+    table, template, where = kit._lookup_table(path, library, timing, where, kind,
+                                               (kit.SLEW_VARIABLE, kit.LOAD_VARIABLE))
+    slews = kit._axis(path, where, table, template, "index_1")[0] * header.time_ns
+    loads = kit._axis(path, where, table, template, "index_2")[0] * header.load_pf
+    rows = _single(path, table, "values", where)
+    rows = rows if isinstance(rows, list) else [rows]
+    values = [kit._floats(path, f"{where} values", [row]) for row in rows]
     shape = (len(slews), len(loads))
     if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
         raise HdCellError(f"{path}: {where} values are {len(values)} rows of "

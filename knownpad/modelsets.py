@@ -140,6 +140,7 @@ def compare_run(corner, model_set):
 def write_report(path, corner, reports, workers, out):
     """reports/kit-model-sets.md: the pad's study at the corner from the committed comparisons, and the hd
     inverter and buffer simulated on both sets."""
+    # hdcells imports this module
     from knownpad import hdcells
 
     run_names = {(at, model_set): compare_run(at, model_set) for at in (BASE, corner)
@@ -160,7 +161,8 @@ def write_report(path, corner, reports, workers, out):
 
 
 def main(argv=None):
-    from knownpad import flow, hdcells
+    # flow imports this module
+    from knownpad import flow
 
     parser = argparse.ArgumentParser(prog="python -m knownpad.modelsets")
     parser.add_argument("report", type=Path)
@@ -171,7 +173,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_report(args.report, corners.parse_corners(args.corner)[0], args.reports, args.workers, args.out)
-    except (*flow.FLOW_ERRORS, hdcells.HdCellError) as error:
+    except flow.FLOW_ERRORS as error:
         print(f"knownpad model-sets: {error}", file=sys.stderr)
         return 1
     return 0

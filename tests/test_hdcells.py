@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from knownpad import hdcells, measure
+from knownpad import hdcells, kit, measure
 from knownpad.hdcells import BASE, CELLS, FAST, HdCellError, Row
 
 INVERTER, BUFFER = CELLS
@@ -110,7 +110,7 @@ def test_garbled_table_value_fails(tmp_path):
     assert hdcells.kit_arc(path, INVERTER).value("cell_fall", 1, 2) == 0.0299354
 
     path.write_text(text.replace("0.0299354000", "0.02993x4000", 1))
-    with pytest.raises(HdCellError, match="cell_fall values holds '0.02993x4000', not a number"):
+    with pytest.raises(kit.KitError, match=r"cell_fall values is not a number \('0.02993x4000'\)"):
         hdcells.kit_arc(path, INVERTER)
 
 
@@ -118,7 +118,7 @@ def test_missing_table_fails(tmp_path):
     text = inverter_only(kit_text())
     path = tmp_path / "short.lib"
     path.write_text(text.replace("rise_transition (", "rise_transitions (", 1))
-    with pytest.raises(HdCellError, match="no rise_transition table"):
+    with pytest.raises(kit.KitError, match="has 0 rise_transition tables"):
         hdcells.kit_arc(path, INVERTER)
 
 
