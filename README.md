@@ -207,7 +207,7 @@ The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] &
 
 Every deck names KLU as ngspice's matrix solver, and every deck of the pad sets `.option klu rshunt=1e12`. The sign-off configuration sets the same in `[spice] options`. ngspice 45 has KLU built in but uses Sparse 1.3 when a deck names no solver. `make solver` simulates, at tt:25 on the characterised copy, four OUT to PAD points at the ends of the full grid's slews and loads, two enable points, both disable edges at a 0.1 ns slew, four PAD to IN points at the ends of its full grid and PAD's capacitance at two biases, each on both solvers in a session of its own, and writes reports/solver.md. Every figure must agree between the solvers within 0.01 % or 0.01 ps, whichever is larger. In that run 43 of the 44 figures did, with a largest difference of 0.024 ps in a delay or slew and 0.0012 % in a capacitance. The fall_transition of PAD to IN at a 25 ns slew into 1.4 pF differed by 0.93 ps (0.11 %), because those runs set `trtol=0.5` and take steps of up to 0.42 ns, and it stands in signoff/pending. The twelve sessions spent 260 s in analysis on KLU against 571 s on Sparse 1.3, and about a minute each in set-up on either solver (the run after the disable moved to Gear's method and the fastest PAD to IN ramps to a fixed step, three sessions at a time). The report carries the SHA-256 digests of its inputs (the characterised copy, every deck with its paths reduced to file names, the model library and the kit header), and tests/test_solver.py recomputes them from the build and holds the committed figures to the bound without simulating, except those that signoff/pending lists, and fails on a listed row whose figure is within the bound.
 
-The library at tt:25 and ss:125 was characterised again on KLU (reports/liberty-tt.md and reports/liberty-ss.md). Against the files of the earlier run on Sparse 1.3, every OUT to PAD and enable value and PAD's capacitance moved by less than 0.005 %, the other pin capacitances by at most 0.013 fF (0.067 %), and the PAD to IN tables by at most 0.93 ps (0.37 %, in a fall_transition at 25 ns). On the plain netlist the solvers differ more. The rise_transition of OUT to PAD at 0.1 ns and 50 pF moved by 1.06 % (52 ps) between the plain rows of reports/kit-comparison-tt.md on Sparse 1.3 and on KLU, and a session of its own on each solver gave the same two values. reports/liberty-tt.md, reports/liberty-ss.md, reports/kit-comparison-tt.md, reports/netlist-reduction.md and reports/solver.md come from runs on KLU. The other reports were made on Sparse 1.3 and were not made again.
+The library at tt:25 and ss:125 was characterised again on KLU (reports/liberty-tt.md and reports/liberty-ss.md). Against the files of the earlier run on Sparse 1.3, every OUT to PAD and enable value and PAD's capacitance moved by less than 0.005 %, the other pin capacitances by at most 0.013 fF (0.067 %), and the PAD to IN tables by at most 0.93 ps (0.37 %, in a fall_transition at 25 ns). On the plain netlist the solvers differ more. The rise_transition of OUT to PAD at 0.1 ns and 50 pF moved by 1.06 % (52 ps) between the plain rows of reports/kit-comparison-tt.md on Sparse 1.3 and on KLU, and a session of its own on each solver gave the same two values. reports/liberty-tt.md, reports/liberty-ss.md, reports/liberty-ff.md, the four kit comparisons and reports/kit-model-sets.md, reports/netlist-reduction.md, reports/pad-in-step.md and reports/solver.md come from runs on KLU. The other reports were made on Sparse 1.3 and were not made again.
 
 The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
 
@@ -240,6 +240,8 @@ The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the ex
 | knownpad/diffusion.py | junction parameters of the kit's diode and MOS models, and the single-junction runs |
 | knownpad/liberty.py | Liberty view, with its template in knownpad/templates/ |
 | knownpad/reference.py | comparison with the kit's tables and its report |
+| knownpad/modelsets.py | `make model-sets`: the model-set shift and kit bound of each arc type at a corner |
+| knownpad/hdcells.py | the kit's hd inverter and buffer on both model sets against the kit's hd tables |
 | knownpad/moments.py | RC net reader, exact and fitted moments, pi model, sink models |
 | knownpad/ladder.py | uniform RC ladders and their closed forms |
 | knownpad/reduction.py | `knownpad reduce`: AC and transient runs, checks, reports, and the ladder list |
@@ -248,6 +250,6 @@ The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the ex
 | knownpad/templates/gate_rc.tcl.j2 | Magic script of the extraction with resistance |
 | signoff/knownpad.toml | sign-off configuration |
 | lib/ | written Liberty, and the CI sample in lib/sample/ |
-| reports/ | layout match, Liberty run, kit comparison, float measurement, netlist reduction, matrix solvers, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets, the time step of PAD to IN and CI budget, each naming the run that made it |
+| reports/ | layout match, Liberty run, kit comparison on both model sets and the model-set study, float measurement, netlist reduction, matrix solvers, predriver fault, capacitance against bias, single-junction cases, ladders, gate nets, the time step of PAD to IN and CI budget, each naming the run that made it |
 | doc/design_review.rst | design review findings and the tests that cover them |
 | tests/ | pytest tests |
