@@ -194,3 +194,20 @@ def test_liberty_refuses_the_older_set(tmp_path, capsys, no_simulation):
     assert not any(tmp_path.iterdir())
     assert flow.view_models(kit.models()) == kit.models().resolve()
     assert flow.view_models(None) == kit.models().resolve()
+
+
+def test_study_of_the_older_set_is_reported_and_judged_by_nothing(tmp_path, no_simulation):
+    # 30 % past the kit on every arc type, which would fail the views' own set at any bound
+    path = tmp_path / "record.json"
+    older = modelsets.older_models().resolve()
+    flow.write_compare_record(path, FF, {"extracted": "e", "plain": "p"}, kit_records(FF, {"extracted": 30.0}),
+                              models=older)
+    rows = flow.compare_record(path, tmp_path / "reports")
+    assert reference.medians(rows)["OUT-PAD"] == pytest.approx(30.3, rel=1e-6)
+    assert sorted(item.name for item in (tmp_path / "reports").iterdir()) == [
+        "kit-comparison-ff-ngspice.csv", "kit-comparison-ff-ngspice.md", "kit-comparison-ff-ngspice.png"]
+    report = (tmp_path / "reports" / "kit-comparison-ff-ngspice.md").read_text()
+    assert f"--corner ff:-40 --models {older} --from-record {path}` on the models of `{older}`" in report
+    assert "no median below is judged" in report
+    assert modelsets.read_errors(modelsets.csv_path(tmp_path / "reports", FF, "ngspice"), "ngspice",
+                                 corners.header_file(FF).name)["OUT-PAD"]
