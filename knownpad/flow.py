@@ -387,15 +387,20 @@ def kit_judgement(corner, lib_path, arc_types=("OUT-PAD",), reports="reports"):
 
 
 def probe_errors(grid, probes, kinds=arcs.KINDS):
-    """Worst interpolation error of the final probes, per table, in percent and in ps."""
+    """Worst interpolation error of the final probes, per table, in percent and in ps. A tie in percent goes
+    to the larger miss in ps and then to the larger slew and load, so the pick does not hang on the order."""
     worst = {}
     for kind in kinds:
         errors = []
         for point, values in probes.items():
+            if not values.get(kind, 0) > 0:
+                raise arcs.ArcError(f"probe {point.name} has no positive {kind}: {values.get(kind)!r}")
             estimate = grid.estimate(kind, point)
             errors.append((abs(estimate - values[kind]) / values[kind] * 100.0,
                            abs(estimate - values[kind]) * 1000.0, point))
-        worst[kind] = max(errors, key=lambda item: item[0])
+        if not errors:
+            raise arcs.ArcError(f"no probes of {kind}")
+        worst[kind] = max(errors, key=lambda item: (item[0], item[1], item[2].slew_ns, item[2].load_pf))
     return worst
 
 

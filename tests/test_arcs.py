@@ -1,8 +1,9 @@
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
-from knownpad import arcs, ngspice, tables
+from knownpad import arcs, flow, ngspice, tables
 from knownpad.arcs import ArcError, Grid, Point
 
 HEADER = SimpleNamespace(
@@ -145,6 +146,54 @@ def test_characterise_slew_alone_adds_only_slews(tmp_path):
     assert set(probes) == {Point(0.325, 0.0), Point(0.775, 0.0), Point(1.5, 0.0)}
 
 
+# worst probe of each table, as the Liberty report gives it
+
+class Estimates:
+    """A grid whose estimate at every point is 2.0 ns."""
+
+    def estimate(self, kind, point):
+        return 2.0
+
+
+FIRST, SECOND = Point(0.2, 1.0), Point(0.7, 5.0)
+
+
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_probe_errors_pick_the_worst(order):
+    # 2.0 ns against 2.1 ns misses by 4.762 %, against 1.95 ns by 2.564 %
+    measured = {FIRST: {"cell_rise": 2.1, "cell_fall": 1.95}, SECOND: {"cell_rise": 1.95, "cell_fall": 2.1}}
+    probes = {point: measured[point] for point in order}
+    worst = flow.probe_errors(Estimates(), probes, ("cell_rise", "cell_fall"))
+    assert worst["cell_rise"] == (pytest.approx(0.1 / 2.1 * 100.0), pytest.approx(100.0), FIRST)
+    assert worst["cell_fall"] == (pytest.approx(0.1 / 2.1 * 100.0), pytest.approx(100.0), SECOND)
+
+
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_probe_errors_tie(order):
+    # cell_rise ties in percent and ps, so the larger slew and load win; in cell_fall only the percent ties
+    # (2.0 against 2.5 and 4.0 against 5.0), so the larger miss in ps wins
+    estimates = SimpleNamespace(estimate=lambda kind, point: 4.0 if kind == "cell_fall" and point == SECOND else 2.0)
+    measured = {FIRST: {"cell_rise": 2.5, "cell_fall": 2.5}, SECOND: {"cell_rise": 2.5, "cell_fall": 5.0}}
+    probes = {point: measured[point] for point in order}
+    worst = flow.probe_errors(estimates, probes, ("cell_rise", "cell_fall"))
+    assert worst["cell_rise"] == (pytest.approx(20.0), pytest.approx(500.0), SECOND)
+    assert worst["cell_fall"] == (pytest.approx(20.0), pytest.approx(1000.0), SECOND)
+
+    swapped = {FIRST: {"cell_rise": 2.5, "cell_fall": 5.0}, SECOND: {"cell_rise": 2.5, "cell_fall": 2.5}}
+    estimates = SimpleNamespace(estimate=lambda kind, point: 4.0 if kind == "cell_fall" and point == FIRST else 2.0)
+    worst = flow.probe_errors(estimates, {point: swapped[point] for point in order}, ("cell_fall",))
+    assert worst["cell_fall"] == (pytest.approx(20.0), pytest.approx(1000.0), FIRST)
+
+
+@pytest.mark.parametrize("values", [{"cell_rise": 2.0}, {"cell_rise": 2.0, "cell_fall": 0.0},
+                                    {"cell_rise": 2.0, "cell_fall": float("nan")}])
+def test_probe_errors_refuse_a_missing_value(values):
+    with pytest.raises(ArcError, match="probe s0.2_c1 has no positive cell_fall"):
+        flow.probe_errors(Estimates(), {FIRST: values}, ("cell_rise", "cell_fall"))
+    with pytest.raises(ArcError, match="no probes of cell_rise"):
+        flow.probe_errors(Estimates(), {}, ("cell_rise",))
+
+
 # interpolation of a grid
 
 def test_lookup_is_indexed_slew_by_load():
@@ -244,3 +293,34 @@ def test_unsettled_pad_fails(tmp_path):
     path = edges_raw(tmp_path / "unsettled", 3.0)
     with pytest.raises(ArcError, match="before the falling edge"):
         arcs.measure_point(path, POINT, Rails(HEADER))
+
+
+# settling limit, 2 % of the 3.3 V swing
+
+LIMIT_V = 0.02 * 3.3
+
+
+def settling_waves(start, high, end):
+    """OUT_EDGES and PAD_EDGES on a 1 ps grid, PAD starting at start, high at high and ending at end."""
+    time = numpy.linspace(0.0, 19.8, 19801)
+    vin = numpy.interp(time, [0.0, 1.0, 1.5, 10.4, 10.9, 19.8], [0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    vout = numpy.interp(time, [0.0, 1.6, 2.6, 11.0, 11.8, 19.8], [start, start, high, high, end, end])
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("place, label", [(0, "before the rising edge"), (1, "before the falling edge"),
+                                          (2, "at the end")])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_limit(place, label, sign):
+    found = arcs.levels(Rails(HEADER))
+    rails = [0.0, 3.3, 0.0]
+
+    inside = list(rails)
+    inside[place] += sign * (LIMIT_V - 0.001)
+    values = arcs.measure_waves(*settling_waves(*inside), 10.4, found)
+    assert set(values) == set(EXPECTED)
+
+    past = list(rails)
+    past[place] += sign * (LIMIT_V + 0.001)
+    with pytest.raises(ArcError, match=f"{label}, not settled"):
+        arcs.measure_waves(*settling_waves(*past), 10.4, found)
