@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -19,8 +20,12 @@ def floated(own_runs, corner):
 
 
 def test_three_stated_pad_follows_a_pull_to_each_rail(floated):
+    # through one resistance onto a fixed capacitance PAD comes within 10 % of the rail at ln 10 = 2.303 time
+    # constants; PAD's capacitance moves with bias, so 5 % is allowed either side
     for edge in ("rise", "fall"):
         assert 0 < floated[edge]["tau_ns"] < floated[edge]["within_10pct_ns"]
+        ratio = floated[edge]["within_10pct_ns"] / floated[edge]["tau_ns"]
+        assert ratio == pytest.approx(math.log(10.0), rel=0.05), f"{edge}: within 10 % after {ratio:.3f} time constants"
 
 
 def test_float_time_constant_agrees_with_liberty_pad_capacitance(floated, corner):

@@ -124,6 +124,23 @@ def test_check_frequency_just_past_one_percent():
         check_frequency(2.0e-12, 1.9798e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_frequency_worst_of_an_array(order):
+    # spreads of 0.99 %, 0.1 % and 0.5 %, the worst first and then last
+    c_low = numpy.array([2.0e-12, 2.0e-12, 2.0e-12])[::order]
+    c_high = numpy.array([2.0198e-12, 2.002e-12, 1.99e-12])[::order]
+    assert check_frequency(c_low, c_high) == pytest.approx(0.0099)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_frequency_array_past_one_percent(order):
+    # only the first value, and then only the last, is past 1 %
+    c_low = numpy.array([2.0e-12, 2.0e-12, 2.0e-12])[::order]
+    c_high = numpy.array([1.9798e-12, 2.002e-12, 1.99e-12])[::order]
+    with pytest.raises(MeasureError, match="1.01 %"):
+        check_frequency(c_low, c_high)
+
+
 def test_check_frequency_refuses_non_capacitive():
     with pytest.raises(MeasureError):
         check_frequency(-1e-12, -1e-12)

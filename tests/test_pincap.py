@@ -40,6 +40,16 @@ def test_bias_points_of_uneven_swing():
     assert numpy.max(numpy.diff(points)) <= 0.1 + 1e-12
 
 
+@pytest.mark.parametrize("high, count", [(2.0, 21), (2.0001, 22)])
+def test_bias_points_at_and_past_a_whole_number_of_steps(high, count):
+    # 2.0 V is exactly 20 steps of 0.1 V, and 0.1 mV more needs one step more
+    points = pincap.bias_points(0, high)
+    assert len(points) == count
+    assert points[-1] == pytest.approx(high, abs=1e-12)
+    assert numpy.max(numpy.diff(points)) <= 0.1 + 1e-12
+    assert numpy.min(numpy.diff(points)) == pytest.approx((high - 0) / (count - 1), rel=1e-9)
+
+
 # swing average
 
 def test_linear_law_averages_to_middle():

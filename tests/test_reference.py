@@ -167,10 +167,23 @@ def test_compare_hand_calculation(tt_header):
 
 
 def test_compare_every_kind(tt_header):
+    # on the kit's grid in both axes, second slew by third load, so each row is the kit's own value there
+    pad = read_header(tt_header).pins["PAD"].capacitance
     kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    rows = compare([record("plain", 1.0, 0.5, kind, 2.0) for kind in kinds], tt_header, out_pad(WHEN))
+    expected, records = {}, []
+    for kind in kinds:
+        index_1, index_2, values = raw_table(tt_header, WHEN, kind)
+        records.append(record("plain", index_2[2] - pad, index_1[1], kind, 2.0))
+        expected[kind] = values[1][2]
+        assert values[1][2] != values[2][1], kind
+    assert len(set(expected.values())) == len(kinds)
+
+    rows = compare(records, tt_header, out_pad(WHEN))
     assert [r.kind for r in rows] == list(kinds)
-    assert all(r.kit_ns > 0 for r in rows)
+    for found in rows:
+        assert found.kit_ns == pytest.approx(expected[found.kind], rel=1e-9), found.kind
+        assert found.error_pct == pytest.approx((2.0 - expected[found.kind]) / expected[found.kind] * 100.0,
+                                                rel=1e-9)
 
 
 def test_compare_missing_group(tt_header):
