@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from knownpad import kit, netlist
+from knownpad import corners, kit, netlist, ngspice, raw
 from knownpad.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
@@ -274,3 +274,45 @@ def test_unknown_top_fails():
 def test_unknown_top_in_small_netlist_fails():
     with pytest.raises(NetlistError, match="knownpad_no_top"):
         netlist.hierarchy(netlist.read_spice(STRAPS), "knownpad_no_top")
+
+
+# metal tokens, whose drawn widths set only the match
+
+# narrowest width of each metal among the tokens, drawn or in the kit's netlist; a token is two resistors of
+# 0.01 um in series
+TOKEN_WIDTHS_UM = {"m1": 0.23, "m2": 0.26}
+TOKEN_LENGTH_UM = 0.01
+SHORT_OHM = 0.05
+
+
+def token_deck(corner):
+    lines = [f"metal tokens at {corner.process}:{corner.temp:g}",
+             f'.lib "{kit.models()}" {corner.process}',
+             f".temp {corner.temp:g}"]
+    for metal, width in TOKEN_WIDTHS_UM.items():
+        model = f"sky130_fd_pr__res_generic_{metal}"
+        lines += [f"V{metal} {metal} 0 DC 1",
+                  f"R{metal}a {metal} {metal}_mid {model} w={width} l={TOKEN_LENGTH_UM}",
+                  f"R{metal}b {metal}_mid 0 {model} w={width} l={TOKEN_LENGTH_UM}"]
+    # a one-point sweep, because the raw reader takes a sweep's scale
+    return "\n".join(lines + [".control", "set num_threads=1", "dc Vm1 1 1 1", "write tokens.raw i(Vm1) i(Vm2)",
+                              ".endc", ".end", ""])
+
+
+def test_metal_tokens_are_shorts(tmp_path):
+    # 1 V across each token, so its resistance is the inverse of its current
+    found = {}
+    for corner in corners.parse_corners("tt:25,ss:125,ff:-40"):
+        job = ngspice.Job(f"tokens_{corner.process}", tmp_path / corner.process, token_deck(corner), ["tokens.raw"])
+        [path] = ngspice.run(job)
+        waves = raw.read(path, ["i(Vm1)", "i(Vm2)"])
+        for metal in TOKEN_WIDTHS_UM:
+            found[corner.process, metal] = 1.0 / abs(float(waves[f"i(V{metal})"][0]))
+
+    assert all(0 < ohm < SHORT_OHM for ohm in found.values()), found
+    assert max(found, key=found.get) == ("ss", "m1")
+    assert found["ss", "m1"] == pytest.approx(0.0171, abs=0.0005)
+
+    # by hand from the combined set's sheet resistance of 0.124 ohm, loose enough for the model's dw
+    hand = 0.124 * 2 * TOKEN_LENGTH_UM / TOKEN_WIDTHS_UM["m1"]
+    assert 0.8 * hand < found["tt", "m1"] < 1.5 * hand

@@ -16,7 +16,7 @@ With only `joined = ["VDDIO", "VSSA", "VSSIO"]` in the configuration, the match 
 | three metal1 shorts in sky130_fd_io__gpiov2_ctl (Rshort<1>, Rshort<0>, Rshort_hld_i_h) | drawn 0.23 um wide and 0.025 or 0.01 um long, where the kit gives 1 um by 1 um | knownpad/drawn_sizes.csv |
 | the two local ESD clamps sky130_fd_pr__esd_nfet_g5v0d10v5 at W = 5.57 um | the kit's netlist gives W = 5.4 um | knownpad/drawn_sizes.csv |
 
-The widths of metal tokens set only the match. Their resistance is below 0.05 ohm in both views, so no simulated figure depends on them.
+The widths of metal tokens set only the match. A token is two metal resistors of 0.01 um length in series, and at the narrowest width of each metal in either view (metal1 at 0.23 um, metal2 at 0.26 um) its resistance is at most 17 mohm, at ss:125 (tests/test_netlist.py, `test_metal_tokens_are_shorts`, an operating point at each corner of the library). No simulated figure therefore depends on the widths.
 
 Two pairs of open tokens hang on the same net and cannot be told apart by the match (on n<0> of sky130_fd_io__com_pdpredrvr_pbias, and on STARTUP_ST_H of sky130_fd_io__gpiov2_ctl_lsbank). In each pair the layout has one token of each width, so the table gives one width to each.
 
@@ -26,4 +26,4 @@ The combined models have no bin for sky130_fd_pr__esd_nfet_g5v0d10v5 below W = 1
 
 ## Result
 
-With these corrections the match passes and the flat extraction (parasitics "c", 11,237 wiring capacitors) is written in about 45 s. The extraction reproduces the figures that the knownpad architecture (section Netlist) gives for OUT to PAD at tt with a 0.1 ns input ramp: 3.21 ns rise and 3.60 ns fall at 0.01 pF, 4.32 ns and 4.51 ns at 5 pF, and 7.57 ns and 8.45 ns at 50 pF (run of knownpad.arcs on build/netlist/sky130_fd_io__top_gpiov2.extracted.spice).
+With these corrections the match passes. The flat extraction (parasitics "c") holds 11,237 wiring capacitors, and `signoff extract signoff/knownpad.toml sky130_fd_io__top_gpiov2` wrote it in 28 s of wall time on the 8-core machine (one run, after `make netlists`). On this extraction `knownpad compare --corner tt:25` measured OUT to PAD with a 0.1 ns input ramp at 3.21 ns rise and 3.60 ns fall into 0.01 pF, 4.33 ns and 4.51 ns into 5 pF, and 7.57 ns and 8.46 ns into 50 pF (the extracted rows of reports/kit-comparison-tt.md).
