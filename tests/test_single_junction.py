@@ -57,20 +57,59 @@ def test_single_part_fit_meets_model(fitted, case, corner):
     assert not found, f"{case.name} at {corner_id(corner)}: " + "; ".join(found)
 
 
-def test_diode_capacitance_law_refers_to_27_c(fitted):
-    # cta moves the zero-bias capacitance by 0.24 % between 27 C and the model's tref of 30 C
+@pytest.mark.parametrize("corner", CORNERS, ids=corner_id)
+def test_diode_capacitance_law_refers_to_27_c(fitted, corner):
+    # cta moves the zero-bias capacitance by 0.22 to 0.25 % between 27 C and the model's tref of 30 C
     case = next(case for case in CASES if case.kind == "diode")
-    corner = corners.Corner("tt", 25.0)
     item = fitted[(case.name, corner_id(corner))]
     model = diffusion.model_junction(case)
     measured = item.values_ff[0]
     assert item.bias[0] == 0
-    computed = diffusion.computed_ff(case, diffusion.components(case, model, "tt", 25.0), numpy.zeros(1))[0]
+    parts = diffusion.components(case, model, corner.process, corner.temp)
+    computed = diffusion.computed_ff(case, parts, numpy.zeros(1))[0]
     assert measured == pytest.approx(computed, rel=2e-4)
 
-    area = diffusion.evaluate(model.texts["cj"], "tt") * case.geometry["area_um2"] * 1e15
+    area = diffusion.evaluate(model.texts["cj"], corner.process) * case.geometry["area_um2"] * 1e15
     from_tref = computed + area * model.values["cta"] * (diffusion.DIODE_REFERENCE_C - model.values["tref"])
     assert abs(measured / from_tref - 1) > 2e-3
+
+
+# measured points against the model's parts
+
+POINT_SHARE = 1e-4
+EQUAL_POINT_SHARE = 2e-3
+TRIMMED_M_BOUND = 0.001
+TRIMMED_PHI_BOUND_V = 0.005
+
+
+def equal_point(case, bias):
+    """Bias point of a MOS case at its sense level, where drain and source are at the same voltage."""
+    if case.kind != "mos":
+        return numpy.zeros(len(bias), bool)
+    return numpy.isclose(bias, diffusion.sense_level(case), rtol=0.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("case, corner", list(case_corners()))
+def test_points_follow_model_parts(fitted, case, corner):
+    item = fitted[(case.name, corner_id(corner))]
+    where = f"{case.name} at {corner_id(corner)}"
+    model = diffusion.model_junction(case)
+    parts = diffusion.components(case, model, corner.process, corner.temp)
+    share = numpy.abs(item.values_ff / diffusion.computed_ff(case, parts, item.bias) - 1)
+    equal = equal_point(case, item.bias)
+    assert numpy.count_nonzero(equal) == (1 if case.kind == "mos" else 0)
+
+    worst = int(numpy.argmax(numpy.where(equal, 0.0, share)))
+    assert share[worst] <= POINT_SHARE, f"{where}: {share[worst]:.2e} off at {item.bias[worst]:g} V"
+    assert numpy.all(share[equal] <= EQUAL_POINT_SHARE), f"{where}: {share[equal]} off where drain meets source"
+
+    # the channel's charge follows the drain at the equal point, so the fit leaves it out
+    if case.kind == "mos":
+        found = diffusion.fit_single(case, item.bias[~equal], item.values_ff[~equal])
+        m_miss = found.parameter("j m") - model.mj
+        phi_miss = found.parameter("j phi") - model.pb_at(corner.temp)
+        assert abs(m_miss) <= TRIMMED_M_BOUND, f"{where}: m is off by {m_miss:+.4f}"
+        assert abs(phi_miss) <= TRIMMED_PHI_BOUND_V, f"{where}: phi is off by {phi_miss:+.4f} V"
 
 
 # the bound

@@ -28,7 +28,7 @@ The model's parameters are read from the kit's combined model files, for the MOS
 | nfet_g5v0d10v5_drain | nhv_model.4, tempmod = 0 | mjs = 0.295 | 0.72468 | 0.001344 | tnom = 30 C |
 | pfet_g5v0d10v5_drain | phv_model.4, tempmod = 0 | mjs = 0.33956 | 0.6587 | 0.001671 | tnom = 30 C |
 
-The diode model gives tref = 30, but ngspice 45 refers its tlevc = 1 laws of cj and pb to 27 C all the same. At 0 V the diode's measured capacitance equals the hand-computed sum of its parts with cj (1 + cta (T - 27 C)) at all three corners (relative difference below 1e-15), and differs from the value with a 30 C reference by 0.22 to 0.25 %. tests/test_single_junction.py checks this on the tt:25 session.
+The diode model gives tref = 30, but ngspice 45 refers its tlevc = 1 laws of cj and pb to 27 C all the same. test_diode_capacitance_law_refers_to_27_c in tests/test_single_junction.py checks this on the diode's 0 V point at each of the three corners. It asserts that the measured capacitance equals the hand-computed sum of the diode's parts with cj (1 + cta (T - 27 C)) within a relative difference of 2e-4, and that it differs from the sum with a 30 C reference by more than 2e-3. In the test's sessions of the run given under Test time, the first relative difference was 4.4e-16 or less, and the second was 0.238 % at tt:25, 0.221 % at ss:125 and 0.251 % at ff:-40.
 
 ## Bound
 
@@ -36,7 +36,7 @@ The fitted m must lie within 0.012 of the model's m, and the fitted phi within 0
 
 ## Results
 
-The table was made by `.venv/bin/python -m knownpad.diffusion tests/cases/single_junctions.toml`, which runs the nine sessions on two workers. tests/test_single_junction.py runs the same sessions and asserts the bound. Each fitted value is given with its standard error.
+The table below is the output of `.venv/bin/python -m knownpad.diffusion tests/cases/single_junctions.toml`, which runs the nine sessions on two workers, in one run on KLU. The row of the pfet at ss:125 differs from the table of the earlier run on Sparse 1.3 (0.3397 and 0.4997 V). tests/test_single_junction.py runs the same sessions from the same decks and asserts the bound, and its sessions in the run given under Test time gave the same table. Each fitted value is given with its standard error.
 
 | Case | Corner | m | phi (V) | Model mj | Model pb(T) (V) | m error | phi error (V) |
 |---|---|---|---|---|---|---|---|
@@ -47,11 +47,22 @@ The table was made by `.venv/bin/python -m knownpad.diffusion tests/cases/single
 | nfet_g5v0d10v5_drain | ss:125 | 0.2954 ± 7.3e-05 | 0.5999 ± 5.1e-04 | 0.2950 | 0.5970 | +0.0004 | +0.0029 |
 | nfet_g5v0d10v5_drain | ff:-40 | 0.2950 ± 5.1e-06 | 0.8176 ± 4.4e-05 | 0.2950 | 0.8188 | +0.0000 | -0.0011 |
 | pfet_g5v0d10v5_drain | tt:25 | 0.3401 ± 1.2e-05 | 0.6691 ± 7.9e-05 | 0.3396 | 0.6671 | +0.0005 | +0.0021 |
-| pfet_g5v0d10v5_drain | ss:125 | 0.3397 ± 5.6e-05 | 0.4997 ± 3.0e-04 | 0.3396 | 0.5000 | +0.0002 | -0.0003 |
+| pfet_g5v0d10v5_drain | ss:125 | 0.3402 ± 2.7e-05 | 0.5033 ± 1.4e-04 | 0.3396 | 0.5000 | +0.0006 | +0.0033 |
 | pfet_g5v0d10v5_drain | ff:-40 | 0.3401 ± 5.4e-06 | 0.7783 ± 3.9e-05 | 0.3396 | 0.7757 | +0.0006 | +0.0026 |
 
-Every case meets the bound at every corner. The diode's errors, and the pfet's at tt:25 and ff:-40, match the side-part shift of the hand calculation. Every measured point agrees with the hand-computed sum of the model's parts within 0.008 %, except the one point of each MOS case where drain and source are at the same voltage (0 V for the nfet, 10.5 V for the pfet), which differs by up to 0.17 %. There the channel's charge follows the drain, and this point moves phi by a few millivolts for the nfet at tt:25 and ss:125 and for the pfet at ss:125. Fitted without that point, every MOS fit lies within 0.0006 of mj and 0.003 V of pb(T), as the side-part shift predicts.
+Every case meets the bound at every corner. The diode's errors, and the pfet's at tt:25 and ff:-40, match the side-part shift of the hand calculation.
+
+test_points_follow_model_parts compares every measured point of every case and corner with the hand-computed sum of the model's parts at the same bias. Each MOS case has one point where drain and source are at the same voltage (0 V for the nfet, 10.5 V for the pfet), which is the bias point at the case's sense level. There the channel's charge follows the drain. That point is judged apart and is left out of a second single-part fit of each MOS case. The bounds below are asserted by the test, and the measured values are the largest in its sessions of the run given under Test time.
+
+| Check | Bound | Measured | Where |
+|---|---|---|---|
+| Relative difference of every other point | 1e-4 | 7.5e-5 | nfet at ss:125, 0.1 V |
+| Relative difference of the equal-voltage point | 2e-3 | 1.7e-3 | nfet at ss:125 |
+| m of the fit without that point, against mj | 0.001 | 0.0006 | pfet at ff:-40 |
+| phi of the fit without that point, against pb(T) (V) | 0.005 | 0.0028 | pfet at ff:-40 |
+
+The diode's points agree with the sum within 8.9e-16. Leaving the equal-voltage point out moves phi by 3.5 mV and 3.8 mV for the nfet at tt:25 and ss:125, by 1.1 mV for the pfet at ss:125 and by less than 0.6 mV in the other MOS fits.
 
 ## Test time
 
-`/usr/bin/time .venv/bin/pytest -q tests/test_single_junction.py --durations=5` took 33 to 34 s of wall time and 60 to 61 s of processor time (58 to 59 s user, 2 s system) in two runs on the 8-core machine while other runs shared it. The module fixture that runs the nine sessions took 30 to 31 s. Nearly all of the processor time is each session loading the combined models (4 to 6 s each), so the file needs about the same processor time on 2 cores.
+`/usr/bin/time .venv/bin/pytest -q tests/test_single_junction.py --durations=5` took 31.8 s of wall time and 56.7 s of processor time (54.9 s user, 1.8 s system) in one run on the 8-core machine, which other runs shared. The module fixture that runs the nine sessions took 28.0 s. In each session of that run, the time from writing the deck to writing the first raw file, which ngspice spends loading the combined models, was 5.2 to 6.4 s, and the AC runs after it took under 0.04 s in all. The nine loads took 49.6 s of wall time together, so loading the models takes most of the run's processor time.
