@@ -22,7 +22,7 @@ OPTION = "trtol=0.5"
 
 # a ramp shorter than the largest step is run at ngspice's own tolerance and a fixed fine step instead: with
 # trtol at 0.5, 0.7 or 1 a 0.02 ns slew at ff:-40 stopped with a time step too small where PAD's ramp ends,
-# whatever the step, and at tt:25 and ss:125 the two settings gave delays within 1.9 ps of each other
+# whatever the step
 FAST_STEP_NS = 0.01
 FAST_OPTION = "trtol=7"
 

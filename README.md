@@ -29,7 +29,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 CI runs .ci/run with N the number of cores. It first builds the netlists, the CI sample and the gate-net deck (`make -j 2 sample gatenet`), which the tests and the sign-off both read. It then starts `signoff run signoff/knownpad.toml -j N` and runs `make test` beside it, which finds those three up to date, so the sign-off's checks and the tests share the cores. It prints the sign-off's output, signoff/pending and its own wall time, and fails when either the tests fail or the sign-off's verdict is neither PASS nor OPEN. The netlists, the sample and the deck are files that make remakes when the package, its decks and templates, pyproject.toml or the sign-off configuration change.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (about 2 pF) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. Nor does it reach PAD to IN, because it drives only inputs and its `vectors` key refuses PAD, so tests/test_pad_in.py simulates that table again at three points (see Input receiver). At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (1.96 pF at tt:25 in lib/knownpad__top_gpiov2_tt_25.lib) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. Nor does it reach PAD to IN, because it drives only inputs and its `vectors` key refuses PAD, so tests/test_pad_in.py simulates that table again at three points (see Input receiver). At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
 
 The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
 
@@ -45,11 +45,11 @@ A corner is named process:temperature. The model section of the combined models 
 
 `knownpad liberty` judges the full-grid tables of every corner whose kit header has the corner's own temperature before the file joins the library (the CI sample is written unjudged). Each arc type (OUT to PAD, enable, disable, PAD to IN) is judged apart. The tables of PAD are read at a 0.1 ns slew and seven outside loads from 0.01 to 50 pF, each at the outside load plus the PAD capacitance of their own file, and the kit's at the outside load plus the kit's PAD capacitance. The disable has no load axis, so its one value is compared with the kit's disable at each of the seven loads. PAD to IN is read at PAD slews of 0.1 and 25 ns, where the receiver's thresholds set the delay, and at loads on IN of 0.01, 0.05, 0.1, 0.5, 1 and 1.4 pF, in the kit's table of IN for `!IB_MODE_SEL & !VTRIP_SEL`. Each arc type is held to its kit bound at the corner, which is 10 % unless a measured model-set shift widens it (see Model sets). A median error above the bound on OUT to PAD leaves the whole file out of lib/ (it is written to build/left_out/). A median above the bound on any other arc type leaves that arc out of the file in lib/, and the file with every arc is written to build/left_out/. Either way the command exits 1 after the other corners. The corner's report, reports/liberty-<process>.md, is written in every case and gives each arc type's median. tests/test_kit_gate.py applies the same medians and bounds to the committed file of every comparable corner in CI, and requires every arc type that a file leaves out to stand in signoff/pending.
 
-At tt:25 PAD to IN meets the bound with a median of 8.00 % for the tables (7.38 % in `knownpad compare`, 18.68 % on the plain netlist). At a 0.1 ns slew the project's cell_rise lies 11 to 12 % and its cell_fall 6 to 10 % above the kit's, and at every slew its rise_transition lies 10 to 21 % above, most at the lightest loads; at 25 ns the delays lie within 7 %. The disable ends at the kit header's share of 0.1 % of the on current and meets the bound with a median of 4.54 % for the tables (4.90 % in `knownpad compare`, 33.40 % on the plain netlist). At a 0.1 ns slew it is 2.40 ns from a driven 0 and 2.48 ns from a driven 1, 2.7 % and 7.1 % above the kit's 2.34 and 2.31 ns at every compared load. reports/kit-comparison-tt.md also reads the same runs at 50 %, 10 % and 1 % of the on current, and at 10 %, the share that the disable used before it was read from the header, the delays are 1.99 and 1.70 ns, which missed the kit by a median of 20.78 %.
+At tt:25 PAD to IN meets the bound with a median of 8.00 % for the tables (reports/liberty-tt.md), against 7.38 % in `knownpad compare --corner tt:25` and 18.68 % on the plain netlist (reports/kit-comparison-tt.md). In that comparison, at a 0.1 ns slew the project's cell_rise lies 11 to 12 % and its cell_fall 6 to 10 % above the kit's, and at every slew its rise_transition lies 10 to 21 % above, most at the lightest loads. At 25 ns the delays lie within 7 %. The disable ends at the kit header's share of 0.1 % of the on current and meets the bound with a median of 4.54 % for the tables (reports/liberty-tt.md), against 4.90 % in `knownpad compare --corner tt:25` and 33.40 % on the plain netlist (reports/kit-comparison-tt.md). In the same comparison, at a 0.1 ns slew it is 2.40 ns from a driven 0 and 2.48 ns from a driven 1, 2.7 % and 7.1 % above the kit's 2.34 and 2.31 ns at every compared load. reports/kit-comparison-tt.md also reads the same runs at 50 %, 10 % and 1 % of the on current. At 10 %, the share that the disable used before it was read from the header, it gives delays of 1.99 and 1.70 ns, 14.8 % and 26.5 % below the kit's disable at the lightest load.
 
 At ff:-40 the file's tables miss the kit's by a median of 15.14 % for OUT to PAD, 16.08 % for the enable, 8.39 % for the disable and 19.09 % for PAD to IN (reports/liberty-ff.md), against bounds of 17.37, 17.74, 18.19 and 18.76 % from the measured model-set shifts. PAD to IN is therefore left out of lib/knownpad__top_gpiov2_ff_n40.lib and stands in signoff/pending with its error, and the other arcs are in it. Before the older model set was compared, the runs of reports/kit-offset-ff.md (`make offset`, on an earlier Liberty of ff:-40 made on Sparse 1.3) split each edge where the first finger group of the output driver starts to turn on. From tt:25 to ff:-40 the predriver chain shortens to 0.56 to 0.57 of its tt time on both edges and the output stage to 0.69 to 0.85 on the rise and 0.56 to 0.62 on the fall, while the kit's whole delay shortens to 0.59 to 0.71 on the rise and 0.53 to 0.59 on the fall. None of the candidates measured there accounts for the offset: the tt model section at the ff supplies and temperature moves the delays by 1.1 to 6.0 %, an RC input edge in place of the ramp by 0.5 to 1.4 %, and taking the difference between the project's PAD capacitance (1.89 pF) and the kit's (1.05 pF) out of the load lowers the errors by 0.7 to 3.8 points. The same points on the kit's older model set miss the kit by 5.93 % (reports/kit-comparison-ff-ngspice.md).
 
-The files of tt:25 and ss:125 were characterised on KLU before two changes of method that came with ff:-40: the disable runs take Gear's method (see Measurement definitions), and PAD to IN runs a ramp shorter than 0.1 ns at a fixed step of 10 ps and ngspice's default tolerance (see Input receiver). On the seed decks of those files Gear's method moved the disable by at most 3.9 ps (0.16 %), and at 0.02 ns into 0.5 pF the PAD to IN delays moved by at most 1.9 ps and the transitions by at most 5.3 ps (1 %). Their tables were not made again. The own sessions of CI simulate them with the present method, within 5 % or 2 ps (tests/test_disable.py and tests/test_pad_in.py).
+The files of tt:25 and ss:125 were characterised on KLU before two changes of method that came with ff:-40: the disable runs take Gear's method (see Measurement definitions), and PAD to IN runs a ramp shorter than 0.1 ns at a fixed step of 10 ps and ngspice's default tolerance (see Input receiver). Their tables were not made again. The own sessions of CI simulate points of them with the present method and hold each table to the simulation within 5 % or 2 ps (tests/test_disable.py and tests/test_pad_in.py).
 
 ### Model sets
 
@@ -66,7 +66,7 @@ These runs of `knownpad compare`, each on KLU, gave the bounds at ff:-40 (report
 | disable | 4.90 (+4.90) | 2.23 (+2.23) | 9.01 (+9.01) | 3.73 (-1.84) | +8.19 | 18.19 % |
 | PAD to IN | 7.38 (+7.33) | 5.17 (+3.71) | 18.04 (+14.60) | 4.78 (+2.21) | +8.76 | 18.76 % |
 
-The same report holds the second evidence, the plain kit cells sky130_fd_sc_hd__inv_1 and __buf_1 at two slews and three loads on the kit's own grid, all four kinds, against the kit's hd tables (knownpad/hdcells.py). Their signed median moved from tt:25 to ff:-40 by +6.24 points on the combined set (-10.61 to -4.37 %) and by +0.60 points on the older set (-17.66 to -17.06 %).
+reports/kit-model-sets.md also holds the second evidence, the plain kit cells sky130_fd_sc_hd__inv_1 and __buf_1 at two slews and three loads on the kit's own grid, all four kinds, against the kit's hd tables (knownpad/hdcells.py). Their signed median moved from tt:25 to ff:-40 by +6.24 points on the combined set (-10.61 to -4.37 %) and by +0.60 points on the older set (-17.66 to -17.06 %).
 
 ## Data flow
 
@@ -91,7 +91,7 @@ The full grid, the default of `knownpad liberty`, starts from input slews of 0.0
 
 PAD to IN is the arc of the input receiver with the CMOS threshold (VTRIP_SEL and IB_MODE_SEL at 0). The driver is off (OE_N at 1, OUT at 0), PAD is driven by an ideal ramp between VSSIO and VDDIO, and IN carries a capacitor to ground. Its table is indexed by PAD slew and the load on IN, and IN gets `max_capacitance` at the largest load characterised.
 
-The full grid starts from PAD slews of 0.02, 0.4, 1.5, 6 and 25 ns and loads on IN of 0.01, 0.1, 0.5 and 1.4 pF, and is refined like OUT to PAD in up to four rounds. The largest time step is 0.1 ns or 1 % of the ramp, whichever is larger, because the delay of a slow edge grows with the ramp, and the truncation control takes shorter steps where IN switches. IN still switches in about 0.1 ns at every slew, and at ngspice's default truncation tolerance the steps of a 25 ns ramp passed over its edge and lengthened its transitions, so these runs set `trtol=0.5`. A ramp shorter than the largest step (the 0.02 ns slew) is run at a fixed step of 10 ps and the default tolerance instead, because at ff:-40 a 0.02 ns slew into 0.5 or 1.4 pF stopped with a time step too small where PAD's ramp ends, at a `trtol` of 0.5, 0.7 or 1 and at steps of 0.1 and 0.01 ns alike. Each point sets its own tolerance in the session with ngspice's `option` command. At tt:25 and ss:125 the two settings gave delays within 1.9 ps of each other at 0.02 ns into 0.5 pF, and transitions within 5.3 ps (1 %). `make pad-in-step` runs a fast and two slow points again at a fixed step of 5 or 10 ps and the default tolerance, and reports/pad-in-step.md gives each difference as a share of the bound of 5 % or 2 ps. The command fails past half of the bound, because the grid's refinement leaves the other half to interpolation. The largest difference there is 0.38 of the bound, in the fall_transition at 25 ns and 0.01 pF, and the fast point lies within 0.05 of it. At tt:25 and ss:125 the seed grid already held every midpoint within half the bound, so no round added a point, and the worst unseen point lies at 0.35 and 0.37 of the bound (reports/liberty-tt.md and reports/liberty-ss.md). At ff:-40 the first round added a slew of 15.5 ns, and the worst unseen point lies at 0.45 of the bound (reports/liberty-ff.md).
+The full grid starts from PAD slews of 0.02, 0.4, 1.5, 6 and 25 ns and loads on IN of 0.01, 0.1, 0.5 and 1.4 pF, and is refined like OUT to PAD in up to four rounds. The largest time step is 0.1 ns or 1 % of the ramp, whichever is larger, because the delay of a slow edge grows with the ramp, and the truncation control takes shorter steps where IN switches. IN still switches in about 0.1 ns at every slew (0.09 ns into 0.01 pF at 0.02 and 25 ns in reports/pad-in-step.md), and at ngspice's default truncation tolerance the steps of a 25 ns ramp passed over its edge and lengthened its transitions, so these runs set `trtol=0.5`. A ramp shorter than the largest step (the 0.02 ns slew) is run at a fixed step of 10 ps and the default tolerance instead, because in the first characterisation of ff:-40 a 0.02 ns slew into 0.5 or 1.4 pF stopped with a time step too small where PAD's ramp ends, and trial runs of those two points stopped in the same way at a `trtol` of 0.5, 0.7 or 1 and at steps of 0.1 and 0.01 ns alike. Each point sets its own tolerance in the session with ngspice's `option` command. `make pad-in-step` runs a fast and two slow points again at a fixed step of 5 or 10 ps and the default tolerance, and reports/pad-in-step.md gives each difference as a share of the bound of 5 % or 2 ps. The command fails past half of the bound, because the grid's refinement leaves the other half to interpolation. The largest difference there is 0.38 of the bound, in the fall_transition at 25 ns and 0.01 pF, and the fast point lies within 0.05 of it. At tt:25 and ss:125 the seed grid already held every midpoint within half the bound, so no round added a point, and the worst unseen point lies at 0.35 and 0.37 of the bound (reports/liberty-tt.md and reports/liberty-ss.md). At ff:-40 the first round added a slew of 15.5 ns, and the worst unseen point lies at 0.45 of the bound (reports/liberty-ff.md).
 
 After the grid, `knownpad liberty` simulates one more point in each cell of it, a third of the way along the slew interval and two thirds along the load interval, where no round simulated. Each table must meet every one of them within 5 % or 2 ps, whichever is larger, or the arc is left out of the corner's file as for a kit miss, and the report of the corner gives the worst of them per table. In CI, tests/test_pad_in.py simulates three more points of every corner of the library in the corner's own session, one in the last interval of both axes, one in an inner cell and one on the grid, with the same bound.
 
@@ -116,7 +116,7 @@ The law is tested where m and phi can be told apart, on the single junctions of 
 
 ## Reduction of an RC net
 
-`knownpad reduce --net NET --deck DECK --source-ohm R1,R2` reduces the RC net held by subcircuit NET in DECK. The subcircuit's first port is the driving point and its other ports are the sinks, and it may hold only resistors and capacitors. Without `--source-ohm` the command takes the rising and falling resistances that the deck's `source_ohm` line states for the net. An AC source holds the driving point, and the sweep runs from 0.01 to 0.3 of 1/(2 pi tau) at 20 points a decade, where tau is the largest resistance of a shortest path from the driving point to a node times the net's total capacitance. No node's resistance from the drive exceeds its shortest path, so tau bounds every time constant of the net. With the sum of the resistors in place of that path, the band of the gate net pd_h3 lay so low that the real part of Y was under 1e-4 of its imaginary part, and the fitted y2 missed the exact moments by 0.11 %. The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ... is fitted by least squares, with Im(Y)/w as a series in w^2 of four terms and Re(Y)/w^2 of three, and each sink's transfer function is fitted in the same way for its first two moments. The same moments are computed from the net's conductance and capacitance matrices, and every fitted moment must agree with them within 0.01 %.
+`knownpad reduce --net NET --deck DECK --source-ohm R1,R2` reduces the RC net held by subcircuit NET in DECK. The subcircuit's first port is the driving point and its other ports are the sinks, and it may hold only resistors and capacitors. Without `--source-ohm` the command takes the rising and falling resistances that the deck's `source_ohm` line states for the net. An AC source holds the driving point, and the sweep runs from 0.01 to 0.3 of 1/(2 pi tau) at 20 points a decade, where tau is the largest resistance of a shortest path from the driving point to a node times the net's total capacitance. No node's resistance from the drive exceeds its shortest path, so tau bounds every time constant of the net. The sum of the resistors also bounds tau, but on a net of parallel paths it places the band so low that the real part of Y is too small for the fit to find y2. The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ... is fitted by least squares, with Im(Y)/w as a series in w^2 of four terms and Re(Y)/w^2 of three, and each sink's transfer function is fitted in the same way for its first two moments. The same moments are computed from the net's conductance and capacitance matrices, and every fitted moment must agree with them within 0.01 %.
 
 | Figure | Formula |
 |---|---|
@@ -133,7 +133,7 @@ The method is checked on the uniform ladders of knownpad/ladder.py, n T sections
 
 ## Predriver-to-gate nets
 
-`knownpad gatenet` writes build/gatenet/gpio_ext.spice, the four gate nets of the strong output driver as RC nets, each from its predriver pin in sky130_fd_io__gpiov2_octl_dat to the gates of its fingers.
+`knownpad gatenet` writes build/gatenet/gpio_ext.spice, the four gate nets of the strong output driver as RC nets, each from its predriver pin in sky130_fd_io__gpiov2_octl_dat to the gates of its fingers. The gates of each net are counted in reports/gate-net.md (`make gatenet-report`).
 
 | Net | Predriver pin | Fingers | Driver |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The load bound is wide because the gates' capacitance moves with their bias and 
 
 ## Load index for STA
 
-The load index of the timing tables (index_2) is the total net capacitance, which is the outside (board) load plus the Liberty capacitance of PAD given in the same file. This is how OpenSTA looks up a pad output, because it adds the capacitance of the PAD pin to the value of `set_load`. A chip team therefore sets `set_load` to the board capacitance alone, as with the kit's Liberty. This was checked with OpenSTA 3.1, where a `set_load` of 2.0 pF on a pad pin of 1.0 pF capacitance was looked up at 3.0 pF.
+The load index of the timing tables (index_2) is the total net capacitance, which is the outside (board) load plus the Liberty capacitance of PAD given in the same file. This is how OpenSTA looks up a pad output, because it adds the capacitance of the PAD pin to the value of `set_load`. A chip team therefore sets `set_load` to the board capacitance alone, as with the kit's Liberty. tests/test_liberty.py::test_sta_looks_up_board_load_plus_pad checks this with OpenSTA 3.1 on a Liberty file that it renders with a PAD capacitance of 1.25 pF, where a `set_load` of 3.0 pF is looked up at 4.25 pF.
 
 ## Measurement definitions
 
@@ -207,7 +207,7 @@ The OUT to PAD arc is compared with the kit's table for `!OE_N & DM[2] & DM[1] &
 
 Every deck names KLU as ngspice's matrix solver, and every deck of the pad sets `.option klu rshunt=1e12`. The sign-off configuration sets the same in `[spice] options`. ngspice 45 has KLU built in but uses Sparse 1.3 when a deck names no solver. `make solver` simulates, at tt:25 on the characterised copy, four OUT to PAD points at the ends of the full grid's slews and loads, two enable points, both disable edges at a 0.1 ns slew, four PAD to IN points at the ends of its full grid and PAD's capacitance at two biases, each on both solvers in a session of its own, and writes reports/solver.md. Every figure must agree between the solvers within 0.01 % or 0.01 ps, whichever is larger. In that run 43 of the 44 figures did, with a largest difference of 0.024 ps in a delay or slew and 0.0012 % in a capacitance. The fall_transition of PAD to IN at a 25 ns slew into 1.4 pF differed by 0.93 ps (0.11 %), because those runs set `trtol=0.5` and take steps of up to 0.42 ns, and it stands in signoff/pending. The twelve sessions spent 260 s in analysis on KLU against 571 s on Sparse 1.3, and about a minute each in set-up on either solver (the run after the disable moved to Gear's method and the fastest PAD to IN ramps to a fixed step, three sessions at a time). The report carries the SHA-256 digests of its inputs (the characterised copy, every deck with its paths reduced to file names, the model library and the kit header), and tests/test_solver.py recomputes them from the build and holds the committed figures to the bound without simulating, except those that signoff/pending lists, and fails on a listed row whose figure is within the bound.
 
-The library at tt:25 and ss:125 was characterised again on KLU (reports/liberty-tt.md and reports/liberty-ss.md). Against the files of the earlier run on Sparse 1.3, every OUT to PAD and enable value and PAD's capacitance moved by less than 0.005 %, the other pin capacitances by at most 0.013 fF (0.067 %), and the PAD to IN tables by at most 0.93 ps (0.37 %, in a fall_transition at 25 ns). On the plain netlist the solvers differ more. The rise_transition of OUT to PAD at 0.1 ns and 50 pF moved by 1.06 % (52 ps) between the plain rows of reports/kit-comparison-tt.md on Sparse 1.3 and on KLU, and a session of its own on each solver gave the same two values. reports/liberty-tt.md, reports/liberty-ss.md, reports/liberty-ff.md, the four kit comparisons and reports/kit-model-sets.md, reports/netlist-reduction.md, reports/pad-in-step.md and reports/solver.md come from runs on KLU. The other reports were made on Sparse 1.3 and were not made again.
+The library at tt:25 and ss:125 was characterised again on KLU (reports/liberty-tt.md and reports/liberty-ss.md). The committed files of the earlier run on Sparse 1.3 (commit 402e88e) and of the run on KLU (commit ba4326b) were compared table by table. Every OUT to PAD and enable value and PAD's capacitance moved by less than 0.005 %, the other pin capacitances by at most 0.013 fF (0.067 %), and the PAD to IN tables by at most 0.93 ps (0.37 %, in a fall_transition at 25 ns). On the plain netlist the solvers differ more. The rise_transition of OUT to PAD at 0.1 ns and 50 pF moved by 1.06 % (52 ps) between the plain rows of reports/kit-comparison-tt.md on Sparse 1.3 (commit 402e88e) and on KLU (commit ba4326b). reports/liberty-tt.md, reports/liberty-ss.md, reports/liberty-ff.md, the four kit comparisons and reports/kit-model-sets.md, reports/netlist-reduction.md, reports/pad-in-step.md and reports/solver.md come from runs on KLU. The other reports were made on Sparse 1.3 and were not made again.
 
 The isolated p-wells of the deep n-well devices (nets w_*) have no tie in the extraction. Without the shunt, an operating point of the tt extraction failed dynamic gmin stepping, true gmin stepping and source stepping in turn.
 

@@ -6,7 +6,7 @@ The library holds tt:25, ss:125 and ff:-40, each with OUT to PAD, the enable and
 
 ## Measured on 2 cores
 
-Runs I and J are commit a5a7be7, the first with ff:-40 in the library. Each ran on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset`, I on cores 0 and 1 and J on cores 2 and 3. The two ran side by side with nothing else running, so they shared the machine's memory and caches. Each ended with SIGNOFF OPEN, every open item on signoff/pending, faults 4 of 4 and 1075 tests passed. Each step printed its wall time and the user and system time of its processes, whose sum is given as core seconds. The set-up is what remains of the first step after its timed parts. The commits after a5a7be7 change the reading of the kit's hd tables in knownpad/hdcells.py, which no CI test simulates, and documents, and were not timed apart.
+Runs I and J are runs of .ci/run on commit a5a7be7, the first with ff:-40 in the library. Each ran on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset`, I on cores 0 and 1 and J on cores 2 and 3. The two ran side by side with nothing else running, so they shared the machine's memory and caches. Each ended with SIGNOFF OPEN, every open item on signoff/pending, faults 4 of 4 and 1075 tests passed. Each step printed its wall time and the user and system time of its processes, whose sum is given as core seconds. The set-up is what remains of the first step after its timed parts. The commits after a5a7be7 change the reading of the kit's hd tables in knownpad/hdcells.py, which no CI test simulates, and documents, and were not timed apart.
 
 | Part | I wall (s) | I core (s) | J wall (s) | J core (s) | What runs |
 |---|---|---|---|---|---|
@@ -19,11 +19,11 @@ Runs I and J are commit a5a7be7, the first with ff:-40 in the library. Each ran 
 
 The project parts and the sign-off held 4271 and 4298 core seconds, 35.6 and 35.8 minutes on two fully used cores, and the runs took 42.2 and 41.6 minutes, 7.8 and 8.4 minutes under the 50-minute line. Against runs F and G of the two-corner library (below), the sign-off grew by about 500 core seconds, while the CI sample took about 280 core seconds less and the tests, which now also simulate ff:-40 in its own session, about 40 less. The sample and the tests did not change between the two pairs of runs except for the ff:-40 points, so these differences are the spread between runs on a shared machine as much as any change of the code.
 
-The projection of the earlier version of this report, about 51 minutes with ff:-40 in the library, added the ff sign-off parts measured on Sparse 1.3 and scaled to KLU (about 1250 core seconds) and an ff own session (about 300) to runs F and G. The measured sign-off at three corners lay about 750 core seconds under that sum.
+The projection of the earlier version of this report, about 51 minutes with ff:-40 in the library, added the ff sign-off parts and an ff own session (about 300 core seconds) to runs F and G. The ff sign-off parts were measured on Sparse 1.3 by `signoff run --only logic,arcs -j 2` on a configuration that held only ff:-40 (1436 core seconds) and scaled to KLU (about 1250 core seconds). The measured sign-off at three corners lay about 750 core seconds under that sum.
 
 ## Earlier runs with two corners
 
-Runs F and G are commit ba4326b, in which the library held tt:25 and ss:125 and every deck and the sign-off configuration name KLU as ngspice's matrix solver. Each ran on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset`, F on cores 0 and 1 and G on cores 2 and 3, side by side with nothing else running. Each ended with SIGNOFF OPEN, faults 4 of 4 and 979 tests passed.
+Runs F and G are runs of .ci/run on commit ba4326b, in which the library held tt:25 and ss:125 and every deck and the sign-off configuration name KLU as ngspice's matrix solver. Each ran on a clean clone with an empty HOME, held to two cores of an 8-core machine by `taskset`, F on cores 0 and 1 and G on cores 2 and 3, side by side with nothing else running. Each ended with SIGNOFF OPEN, faults 4 of 4 and 979 tests passed.
 
 | Part | F wall (s) | F core (s) | G wall (s) | G core (s) | What runs |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The project parts and the sign-off held 4144 and 4148 core seconds, 34.5 and 34.
 
 ## Cost of the own re-simulations
 
-Each part of each corner's own session was run as a session of its own on KLU, all eight side by side on the 8-core machine with nothing else running, beside a session of each corner that only loads the pad and finds its operating point (41.5 core seconds at tt:25 and 34.8 at ss:125). The table gives each part's core seconds less that load.
+Each part of each corner's own session was run once as a session of its own on KLU, outside any command of the project, so no command here makes the table again. The eight sessions ran side by side on the 8-core machine with nothing else running, beside a session of each corner that only loads the pad and finds its operating point (41.5 core seconds at tt:25 and 34.8 at ss:125). The table gives each part's core seconds less that load.
 
 | Corner | Part | Core (s) |
 |---|---|---|

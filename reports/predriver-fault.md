@@ -4,7 +4,7 @@ The fault doubles the length of one transistor in the last predriver stage that 
 
 ## Device
 
-The device is the head pfet of the pd_h[2] pull-up in the strong pull-down predriver, instance XI73 (m = 3) of sky130_fd_io__gpiov2_pdpredrvr_strong_nr2 at Xnr3_q0 of the pd_strong predriver. Every leg of the fast pull-up of pd_h[2] draws its current through it, and pd_h[2] drives the 8 NMOS fingers on PAD that set the falling edge. Its gate, I2C_MODE_H, is held low in the configured mode, so the fault changes its drive alone and no switching load.
+The device is the head pfet of the pd_h[2] pull-up in the strong pull-down predriver, instance XI73 (m = 3) of sky130_fd_io__gpiov2_pdpredrvr_strong_nr2 at Xnr3_q0 of the pd_strong predriver. Every leg of the fast pull-up of pd_h[2] draws its current through it, and pd_h[2] drives the 8 NMOS fingers on PAD that set the falling edge (reports/gate-net.md). Its gate, I2C_MODE_H, is held low in the configured mode, so the fault changes its drive alone and no switching load.
 
 | Field | Value |
 |---|---|
@@ -17,7 +17,7 @@ The device is the head pfet of the pd_h[2] pull-up in the strong pull-down predr
 
 ## Delay change
 
-The committed grid point that the own command re-simulates (tests/test_predriver_point.py) was run at tt:25 on the characterised copy and on the same copy with the fault, each in its own ngspice session with the characterisation's time step. The point has a 0.02 ns input slew and 5 pF outside load.
+The committed grid point that the own command re-simulates (tests/test_predriver_point.py) was run once at tt:25 on the characterised copy and on the same copy with the fault, each in its own ngspice session with the characterisation's time step, outside any command of the project. The point has a 0.02 ns input slew and 5 pF outside load. The values on the characterised copy equal the committed table of lib/knownpad__top_gpiov2_tt_25.lib at this point (reports/liberty-tt.md). The sign-off faults check runs tests/test_predriver_point.py on the copy with the fault, and the test fails on fall_transition and prints the simulated value beside the table's.
 
 | Figure | Characterised copy | With the fault | Change |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The delay alone moves less than the 5 % bound, and the fall transition moves by 
 
 ## Other devices of the last stage
 
-Each group below was run with every finger at twice its length, on a copy of the characterised netlist, at tt:25 with a 0.1 ns input slew, 5 pF outside load and a 20 ps time step. The deck was rendered from the project's arc template, and the changes are against the same deck on the unchanged copy. No other device of the last stage that was run moved a figure by more than the fault's device.
+Each group below was run once, in the same way, with every finger at twice its length, on a copy of the characterised netlist, at tt:25 with a 0.1 ns input slew, 5 pF outside load and a 20 ps time step. The deck was rendered from the project's arc template, and the changes are against the same deck on the unchanged copy. No other device of the last stage that was run moved a figure by more than the fault's device. No command here makes this table again.
 
 | Device | Gate | Drives | cell_rise | rise_transition | cell_fall | fall_transition |
 |---|---|---|---|---|---|---|
