@@ -13,6 +13,11 @@ from knownpad.bench import node
 FREQUENCIES_HZ = (1e3, 1e4, 1e5, 1e6, 1e7)
 MAX_STEP_V = 0.1
 
+# a pin with no rest level (an analog or pad pin) is driven through a resistor that is closed only while the
+# pin is tested; open, it passes 1e-15 S, a millionth of what 0.16 pF takes at the lowest frequency
+OPEN_OHM = 1e15
+CLOSED_OHM = 1e-3
+
 
 class PinCapError(Exception):
     pass
@@ -24,6 +29,7 @@ class Probe:
     bias: list
     raw_prefix: str
     rest: str
+    open_between: bool = False
 
 
 def bias_points(low, high, max_step=MAX_STEP_V):
@@ -55,12 +61,30 @@ def jobs(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
     return planned
 
 
+def open_job(bench, pins, folder, rest, max_step=MAX_STEP_V):
+    """One AC session of pins that have no rest level, each tested in turn and left open while the others are.
+
+    rest holds the level of every other pin that is driven; a pin not in it and not tested is open.
+    """
+    if not pins:
+        raise PinCapError("an open session needs one pin or more")
+    probes = []
+    for pin in pins:
+        if pin in rest:
+            raise PinCapError(f"pin {pin} has a rest level of {rest[pin]:g} V, so it cannot be left open")
+        low, high = bench.rail(pin, 0), bench.rail(pin, 1)
+        bias = [f"{volts:.6g}" for volts in bias_points(low, high, max_step)]
+        probes.append(Probe(pin, bias, f"ac_{node(pin)}", f"{low:.6g}", open_between=True))
+    return probes, job(bench, probes, rest, folder)
+
+
 def job(bench, probes, rest, folder):
     """One AC session of the probes, with every pin not under test at its rest level."""
     tested = {probe.name for probe in probes}
     levels = {pin: volts for pin, volts in rest.items() if pin not in tested}
     deck = bench.render("cv_ac.spice.j2", probes=probes, frequency_low=f"{FREQUENCIES_HZ[0]:g}",
-                        frequency_high=f"{FREQUENCIES_HZ[-1]:g}", mode=levels)
+                        frequency_high=f"{FREQUENCIES_HZ[-1]:g}", mode=levels, open_ohm=f"{OPEN_OHM:g}",
+                        closed_ohm=f"{CLOSED_OHM:g}")
     expect = [f"{probe.raw_prefix}_{number}.raw" for probe in probes for number in range(len(probe.bias))]
     return ngspice.Job(Path(folder).name, Path(folder), deck, expect)
 
@@ -104,6 +128,15 @@ def measure_probe(job_folder, probe):
 def simulate(bench, pins, workers, folder, rest, max_step=MAX_STEP_V):
     planned = jobs(bench, pins, workers, folder, rest, max_step)
     ngspice.run_all([job for _, job in planned], workers)
+    return measured(planned)
+
+
+def measured(planned):
+    """Each probe's average over its swing and its points, from the raw files of the planned jobs."""
+    names = [probe.name for probes, _ in planned for probe in probes]
+    for name in names:
+        if names.count(name) > 1:
+            raise PinCapError(f"pin {name} is tested more than once")
     result = {}
     for probes, job in planned:
         for probe in probes:

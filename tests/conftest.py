@@ -6,6 +6,7 @@ import pytest
 from knownpad import arcs, bench, corners, flow, netlist, ngspice, oe_n, pad_in
 from test_disable import DISABLE_SLEWS
 from test_float import PULL_OHM
+from test_inout_capacitance import start_inout_sessions
 from test_library import LIBRARY
 from test_pad_in import PAD_IN_POINTS
 from test_predriver_point import CORNER as PREDRIVER_CORNER, POINT
@@ -47,12 +48,29 @@ def own_requests(items):
 # run beside the others
 @pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(items):
-    readers = {item.module.__name__ for item in items if "own_runs" in getattr(item, "fixturenames", ())}
+    readers = {item.module.__name__ for item in items
+               if {"own_runs", "inout_runs"} & set(getattr(item, "fixturenames", ()))}
     items.sort(key=lambda item: item.module.__name__ in readers)
 
 
+@pytest.fixture(scope="session")
+def inout_started(request, tmp_path_factory):
+    """The direct AC sessions of the bidirectional pins, started only when their test is collected."""
+    if "test_inout_capacitance" not in {item.module.__name__ for item in request.session.items}:
+        yield {}
+        return
+    try:
+        started = start_inout_sessions(tmp_path_factory.mktemp("inout"))
+    except Exception as error:
+        started = error
+    yield started
+    if not isinstance(started, Exception):
+        for run, _ in started.values():
+            ngspice.stop(run)
+
+
 @pytest.fixture(scope="session", autouse=True)
-def own_started(request, tmp_path_factory):
+def own_started(request, tmp_path_factory, inout_started):
     # a session that cannot start fails the tests that read it, and no others
     try:
         started = flow.start_own_sessions(own_requests(request.session.items), ROOT / "build",
@@ -62,7 +80,7 @@ def own_started(request, tmp_path_factory):
 
     # the sessions are the longest chain of the run, so the tests after them, and the runs those tests
     # start, yield the cores to them
-    if isinstance(started, dict) and started:
+    if (isinstance(started, dict) and started) or (isinstance(inout_started, dict) and inout_started):
         os.nice(10)
     yield started
     if not isinstance(started, Exception):

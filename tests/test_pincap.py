@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from knownpad import ngspice, pincap
+from knownpad import bench, corners, kit, ngspice, pincap
 from knownpad.measure import MeasureError
 from knownpad.pincap import PinCapError, Probe
 
@@ -116,3 +116,49 @@ def test_single_frequency_fails(tmp_path):
     ngspice.run(ngspice.Job("pin_ac", tmp_path / "pin_ac", deck, expect))
     with pytest.raises(PinCapError, match="frequencies"):
         pincap.measure_probe(tmp_path / "pin_ac", probe("X"))
+
+
+# pins with no rest level
+
+@pytest.fixture(scope="module")
+def coupled_bench():
+    corner = corners.parse_corners("tt:25")[0]
+    return bench.Bench(corner, kit.read_header(corners.header_file(corner)), CASES / "coupled_pins.spice", "case",
+                       ports=["AMUXBUS_A", "AMUXBUS_B"], models=CASES / "no_models.lib")
+
+
+@pytest.fixture(scope="module")
+def coupled_open(coupled_bench, tmp_path_factory):
+    planned = [pincap.open_job(coupled_bench, ["AMUXBUS_A", "AMUXBUS_B"], tmp_path_factory.mktemp("open") / "open", {},
+                               max_step=1.65)]
+    ngspice.run_all([job for _, job in planned], 1)
+    return pincap.measured(planned)
+
+
+def test_open_pin_floats_while_the_other_is_tested(coupled_open):
+    assert coupled_open["AMUXBUS_A"]["capacitance_pf"] == pytest.approx(1.0 + 0.5 * 2.0 / 2.5, rel=1e-3)
+    assert coupled_open["AMUXBUS_B"]["capacitance_pf"] == pytest.approx(2.0 + 0.5 * 1.0 / 1.5, rel=1e-3)
+    assert coupled_open["AMUXBUS_A"]["bias_v"] == pytest.approx([0.0, 1.65, 3.3])
+
+
+def test_held_pin_takes_the_coupling_whole(coupled_bench, tmp_path):
+    rest = {"AMUXBUS_A": 0.0, "AMUXBUS_B": 0.0}
+    found = pincap.simulate(coupled_bench, ["AMUXBUS_A", "AMUXBUS_B"], 1, tmp_path, rest, max_step=3.3)
+    assert found["AMUXBUS_A"]["capacitance_pf"] == pytest.approx(1.5, rel=1e-3)
+    assert found["AMUXBUS_B"]["capacitance_pf"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_open_job_refuses_a_pin_with_a_rest_level(coupled_bench, tmp_path):
+    with pytest.raises(PinCapError, match="AMUXBUS_B has a rest level"):
+        pincap.open_job(coupled_bench, ["AMUXBUS_A", "AMUXBUS_B"], tmp_path, {"AMUXBUS_B": 0.0})
+
+
+def test_open_job_refuses_no_pins(coupled_bench, tmp_path):
+    with pytest.raises(PinCapError, match="one pin or more"):
+        pincap.open_job(coupled_bench, [], tmp_path, {})
+
+
+def test_pin_tested_twice_fails(coupled_bench, tmp_path):
+    planned = [pincap.open_job(coupled_bench, ["AMUXBUS_A"], tmp_path / name, {}) for name in ("one", "two")]
+    with pytest.raises(PinCapError, match="AMUXBUS_A is tested more than once"):
+        pincap.measured(planned)

@@ -1,0 +1,3 @@
+* an empty model section for decks of passive cases
+.lib tt
+.endl tt
