@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, of the findings R8 to R12 of the second round of the design review, and of findings R18 and R19 of its fourth round. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
+This table is the project's record of the findings R1 to R7 of the design review of the knownpad architecture, of the cases C1 to C4 of a later review, of the findings R8 to R12 of the second round of the design review, of findings R18 and R19 of its fourth round, and of a fault F1 found in the written files. Each row gives the failing case, the fix or the reason there is none, and the test or run that covers it. A part that does not exist yet is marked "not built yet".
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ This table is the project's record of the findings R1 to R7 of the design review
      - ff:-40 missed the kit's OUT to PAD tables by a median of 15.2 %, and no candidate measured in reports/kit-offset-ff.md explained it. The kit's pad tables follow the kit's older model set, libs.tech/ngspice, while the views are made on libs.tech/combined, and the two sets place ff further apart than tt.
      - ``knownpad compare --models`` runs the comparison on another model library for study, and its record and report name it; ``knownpad liberty`` refuses any library but the combined one. The shift s of an arc type at a corner is the change of its signed median from the older set to the combined set there, less the same change at tt:25. The kit bound is 10 % plus \|s\|, at most 20 %, only where the older set meets 10 % at the corner and s has the sign of the combined set's offset, and knownpad/modelsets.py reads it from the committed comparisons, so the library's judgement, ``knownpad compare`` and the CI gate take the same bound.
      - tests/test_modelsets.py (s by hand on small comparisons and in both orders of the corners, the 20 % cap at s just under, at and just past 10 points, s against the offset's sign, the older set just inside and just past 10 %, a missing, garbled or mislabelled comparison, and a missing or garbled model library, which must fail); reports/kit-model-sets.md, with the comparisons of tt:25 and ff:-40 on both sets and the kit's hd inverter and buffer on both sets.
+   * - F1
+     - high
+     - Five bidirectional pins carried no capacitance, so OpenSTA read 0 pF.
+     - Each is measured with the driver and analog switches off, and the writer refuses an inout pin without one.
+     - tests/test_inout_capacitance.py, against direct AC runs.

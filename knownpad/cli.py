@@ -49,7 +49,11 @@ def main(argv=None):
     liberty.add_argument("--lib", default="lib", type=Path)
     liberty.add_argument("--config", default="signoff/knownpad.toml", type=Path)
     liberty.add_argument("--reports", default="reports", type=Path)
-    liberty.add_argument("--from-record", type=Path, help="write from the measured values of an earlier run")
+    written = liberty.add_mutually_exclusive_group()
+    written.add_argument("--from-record", type=Path, help="write from the measured values of an earlier run")
+    written.add_argument("--add-bidirectional", action="store_true",
+                         help="measure every bidirectional pin other than PAD and add its capacitance to the "
+                              "corner's file in --lib and its report, simulating no arc")
     liberty.add_argument("--models", type=Path, help="the model library, which for a view must be the kit's combined set")
 
     compare = commands.add_parser("compare", help="every arc type on both netlists against the kit's tables")
@@ -107,6 +111,9 @@ def main(argv=None):
             flow.view_models(args.models)
             if args.from_record:
                 flow.render_record(args.from_record, args.lib, args.reports, args.config, args.out)
+                return 0
+            if args.add_bidirectional:
+                flow.add_bidirectional(chosen, args.grid, args.out, args.lib, args.reports, args.workers, args.config)
                 return 0
             flow.write_liberty(chosen, args.grid, args.out, args.lib, args.workers, args.config, args.reports)
         elif args.command == "compare":

@@ -90,10 +90,16 @@ def ensure_netlists(out, config):
     return files
 
 
-def rest_levels(pad_bench):
+def driver_off_levels(pad_bench):
+    """Every input at rest: the mode pins at their levels (the analog switches off), OUT low and OE_N high."""
     levels = pad_bench.mode()
     levels["OUT"] = pad_bench.rail("OUT", 0)
     levels["OE_N"] = pad_bench.rail("OE_N", 1)
+    return levels
+
+
+def rest_levels(pad_bench):
+    levels = driver_off_levels(pad_bench)
     levels["PAD"] = pad_bench.rail("PAD", 0)
     return levels
 
@@ -101,6 +107,24 @@ def rest_levels(pad_bench):
 def capacitance_pins(directions):
     pins = [name for name, direction in directions.items() if direction == "input"]
     return pins + ["PAD"]
+
+
+def bidirectional_pins(directions, supplies):
+    """The inout signal pins other than PAD, whose capacitance is the bias average of its law."""
+    return [name for name, direction in directions.items()
+            if direction == "inout" and name != "PAD" and name not in supplies]
+
+
+def pin_capacitances(pad_bench, inputs, bidirectional, workers, folder, max_step):
+    """The capacitance of each input over its swing, with every other input at rest and PAD low, and of each
+    bidirectional pin, all in one session, with the driver off and every other bidirectional pin open."""
+    planned = pincap.jobs(pad_bench, inputs, workers, folder, rest_levels(pad_bench), max_step)
+    if bidirectional:
+        planned.append(pincap.open_job(pad_bench, bidirectional,
+                                       Path(folder) / f"pincap_{pad_bench.netlist_class}_open",
+                                       driver_off_levels(pad_bench), max_step))
+    ngspice.run_all([job for _, job in planned], workers)
+    return pincap.measured(planned)
 
 
 def cv_sweeps(corner, pins, out, config, workers, folder):
@@ -206,9 +230,10 @@ def write_liberty(chosen, grid_name, out, lib_dir, workers, config, reports="rep
                                      runs / "pad_in" / "unseen")
 
         inputs = [pin for pin in pins if pin != "PAD"]
-        print(f"{label}: pin capacitance of {len(inputs)} inputs")
-        capacitances = pincap.simulate(pad_bench, inputs, workers, runs / "pincap", rest_levels(pad_bench),
-                                      grid_settings["bias_step"])
+        bidirectional = bidirectional_pins(directions, supplies)
+        print(f"{label}: pin capacitance of {len(inputs)} inputs and {len(bidirectional)} bidirectional pins")
+        capacitances = pin_capacitances(pad_bench, inputs, bidirectional, workers, runs / "pincap",
+                                        grid_settings["bias_step"])
 
         # PAD's capacitance is the bias average of its law, which must meet its own checks
         print(f"{label}: PAD against its bias")
@@ -443,11 +468,8 @@ def liberty_report(corner, grid_name, target, grids, capacitances, header, judge
             lines += unseen_lines(unseen, len(grid.slews), len(grid.loads), "PAD-IN" in missed, target, staged)
     lines += ["", "## Pin capacitance", "",
               "The average over the pin's swing, with the kit header's value for reference:",
-              "", "| Pin | Capacitance (pF) | Kit header (pF) |", "|---|---|---|"]
-    for pin, values in sorted(capacitances.items()):
-        entry = header.pins.get(pin)
-        kit_value = f"{entry.capacitance:.4g}" if entry is not None and entry.capacitance is not None else "none"
-        lines.append(f"| {pin} | {values['capacitance_pf']:.4g} | {kit_value} |")
+              "", CAPACITANCE_HEAD, "|---|---|---|"]
+    lines += [capacitance_row(pin, values["capacitance_pf"], header) for pin, values in sorted(capacitances.items())]
     checks = capacitances["PAD"]["cv"]["checks"]
     lines += ["", f"PAD's value is the bias average of its junction law and its measured receiver term "
               f"(knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by "
@@ -455,6 +477,64 @@ def liberty_report(corner, grid_name, target, grids, capacitances, header, judge
               f"the average differs from the charge over the swing by {checks['swing']['error_ff']:+.3g} fF "
               f"({checks['swing']['allowed_ff']:.3g} fF allowed)."]
     return "\n".join(lines) + "\n"
+
+
+CAPACITANCE_HEAD = "| Pin | Capacitance (pF) | Kit header (pF) |"
+
+
+def capacitance_row(pin, value_pf, header):
+    entry = header.pins.get(pin)
+    kit_value = f"{entry.capacitance:.4g}" if entry is not None and entry.capacitance is not None else "none"
+    return f"| {pin} | {value_pf:.4g} | {kit_value} |"
+
+
+def add_capacitance_rows(text, rows, made_by):
+    """A corner's report with rows added to its pin capacitance table in the order the report writes them, and
+    a sentence after the table that names the run that made them."""
+    lines = text.splitlines()
+    if lines.count(CAPACITANCE_HEAD) != 1:
+        raise liberty.LibertyError(f"the report holds {lines.count(CAPACITANCE_HEAD)} pin capacitance tables, not one")
+    start = lines.index(CAPACITANCE_HEAD) + 2
+    end = start
+    while end < len(lines) and lines[end].startswith("| "):
+        end += 1
+    table = {line.split("|")[1].strip(): line for line in lines[start:end]}
+    for pin in rows:
+        if pin in table:
+            raise liberty.LibertyError(f"the report has a capacitance row of {pin} already")
+    table.update(rows)
+    names = sorted(rows)
+    added = " and ".join(filter(None, [", ".join(names[:-1]), names[-1]]))
+    note = ["", f"The rows of {added} were added by `{made_by}`."]
+    return "\n".join(lines[:start] + [table[pin] for pin in sorted(table)] + note + lines[end:]) + "\n"
+
+
+def add_bidirectional(chosen, grid_name, out, lib_dir, reports, workers, config):
+    """Measure every bidirectional pin other than PAD at each corner and add its capacitance to the corner's
+    written file and report. No arc is simulated, and every other line stays as it is."""
+    files = ensure_netlists(out, config)
+    directions = liberty.pininfo(files["schematic"])
+    planned = {}
+    for corner in chosen:
+        label = liberty.library_name(corner)
+        pad_bench = bench.Bench.load(corner, files["extracted"], "extracted")
+        pins = bidirectional_pins(directions, pad_bench.supplies)
+        planned[corner] = (pad_bench, pincap.open_job(pad_bench, pins, Path(out) / "runs" / f"{label}_bidirectional",
+                                                      driver_off_levels(pad_bench), GRIDS[grid_name]["bias_step"]))
+    ngspice.run_all([job for _, (_, job) in planned.values()], workers)
+
+    for corner, (pad_bench, found) in planned.items():
+        values = {pin: value["capacitance_pf"] for pin, value in pincap.measured([found]).items()}
+        label = f"{corner.process}:{corner.temp:g}"
+        path = Path(lib_dir) / liberty.file_name(corner)
+        path.write_text(liberty.add_capacitances(path.read_text(), values))
+        print(f"wrote {path}")
+        report = Path(reports) / f"liberty-{corner.process}.md"
+        rows = {pin: capacitance_row(pin, value, pad_bench.header) for pin, value in values.items()}
+        grid = "" if grid_name == "full" else f" --grid {grid_name}"
+        made_by = f"knownpad liberty --pad {kit.PAD} --corners {label}{grid} --add-bidirectional"
+        report.write_text(add_capacitance_rows(report.read_text(), rows, made_by))
+        print(f"wrote {report}")
 
 
 def unseen_lines(unseen, slews, loads, missed, target, staged):

@@ -157,8 +157,8 @@ def views(header, directions, capacitances, arcs, supplies, max_capacitances=Non
         view.is_pad = name == "PAD"
         view.arcs = arcs.get(name, [])
         view.max_capacitance = (max_capacitances or {}).get(name)
-        if view.direction == "input" and view.capacitance is None:
-            raise LibertyError(f"input {name} has no measured capacitance")
+        if view.direction in ("input", "inout") and view.capacitance is None:
+            raise LibertyError(f"{view.direction} {name} has no measured capacitance")
         pins.append(view)
     return pins, pg_pins
 
@@ -214,3 +214,30 @@ def lef_area(cell=kit.PAD):
     if found is None:
         raise LibertyError(f"{lef}: no SIZE for {cell}")
     return float(found.group(1)) * float(found.group(2))
+
+
+def add_capacitances(text, capacitances):
+    """A written Liberty with the capacitance of each named pin added where the writer places it; a pin that is
+    missing, that has a capacitance already or that is no input or inout is refused."""
+    lines = text.splitlines(keepends=True)
+    for name, value in capacitances.items():
+        heads = [index for index, line in enumerate(lines) if line.strip() == f'pin ("{name}") {{']
+        if len(heads) != 1:
+            raise LibertyError(f"pin {name} has {len(heads)} pin groups, not one")
+        end = next((index for index in range(heads[0] + 1, len(lines)) if lines[index].strip() == "}"), None)
+        if end is None:
+            raise LibertyError(f"the pin group of {name} is not closed")
+        body = [line.strip() for line in lines[heads[0] + 1:end]]
+        direction = next((line for line in body if line.startswith("direction :")), None)
+        if direction not in ("direction : input;", "direction : inout;"):
+            raise LibertyError(f"pin {name} is no input or inout ({direction or 'no direction'})")
+        if any(line.startswith("capacitance :") for line in body):
+            raise LibertyError(f"pin {name} has a capacitance already")
+        ground = [offset for offset, line in enumerate(body) if line.startswith("related_ground_pin :")]
+        if len(ground) != 1:
+            raise LibertyError(f"pin {name} has {len(ground)} related_ground_pin lines, not one")
+        place = heads[0] + 1 + ground[0] + 1
+        if lines[place].strip() == "is_pad : true;":
+            place += 1
+        lines.insert(place, f"      capacitance : {number(value)};\n")
+    return "".join(lines)

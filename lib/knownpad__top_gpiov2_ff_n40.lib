@@ -113,11 +113,13 @@ library ("knownpad__top_gpiov2_ff_n40") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.162631;
     }
     pin ("AMUXBUS_B") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.154775;
     }
     pin ("ANALOG_EN") {
       direction : input;
@@ -313,16 +315,19 @@ library ("knownpad__top_gpiov2_ff_n40") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.88967;
     }
     pin ("PAD_A_ESD_1_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.88967;
     }
     pin ("PAD_A_NOESD_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.8915;
     }
     pin ("SLOW") {
       direction : input;

@@ -121,11 +121,13 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.16873;
     }
     pin ("AMUXBUS_B") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.160866;
     }
     pin ("ANALOG_EN") {
       direction : input;
@@ -355,16 +357,19 @@ library ("knownpad__top_gpiov2_ss_125") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 2.02329;
     }
     pin ("PAD_A_ESD_1_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 2.02329;
     }
     pin ("PAD_A_NOESD_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 2.02269;
     }
     pin ("SLOW") {
       direction : input;

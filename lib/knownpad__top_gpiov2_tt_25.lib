@@ -121,11 +121,13 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.166521;
     }
     pin ("AMUXBUS_B") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.158665;
     }
     pin ("ANALOG_EN") {
       direction : input;
@@ -355,16 +357,19 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.96244;
     }
     pin ("PAD_A_ESD_1_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.96244;
     }
     pin ("PAD_A_NOESD_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.96237;
     }
     pin ("SLOW") {
       direction : input;

@@ -70,6 +70,10 @@ def pin_capacitance(pad_bench, folder, monkeypatch):
     return decks(pincap.jobs(pad_bench, ["PAD", "OUT"], 1, folder, flow.rest_levels(pad_bench)))
 
 
+def open_pins(pad_bench, folder, monkeypatch):
+    return [pincap.open_job(pad_bench, ["AMUXBUS_A", "PAD_A_NOESD_H"], folder, flow.driver_off_levels(pad_bench))[1].deck]
+
+
 def copy_check_capacitance(pad_bench, folder, monkeypatch):
     _, job = copycheck.capacitance_job(pad_bench, folder, flow.rest_levels(pad_bench))
     return [job.deck]
@@ -141,6 +145,7 @@ RENDERED = {
     "enable": ("enable_tran.spice.j2", enable),
     "disable": ("disable_tran.spice.j2", disable),
     "pin capacitance": ("cv_ac.spice.j2", pin_capacitance),
+    "open pins": ("cv_ac.spice.j2", open_pins),
     "copy check capacitance": ("cv_ac.spice.j2", copy_check_capacitance),
     "cv": ("cv_ac.spice.j2", cv_sweep),
     "ff split": ("offset_tran.spice.j2", ff_split),

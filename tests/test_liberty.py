@@ -57,8 +57,9 @@ def directions(schematic_file):
 
 @pytest.fixture(scope="module")
 def capacitances(directions):
-    inputs = [name for name, direction in directions.items() if direction == "input"]
-    values = {name: 0.002 * (number + 1) for number, name in enumerate(inputs)}
+    pins = [name for name, direction in directions.items()
+            if direction in ("input", "inout") and name not in kit.SUPPLIES and name != "PAD"]
+    values = {name: 0.002 * (number + 1) for number, name in enumerate(pins)}
     values["PAD"] = PAD_PF
     return values
 
@@ -225,10 +226,70 @@ def test_missing_input_capacitance_fails(corner, header, schematic_file, directi
         liberty.render(corner, header, schematic_file, "schematic", directions, partial, grid, 1000.0)
 
 
+def test_missing_inout_capacitance_fails(corner, header, schematic_file, directions, capacitances, grid):
+    partial = {name: value for name, value in capacitances.items() if name != "AMUXBUS_B"}
+    with pytest.raises(LibertyError, match="inout AMUXBUS_B has no measured capacitance"):
+        liberty.render(corner, header, schematic_file, "schematic", directions, partial, grid, 1000.0)
+
+
 def test_missing_pad_capacitance_fails(corner, header, schematic_file, directions, capacitances, grid):
     partial = {name: value for name, value in capacitances.items() if name != "PAD"}
     with pytest.raises(LibertyError, match="PAD"):
         liberty.render(corner, header, schematic_file, "schematic", directions, partial, grid, 1000.0)
+
+
+# capacitances added to a written file
+
+BIDIRECTIONAL = ("AMUXBUS_A", "AMUXBUS_B", "PAD_A_ESD_0_H", "PAD_A_ESD_1_H", "PAD_A_NOESD_H")
+
+
+def without_capacitance(content, names):
+    """The rendered text with the capacitance line of each named pin taken out."""
+    lines = content.splitlines(keepends=True)
+    kept, pin = [], None
+    for line in lines:
+        if line.strip().startswith("pin ("):
+            pin = line.split('"')[1]
+        if pin in names and line.strip().startswith("capacitance :"):
+            continue
+        kept.append(line)
+    return "".join(kept)
+
+
+def test_added_capacitances_are_where_the_writer_puts_them(rendered, capacitances):
+    content = rendered.read_text()
+    stripped = without_capacitance(content, BIDIRECTIONAL + ("OE_N",))
+    assert stripped.count("capacitance :") == content.count("capacitance :") - 6
+    added = {name: capacitances[name] for name in ("PAD_A_NOESD_H", "AMUXBUS_B", "OE_N", "AMUXBUS_A",
+                                                    "PAD_A_ESD_0_H", "PAD_A_ESD_1_H")}
+    assert liberty.add_capacitances(stripped, added) == content
+
+
+def test_adding_a_capacitance_beside_is_pad(rendered, capacitances):
+    content = rendered.read_text()
+    assert liberty.add_capacitances(without_capacitance(content, ("PAD",)), {"PAD": PAD_PF}) == content
+
+
+@pytest.mark.parametrize("name, values, reason", [
+    ("second", {"AMUXBUS_A": 0.1}, "AMUXBUS_A has a capacitance already"),
+    ("output", {"IN": 0.1}, "IN is no input or inout"),
+    ("absent", {"AMUXBUS_C": 0.1}, "AMUXBUS_C has 0 pin groups"),
+])
+def test_add_capacitances_refuses(rendered, name, values, reason):
+    with pytest.raises(LibertyError, match=reason):
+        liberty.add_capacitances(rendered.read_text(), values)
+
+
+def test_add_capacitances_refuses_a_garbled_group(rendered):
+    content = without_capacitance(rendered.read_text(), ("AMUXBUS_A",))
+    head = 'pin ("AMUXBUS_A") {'
+    cut = content[:content.index(head)] + head + "\n      direction : inout;\n"
+    with pytest.raises(LibertyError, match="not closed"):
+        liberty.add_capacitances(cut, {"AMUXBUS_A": 0.1})
+    ground = "related_ground_pin : VSSA;"
+    doubled = content.replace(ground, f"{ground}\n      {ground}", 1)
+    with pytest.raises(LibertyError, match="2 related_ground_pin lines"):
+        liberty.add_capacitances(doubled, {"AMUXBUS_A": 0.1})
 
 
 # lookup in OpenSTA

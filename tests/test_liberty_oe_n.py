@@ -42,8 +42,9 @@ def rendered(schematic_file, tmp_path_factory):
     corner = corners.parse_corners("tt:25")[0]
     header = kit.read_header(corners.header_file(corner))
     directions = liberty.pininfo(schematic_file)
-    inputs = [name for name, direction in directions.items() if direction == "input"]
-    capacitances = {name: 0.002 * (number + 1) for number, name in enumerate(inputs)}
+    pins = [name for name, direction in directions.items()
+            if direction in ("input", "inout") and name not in kit.SUPPLIES and name != "PAD"]
+    capacitances = {name: 0.002 * (number + 1) for number, name in enumerate(pins)}
     capacitances["PAD"] = PAD_PF
     content = liberty.render(corner, header, schematic_file, "schematic", directions, capacitances,
                              build_grid(LOADS), 1000.0, enable=enable_grid(), disable=disable_grid())

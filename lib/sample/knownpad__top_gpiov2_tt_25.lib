@@ -99,11 +99,13 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.17008;
     }
     pin ("AMUXBUS_B") {
       direction : inout;
       related_power_pin : VDDA;
       related_ground_pin : VSSA;
+      capacitance : 0.162224;
     }
     pin ("ANALOG_EN") {
       direction : input;
@@ -253,16 +255,19 @@ library ("knownpad__top_gpiov2_tt_25") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.99713;
     }
     pin ("PAD_A_ESD_1_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.99713;
     }
     pin ("PAD_A_NOESD_H") {
       direction : inout;
       related_power_pin : VDDIO;
       related_ground_pin : VSSIO;
+      capacitance : 1.9949;
     }
     pin ("SLOW") {
       direction : input;

@@ -1,6 +1,6 @@
 # knownpad
 
-knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25, ss:125 and ff:-40, lib/knownpad__top_gpiov2_tt_25.lib, lib/knownpad__top_gpiov2_ss_125.lib and lib/knownpad__top_gpiov2_ff_n40.lib. Each contains the OUT to PAD arc, the three_state_enable and three_state_disable arcs from OE_N and the capacitance of PAD and of every input pin. The files of tt:25 and ss:125 also contain the PAD to IN arc of the input receiver, which the file of ff:-40 leaves out because its tables miss the kit's by more than their bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
+knownpad characterises the sky130 GPIO pad sky130_fd_io__top_gpiov2 in ngspice and writes its timing views. The pad is simulated at transistor level in one operating mode (strong push-pull output, CMOS input threshold), on the extraction of the kit's layout. Units, thresholds and supplies are taken from the kit's own Liberty of the same corner, called the kit header below. The views written now are the Liberty files at tt:25, ss:125 and ff:-40, lib/knownpad__top_gpiov2_tt_25.lib, lib/knownpad__top_gpiov2_ss_125.lib and lib/knownpad__top_gpiov2_ff_n40.lib. Each contains the OUT to PAD arc, the three_state_enable and three_state_disable arcs from OE_N and the capacitance of every input pin and of every bidirectional pin (PAD, AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H). The files of tt:25 and ss:125 also contain the PAD to IN arc of the input receiver, which the file of ff:-40 leaves out because its tables miss the kit's by more than their bound (see Corners). SPEF, SDF, a Verilog specify model, a datasheet and IBIS models will follow. Each view or check that is not built yet is listed in signoff/pending, which CI prints.
 
 ## Tools the project needs
 
@@ -25,11 +25,11 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make models` | builds the netlists (`knownpad netlist`) and runs `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25,ss:125,ff:-40`, which writes the Liberty file of each corner to lib/ and its report to reports/ |
 | `make test` | builds the netlists, the CI sample (`knownpad liberty --grid sample --lib build/sample`) and, beside it, the deck of the predriver-to-gate nets (`knownpad gatenet`), each where it is missing or older than the package's sources, and runs pytest |
 
-`make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make solver` compares the two matrix solvers and writes reports/solver.md, and `make copycheck` compares the characterised copy with the unreduced one and writes reports/netlist-reduction.md (see Data flow). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, `make compare-older` runs it at tt:25 and ff:-40 on the kit's older model set, and `make model-sets` writes reports/kit-model-sets.md from the four comparisons (see Model sets). `make offset` wrote reports/kit-offset-ff.md from an earlier Liberty of ff:-40, made on Sparse 1.3 and left out of the library at the time. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default.
+`make pad-in-step` runs the time step check of PAD to IN and writes reports/pad-in-step.md (see Input receiver). `make solver` compares the two matrix solvers and writes reports/solver.md, and `make copycheck` compares the characterised copy with the unreduced one and writes reports/netlist-reduction.md (see Data flow). `make ladders` reduces the ladders of knownpad/ladder.py and writes reports/ladders.md. `make gatenet` writes build/gatenet/gpio_ext.spice, which tests/cases/gpio_ext.spice commits, and `make gatenet-report` reduces every net of the committed deck and writes reports/gate-net.md and its histogram. `make cv` runs `knownpad cv` on every signal pin at tt:25, ss:125 and ff:-40, writes the tables reports/cv-pins-tt.md, reports/cv-pins-ss.md and reports/cv-pins-ff.md, and writes PAD's report, plot and parameters at ss:125 to reports/cv-PAD-ss-125.md, .png and .json. `make compare-ff` runs the kit comparison at ff:-40, `make compare-older` runs it at tt:25 and ff:-40 on the kit's older model set, and `make model-sets` writes reports/kit-model-sets.md from the four comparisons (see Model sets). `make offset` wrote reports/kit-offset-ff.md from an earlier Liberty of ff:-40, made on Sparse 1.3 and left out of the library at the time. Each step prints its wall time and the processor time of its processes. `make WORKERS=N` sets the number of ngspice workers, which is the number of cores by default. `knownpad liberty --corners C --add-bidirectional` measures the bidirectional pins other than PAD alone and adds their capacitance to the corner's file in lib/ and to its report, simulating no arc and refusing a pin that has a capacitance already. The three files of the library took theirs in this way, and each report names that run under its pin table.
 
 CI runs .ci/run with N the number of cores. It first builds the netlists, the CI sample and the gate-net deck (`make -j 2 sample gatenet`), which the tests and the sign-off both read. It then starts `signoff run signoff/knownpad.toml -j N` and runs `make test` beside it, which finds those three up to date, so the sign-off's checks and the tests share the cores. It prints the sign-off's output, signoff/pending and its own wall time, and fails when either the tests fail or the sign-off's verdict is neither PASS nor OPEN. The netlists, the sample and the deck are files that make remakes when the package, its decks and templates, pyproject.toml or the sign-off configuration change.
 
-Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (1.96 pF at tt:25 in lib/knownpad__top_gpiov2_tt_25.lib) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. Nor does it reach PAD to IN, because it drives only inputs and its `vectors` key refuses PAD, so tests/test_pad_in.py simulates that table again at three points (see Input receiver). At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point.
+Two sign-off items cannot judge this pad, and each stands in signoff/pending as a 'tool:' row with the own test that replaces it. The logic check's pull on a three-stated output scales with its step, so no step lets PAD (1.96 pF at tt:25 in lib/knownpad__top_gpiov2_tt_25.lib) follow it; tests/test_float.py checks that a three-stated PAD follows a 10 kohm pull. The arcs check places the whole load index outside PAD, which counts PAD's own capacitance twice; tests/test_resimulate.py simulates the same points of the OUT to PAD and enable tables with the table's outside load. The sign-off command does not simulate three_state_disable, so tests/test_disable.py simulates the disable tables again at two slews that the characterisation never ran and at one grid point, within 5 % or 2 ps. Nor does it reach PAD to IN, because it drives only inputs and its `vectors` key refuses PAD, so tests/test_pad_in.py simulates that table again at three points (see Input receiver). At each corner of the library, the float run and every re-simulated point share one ngspice session. tests/conftest.py starts the sessions of all corners side by side, once, and each holds only what the collected test files read, so a run of tests/test_predriver_point.py alone simulates its one point. tests/test_inout_capacitance.py requires a capacitance on every inout pin of each file of the library, sweeps the six bidirectional pins of each corner again in one AC session a corner, started beside the own sessions, and holds each file's value to that run within 5 % or 10 fF, whichever is larger.
 
 The sign-off faults check plants each patch of tests/faults/ in a copy of the project and expects a check that passes here to fail there. tests/faults/predriver_length.patch doubles the length of the head pfet of the pd_h[2] pull-up in the strong pull-down predriver when the characterised copy is written, and keeps the committed Liberty. tests/test_predriver_point.py then simulates the committed OUT to PAD grid point at 0.02 ns and 5 pF outside load again and fails on its falling edge (reports/predriver-fault.md). tests/faults/m_fixed.patch holds every m of the junction law at 1, and tests/test_single_junction.py then fails on the fitted m of every case. tests/faults/rg_for_rg3.patch takes Rg in place of Rg/3 as the effective resistance of a gate driven from one end, and tests/test_reduce_ladders.py then fails on the fitted R_eff of every such ladder against its closed form. tests/faults/y3_sign.patch flips the sign of the fitted y3, and the same test then fails on C_far, which misses the exact moments' by 200 %.
 
@@ -97,7 +97,7 @@ After the grid, `knownpad liberty` simulates one more point in each cell of it, 
 
 ## Capacitance against bias
 
-`knownpad cv --pad sky130_fd_io__top_gpiov2 --pin PAD --state hiz --corner ss --temp 125` sweeps a pin from its ground rail to its power rail with the driver off (OE_N = 1) and every other pin at its rest level. `--pin` also takes a comma list or `all`, which is every signal pin of the Liberty. The full steps of at most 0.1 V are fitted, and the half steps between them are simulated in the same ngspice session but never fitted. Each point is read as in the pin capacitance definition below.
+`knownpad cv --pad sky130_fd_io__top_gpiov2 --pin PAD --state hiz --corner ss --temp 125` sweeps a pin from its ground rail to its power rail with the driver off (OE_N = 1) and every other pin at its rest level. `--pin` also takes a comma list or `all`, which is PAD and every input pin. The full steps of at most 0.1 V are fitted, and the half steps between them are simulated in the same ngspice session but never fitted. Each point is read as in the pin capacitance definition below.
 
 Every pin is swept twice, on the characterised copy and on a receiver cut of it. The pin's side is every net that reaches the pin through resistors, and the receiver cut moves every gate on that side to the pin's ground rail, so what is left is junctions and wiring. The law is fitted to the cut, with an area part and a side-wall part for each diffusion type on the pin's side (Implementation Technology, Section 6.2.2.3.2, Table 1):
 
@@ -178,9 +178,12 @@ The load index of the timing tables (index_2) is the total net capacitance, whic
 | Enable | OE_N falls with OUT set so that PAD leaves its rail. Before the edge a 10 kohm pull holds PAD at the other rail, and its conductance ramps to zero while OE_N moves. cell_rise and rise_transition are the enable to 1, cell_fall and fall_transition the enable to 0, both in one transient with OE_N raised between them |
 | Disable | PAD is held at 50 % of VDDIO by an ideal source. OE_N rises with OUT at 0 (cell_rise) and, in a second transient, at 1 (cell_fall), each from its own operating point. The delay ends when the magnitude of the source's current has fallen to the share of its value before the edge that the kit header gives as `zstate_leak_threshold_pct` (0.1 % in every header of the pad). A header without that attribute, or with a value that is not a number between 0 and 100, is an error. So is an on current under 1 mA, a current that never falls to the share, one that changes sign after the edge and passes the share the other way, and one that rises past it again before the end of the run, and each error names the run folder. The kit header also names 1 kohm pulls for its own three-state bench, which are not used, because a pull lets PAD move and the current into PAD's own capacitance then hides the driver's at that share. The disable runs take Gear's second-order method, because the trapezoidal rule left a point-to-point ripple on the source's current that at ff:-40 crossed the share again after falling through it |
 | PAD capacitance | the bias average of PAD's junction law and its measured receiver term, with the driver off (OE_N = 1) |
+| Bidirectional pin capacitance | the pin capacitance of AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H over the swing to the pin's related power rail, with the driver off (OE_N = 1, OUT = 0), the analog switches off (ANALOG_EN = 0, with ANALOG_POL and ANALOG_SEL at 0), every input at its mode level and every other bidirectional pin, PAD among them, open. The five pins are swept in turn in one ngspice session, and each source reaches its pin through 1 mohm while the pin is tested and through 1e15 ohm while another is |
 | PAD to IN | OE_N at 1 and OUT at 0, PAD driven by an ideal ramp between VSSIO and VDDIO, IN loaded by a capacitor to ground. The delay runs from PAD at 50 % of VDDIO to IN at 50 % of VCCHIB, both edges in one transient, and IN must be settled as PAD is above |
 | Load on IN | a capacitor from IN to ground. It is the whole index_2 of the IN table, because IN has no capacitance of its own in the file |
-| Pins at rest | during a capacitance run every other pin is held at its mode level, with OUT at 0 and OE_N at 1 |
+| Pins at rest | during a capacitance run of an input every other input is held at its mode level, with OUT at 0 and OE_N at 1, PAD is held at VSSIO and the other bidirectional pins are open |
+
+At tt:25 the file gives AMUXBUS_A 0.1665 pF and AMUXBUS_B 0.1587 pF, where the kit header gives 0.1485 and 0.1417 pF, and each of PAD's three resistor taps 1.962 pF, for which the kit header gives none (reports/liberty-tt.md).
 
 ## Operating mode
 

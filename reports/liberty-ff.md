@@ -79,6 +79,8 @@ The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|
+| AMUXBUS_A | 0.1626 | 0.1404 |
+| AMUXBUS_B | 0.1548 | 0.1334 |
 | ANALOG_EN | 0.03876 | 0.03282 |
 | ANALOG_POL | 0.02322 | 0.01762 |
 | ANALOG_SEL | 0.02545 | 0.0167 |
@@ -97,7 +99,12 @@ The average over the pin's swing, with the kit header's value for reference:
 | OE_N | 0.02995 | 0.025 |
 | OUT | 0.04563 | 0.0369 |
 | PAD | 1.893 | 1.048 |
+| PAD_A_ESD_0_H | 1.89 | none |
+| PAD_A_ESD_1_H | 1.89 | none |
+| PAD_A_NOESD_H | 1.891 | none |
 | SLOW | 0.01876 | 0.01424 |
 | VTRIP_SEL | 0.008845 | 0.006861 |
+
+The rows of AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H were added by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ff:-40 --add-bidirectional`.
 
 PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +0.579 fF (85.8 fF allowed), and the average differs from the charge over the swing by -0.00471 fF (94.6 fF allowed).

@@ -68,6 +68,8 @@ The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|
+| AMUXBUS_A | 0.1687 | 0.1551 |
+| AMUXBUS_B | 0.1609 | 0.1481 |
 | ANALOG_EN | 0.03831 | 0.03262 |
 | ANALOG_POL | 0.02279 | 0.01765 |
 | ANALOG_SEL | 0.02515 | 0.01674 |
@@ -86,7 +88,12 @@ The average over the pin's swing, with the kit header's value for reference:
 | OE_N | 0.02752 | 0.02464 |
 | OUT | 0.04262 | 0.03654 |
 | PAD | 2.014 | 1.163 |
+| PAD_A_ESD_0_H | 2.023 | none |
+| PAD_A_ESD_1_H | 2.023 | none |
+| PAD_A_NOESD_H | 2.023 | none |
 | SLOW | 0.0175 | 0.01393 |
 | VTRIP_SEL | 0.00743 | 0.006543 |
+
+The rows of AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H were added by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners ss:125 --add-bidirectional`.
 
 PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +8.45 fF (92.6 fF allowed), and the average differs from the charge over the swing by -0.0796 fF (101 fF allowed).

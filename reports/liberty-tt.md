@@ -75,6 +75,8 @@ The average over the pin's swing, with the kit header's value for reference:
 
 | Pin | Capacitance (pF) | Kit header (pF) |
 |---|---|---|
+| AMUXBUS_A | 0.1665 | 0.1485 |
+| AMUXBUS_B | 0.1587 | 0.1417 |
 | ANALOG_EN | 0.03855 | 0.03278 |
 | ANALOG_POL | 0.02288 | 0.01768 |
 | ANALOG_SEL | 0.02538 | 0.01676 |
@@ -93,7 +95,12 @@ The average over the pin's swing, with the kit header's value for reference:
 | OE_N | 0.02687 | 0.0249 |
 | OUT | 0.04209 | 0.03679 |
 | PAD | 1.96 | 1.117 |
+| PAD_A_ESD_0_H | 1.962 | none |
+| PAD_A_ESD_1_H | 1.962 | none |
+| PAD_A_NOESD_H | 1.962 | none |
 | SLOW | 0.01755 | 0.01412 |
 | VTRIP_SEL | 0.007472 | 0.006725 |
+
+The rows of AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H were added by `knownpad liberty --pad sky130_fd_io__top_gpiov2 --corners tt:25 --add-bidirectional`.
 
 PAD's value is the bias average of its junction law and its measured receiver term (knownpad cv, written beside the run's record). The law misses the receiver cut at unseen points by at most +0.764 fF (89.7 fF allowed), and the average differs from the charge over the swing by -0.0248 fF (98 fF allowed).
